@@ -1,0 +1,168 @@
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+DECK = "deck.sp"
+LOG = "ngspice.log"
+
+
+@dataclass(frozen=True)
+class Corner:
+    models: str
+    vdd: float
+    temperature: float
+
+
+CORNERS = {
+    "tt": Corner("mos_tt", 1.20, 25.0),
+    "ss": Corner("mos_ss", 1.08, 125.0),
+}
+
+# ngspice has no step count for a transient, only Newton iteration counts,
+# so these are pinned and the time-out in run() is a guard against a hung process
+RUN_SETTINGS = """\
+set num_threads=1
+set rndseed=1
+option itl1=100 itl2=50 itl4=10
+"""
+
+FIGURE = re.compile(
+    r"^\s*([A-Za-z_][\w.\[\]()#:]*)\s*=\s*(\S+)((?:\s+[A-Za-z]+=\s*\S+)*)\s*$"
+)
+# a clean run of the project's decks prints no warning, so any warning fails the run
+ERROR = re.compile(
+    r"^\s*(error|fatal|warning)\b|failed!?\s*$|\baborted\b|timestep too small"
+    r"|singular matrix|iteration limit reached|no convergence",
+    re.IGNORECASE,
+)
+HARMLESS = re.compile(r"^\s*note\b", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_folder(kit=None):
+    if kit is not None:
+        return Path(kit)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the kit's ngspice set-up cannot be found")
+    return Path(root) / KIT
+
+
+def spiceinit_text(kit=None):
+    folder = kit_folder(kit)
+    source = folder / "libs.tech" / "ngspice" / ".spiceinit"
+    if not source.is_file():
+        raise SpiceError(f"kit ngspice set-up not found: {source}")
+
+    # write the kit paths out because $PDK in the environment may name another kit
+    text = source.read_text()
+    text = text.replace("$PDK_ROOT/$PDK", str(folder))
+    text = text.replace(f"$PDK_ROOT/{KIT}", str(folder))
+
+    osdi = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        if "$PDK" in line:
+            raise SpiceError(f"unresolved kit path in {source}: {line.strip()}")
+        if line.split()[:1] == ["osdi"]:
+            osdi.append(Path(line.split(None, 1)[1].strip().strip("'\"")))
+    if not osdi:
+        raise SpiceError(f"no osdi line in {source}")
+    for path in osdi:
+        if not path.is_file():
+            raise SpiceError(f"osdi model not found: {path}")
+
+    return text.rstrip("\n") + "\n\n" + RUN_SETTINGS
+
+
+def error_lines(log):
+    lines = log.splitlines()
+    chosen = set()
+    for index, line in enumerate(lines):
+        if HARMLESS.match(line) or not ERROR.search(line):
+            continue
+        chosen.add(index)
+        # ngspice names the deck line on the line after the error
+        if index + 1 < len(lines) and "line" in lines[index + 1].lower():
+            chosen.add(index + 1)
+    return [lines[index].rstrip() for index in sorted(chosen)]
+
+
+def parse_figures(log):
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, text = match.group(1).lower(), match.group(2)
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SpiceError(f"unparsed value for {name}: {line.strip()}")
+        if name in figures:
+            raise SpiceError(f"figure {name} printed more than once")
+        figures[name] = value
+    return figures
+
+
+def tail(log, count=15):
+    return "\n".join(log.splitlines()[-count:])
+
+
+def run(deck_text, folder, figures=(), *, timeout=600.0, ngspice="ngspice", kit=None):
+    """Run one deck in its own folder and return the figures it printed as name = value."""
+    executable = shutil.which(ngspice)
+    if executable is None:
+        raise SpiceError(f"ngspice not found: {ngspice}")
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text(kit))
+    (folder / DECK).write_text(deck_text)
+
+    process = subprocess.Popen(
+        [executable, "-b", DECK],
+        cwd=folder,
+        stdin=subprocess.DEVNULL,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+        errors="replace",
+        start_new_session=True,
+    )
+    try:
+        log, _ = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        log, _ = process.communicate()
+        (folder / LOG).write_text(log)
+        raise SpiceError(f"ngspice timed out after {timeout} s in {folder}\n{tail(log)}")
+    (folder / LOG).write_text(log)
+
+    errors = error_lines(log)
+    if process.returncode != 0:
+        detail = "\n".join(errors) or tail(log)
+        raise SpiceError(f"ngspice exited with {process.returncode} in {folder}\n{detail}")
+    if errors:
+        raise SpiceError(f"ngspice reported errors in {folder}\n" + "\n".join(errors))
+
+    found = parse_figures(log)
+    missing = [name for name in figures if name.lower() not in found]
+    if missing:
+        raise SpiceError(
+            f"figures not printed in {folder}: {', '.join(missing)}"
+            f" (printed: {', '.join(sorted(found)) or 'none'})"
+        )
+    return found

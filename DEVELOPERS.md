@@ -1,0 +1,51 @@
+# Working on epidom
+
+## Locked files
+
+The specification `signoff/epidom.limits.toml` and the pending list
+`signoff/pending` are locked in `../shared/lock`. Copy the specification from
+there, keeping the project's own pending list:
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+`signoff run` compares the project with the lock on every run (item lock), and
+`signoff lock` does the same on its own. The pending list may lose or narrow
+rows as parts are built, and may gain rows only when their reason starts with
+`tool:`. A row whose part is built and still misses its limit keeps its key
+and is reworded to the measured figure and corner. A row under which nothing
+fails must be removed.
+
+## Committed views
+
+The LEF files in `lef/` are written by `epidom/lef.py` from the built GDS. After
+a layout change, rebuild and refresh them with `make update`; the `[[rebuilt]]`
+entry of `signoff/epidom.toml` fails while the committed LEF differs from a
+fresh build. GDS, extracted netlists and simulation output stay in `build/`,
+which is not committed.
+
+## Faults
+
+Each planted fault is a patch in `tests/faults/` that starts with a line saying
+that it is a deliberate test bug, and has a `[[fault]]` entry in
+`signoff/epidom.toml`. `signoff run` applies every patch to a copy of the
+project, rebuilds it with the entry's `build` command and expects the named
+check to fail. The product itself has no switch that plants a fault.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| feedback_gate_cut_layout | the poly link from the DYN comb to the M1 gate is removed from the layout macro | lvs |
+| clock_data_swap_layout | the CLK and A0 labels are exchanged in the layout macro | lvs |
+
+## Simulation runs
+
+Every ngspice run goes through `epidom/spice.py`, in its own folder, with one
+thread and a fixed seed. A run fails on any error or warning line, a failed
+measurement, a missing figure or a time-out. Decks never force the time step
+through a small print step.
+
+## Tests
+
+`make test` runs pytest over `tests/`. Test inputs that the project writes go
+in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`, and GDS is
+built in a temporary folder, never committed. A test that needs a wrong kit
+name uses the made-up name nokit.

@@ -1,0 +1,50 @@
+# epidom
+
+epidom is a library of noise-immune domino gates for the IHP SG13G2 process.
+The cells use the 1.2 V sg13_lv devices and drop into sg13g2_stdcell rows
+(3.78 um high, 0.48 um CoreSite, rails and pins on Metal1). The core gate is
+the footed domino OR with footer feedback: while the evaluation stack pulls
+the dynamic node down, the voltage that builds up on the foot is passed to the
+keeper's gate and weakens the keeper, and with every input low the keeper
+stays fully on.
+
+## Cells
+
+| Cell | Function | Sites | Area (um2) | Area goal (um2) | Nearest kit gates | Kit area (um2) |
+|---|---|---|---|---|---|---|
+| epidom_or4_fb_1 | X = CLK & (A0 \| ... \| A3) | 17 | 30.845 | 29.03 | sg13g2_or4_1 | 14.52 |
+| epidom_or8_fb_1 | X = CLK & (A0 \| ... \| A7) | 21 | 38.102 | 36.29 | two sg13g2_nor4_1, sg13g2_nand2_1 | 29.03 |
+| epidom_or16_fb_1 | X = CLK & (A0 \| ... \| A15) | 29 | 52.618 | 54.43 | four sg13g2_nor4_1, sg13g2_nand4_1 | 54.43 |
+
+The areas are printed by `signoff run` (item lvs, figure CELL.area_um2). The
+OR16 meets its goal, and the OR4 and OR8 are one site over theirs, which stays
+open in `signoff/pending`. Ports are, in this order in every view: X, CLK, the
+data pins A0 upwards, VDD and VSS.
+
+Every data input must obey the domino rule: while CLK is high it is either
+steady or makes a single rising transition. Inputs may change freely while CLK
+is low.
+
+## Building
+
+Two commands build and check the library from a clean checkout:
+
+    make          # layouts, LEF, extraction, then signoff run signoff/epidom.toml
+    make test     # pytest
+
+The build needs the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout,
+ngspice, Python 3.11 with the `klayout` module, and the sign-off command
+`signoff`, which runs the kit's DRC deck, Magic and Netgen. Only a run whose
+last line is `SIGNOFF PASS` is signed off. Until every part of the plan is
+built, the run ends in `SIGNOFF OPEN` and prints the open items, which are
+listed with their reasons in `signoff/pending`.
+
+## Documents
+
+| File | Contents |
+|---|---|
+| doc/cells.rst | the footer-feedback gate, its devices and their sizes |
+| doc/layout.rst | cell frame, floorplan, tracks and the OR8 stick diagram |
+| doc/design_review.rst | the cases raised in the plan's reviews and what covers each |
+| doc/requirements.rst | rules that the characteriser and benches still to come must follow |
+| DEVELOPERS.md | locked files, pending rows, faults and committed views |

@@ -32,7 +32,7 @@ itself. Every terminal gets one contact row at a height chosen for its net,
 which leaves Metal1 free to run across the devices at the other heights. The
 kit's SG13_dev PCells are not used: they strap every terminal with Metal1 over
 its full width and mark it as a pin, so no horizontal Metal1 could pass over a
-device, and the OR8 did not fit in 22 sites when placed that way.
+device and every crossing would need a track of its own.
 
 Rows and tracks
 ---------------
@@ -42,7 +42,7 @@ Height (um) Row or track Use
 =========== ============ ==================================================
 0.40-0.69   pins         data inputs A0..An-1, one pad under each input gate
 0.52        bottom       DYN to the gates of M4, MON and M1 (poly comb)
-0.70-1.44   nmos         0.74 um devices, narrow ones at the bottom
+0.70-1.44   nmos         0.74 um devices, narrow ones at the top (keeper side) or bottom (footer side)
 0.95        FOOT row     F columns of the stack
 1.29        DYN row      D columns of the stack, FOOT on the footer side
 1.66        track 1      CLK to M5, CLKD to MFB, DYN to the MK drain

@@ -5,6 +5,8 @@ from pathlib import Path
 
 from epidom import spice
 
+import netlists
+
 REPO = Path(__file__).resolve().parents[1]
 FAN_IN = {"epidom_or8_fb_1": 8, "epidom_or16_fb_1": 16}
 
@@ -101,14 +103,7 @@ def pwl(*points):
 
 
 def check_ports(netlist, cell):
-    expected = ["X", "CLK"] + [f"A{index}" for index in range(FAN_IN[cell])] + ["VDD", "VSS"]
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            if words[2:] != expected:
-                raise ValueError(f"{cell} ports are {' '.join(words[2:])}, expected {' '.join(expected)}")
-            return
-    raise ValueError(f"no .subckt {cell} in {netlist}")
+    netlists.check_ports(netlist, cell, FAN_IN[cell])
 
 
 def header(title, cell, corner, netlist=None):

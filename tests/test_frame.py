@@ -5,6 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from netlists import subckt_ports
+
 REPO = Path(__file__).resolve().parent.parent
 MACRO = REPO / "layout" / "or_fb.rb"
 KLAYOUT = os.environ.get("KLAYOUT", "klayout")
@@ -231,26 +233,6 @@ def layer_problems(layout, cell):
             problems.append(f"Metal2 at {box.to_dtype(layout.dbu)} is not a vertical jumper")
     return problems
 
-
-def subckt_ports(path, name):
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word.lower() == "params:":
-                    break
-                ports.append(word)
-            if ports:
-                return ports
-    raise ValueError(f"no .subckt {name} with ports in {path}")
 
 
 # macro runs

@@ -8,6 +8,7 @@ from string import Template
 import pytest
 
 from epidom import spice
+from netlists import check_ports
 
 REPO = Path(__file__).resolve().parents[1]
 CELLS = {"epidom_or4_fb_1": 4, "epidom_or8_fb_1": 8, "epidom_or16_fb_1": 16}
@@ -29,21 +30,6 @@ STANDBY_FIGURES = ("standby_low",) + STANDBY_HIGH
 # such as the one M5 breaks draws microamperes, thousands of times more.
 STANDBY_RATIO = 2.0
 STANDBY_CEILING = 10e-9
-
-
-def subckt_ports(netlist, cell):
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise ValueError(f"no .subckt {cell} in {netlist}")
-
-
-def check_ports(netlist, cell, fan_in):
-    expected = ["X", "CLK"] + [f"A{index}" for index in range(fan_in)] + ["VDD", "VSS"]
-    ports = subckt_ports(netlist, cell)
-    if ports != expected:
-        raise ValueError(f"{cell} ports are {' '.join(ports)}, expected {' '.join(expected)}")
 
 
 def fill(bench, cell, corner, netlist, **pins):

@@ -1,0 +1,775 @@
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from epidom import liberty, measure, spice
+
+SLEWS = (0.0186e-9, 0.0966e-9, 0.174e-9, 0.3294e-9, 0.6408e-9, 1.263e-9, 2.5074e-9)
+LOADS = (1e-15, 23.4e-15, 39e-15, 64.8e-15, 108e-15, 180e-15, 300e-15)
+CONSTRAINT_SLEWS = (0.0186e-9, 0.51636e-9, 1.263e-9, 2.5074e-9)
+REFERENCE = (1, 1)
+
+# the kit's thresholds: 50% delay, 20% to 80% transition, so a full ramp is the index over 0.6
+RAMP_SHARE = 0.6
+
+# slot lengths after an edge's ramp, long enough for X to settle into any load of the grid
+SETTLE = 0.8e-9
+SETTLE_PER_FARAD = 14e-12 / 1e-15
+QUIET = 0.5e-9
+SETTLED_SHARE = 0.05
+
+# constraint searches scan a bracket three times, finest last
+SCAN_STEPS = (24, 12, 8)
+EVALUATION = 1.0e-9
+GLITCH_SHARE = 0.1
+
+SIMULATOR_OPTIONS = ".option klu method=gear reltol=1e-4 trtol=0.15"
+TIME_STEP = 10e-12
+MAX_STEP = 100e-12
+
+LIBRARY = {"tt": "epidom_tt_1p20V_25C", "ss": "epidom_ss_1p08V_125C"}
+WAVES = "waves.txt"
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    pins: tuple
+    netlist: Path
+    area: float
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    corner: str
+    kind: str
+    point: tuple = ()
+
+    @property
+    def label(self):
+        return "_".join([self.cell, self.corner, self.kind] + [str(index) for index in self.point])
+
+
+# netlist and views
+
+def subckt_ports(path, name):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the netlist of {name}: {error}") from error
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    break
+                ports.append(word)
+            return ports
+    raise CharacteriseError(f"{path} holds no .subckt {name}")
+
+
+def data_pins(ports, name):
+    pins = ports[2:-2]
+    expected = [f"A{index}" for index in range(len(pins))]
+    if ports[:2] != ["X", "CLK"] or ports[-2:] != ["VDD", "VSS"] or pins != expected or not pins:
+        raise CharacteriseError(f"{name} ports are {' '.join(ports)}, expected X CLK A0.. VDD VSS")
+    return tuple(pins)
+
+
+def lef_area(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the LEF for the area: {error}") from error
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.MULTILINE)
+    if not match:
+        raise CharacteriseError(f"{path} has no SIZE line")
+    return round(float(match.group(1)) * float(match.group(2)), 4)
+
+
+def load_cell(name, netlists, lefs):
+    netlist = Path(netlists) / f"{name}.spice"
+    if not netlist.is_file():
+        raise CharacteriseError(f"missing netlist {netlist}: run signoff extract first")
+    pins = data_pins(subckt_ports(netlist, name), name)
+    return Cell(name, pins, netlist.resolve(), lef_area(Path(lefs) / f"{name}.lef"))
+
+
+# deck text
+
+def header(title, cell, corner):
+    setting = spice.CORNERS[corner]
+    return f"""* {title}
+.lib cornerMOSlv.lib {setting.models}
+.include "{cell.netlist}"
+.temp {setting.temperature:g}
+{SIMULATOR_OPTIONS}
+
+vvdd vdd 0 {setting.vdd:g}
+vvss vss 0 0
+"""
+
+
+def instance(cell):
+    nodes = ["x", "clk"] + [pin.lower() for pin in cell.pins] + ["vdd", "vss"]
+    return f"xdut {' '.join(nodes)} {cell.name}"
+
+
+class Timeline:
+    """Piecewise-linear sources built edge by edge, with a measurement window per edge."""
+
+    def __init__(self, sources, vdd, start=QUIET, high=()):
+        self.vdd = vdd
+        self.level = {source: vdd if source in high else 0.0 for source in sources}
+        self.points = {source: [(0.0, self.level[source])] for source in sources}
+        self.now = start
+        self.windows = []
+        self.states = {}
+
+    def ramp(self, source, start, ramp, rising):
+        target = self.vdd if rising else 0.0
+        if self.level[source] == target:
+            raise CharacteriseError(f"{source} is already at {target:g} V at {start:.4g} s")
+        if start <= self.points[source][-1][0]:
+            raise CharacteriseError(f"{source} edge at {start:.4g} s does not follow its last point")
+        self.points[source].append((start, self.level[source]))
+        self.points[source].append((start + ramp, target))
+        self.level[source] = target
+        return start + ramp / 2
+
+    def window(self, label, start, stop, expect=None):
+        self.windows.append((label, start, stop, expect))
+
+    def edge(self, label, sources, rising, ramp, length, expect=None, state=None):
+        start = self.now
+        for source in sources:
+            self.ramp(source, start, ramp, rising)
+        self.now = start + ramp + length
+        self.window(label, start, self.now, expect)
+        self.states[label] = state
+        return start
+
+    @property
+    def stop(self):
+        last = max(points[-1][0] for points in self.points.values())
+        return max(self.now, last + QUIET)
+
+    def pwl_values(self, source):
+        return " ".join(f"{moment:.6e} {level:g}" for moment, level in self.points[source])
+
+    def pwl(self, source):
+        return f"v{source} {source} 0 pwl({self.pwl_values(source)})"
+
+
+def control(names, stop, extra=""):
+    columns = " ".join(names)
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+save {columns}
+tran {TIME_STEP:g} {stop:.6e} 0 {MAX_STEP:g}
+wrdata {WAVES} {columns}
+{extra}.endc
+.end
+"""
+
+
+def ramp_of(slew):
+    return slew / RAMP_SHARE
+
+
+def settle_time(load):
+    return SETTLE + SETTLE_PER_FARAD * load
+
+
+# arcs, energy and capacitance at one grid point
+
+def arcs_timeline(cell, vdd, slew, load, passive):
+    """Every data arc and every single-pin CLK arc in one run, with the data edges in precharge where passive."""
+    pins = [pin.lower() for pin in cell.pins]
+    timeline = Timeline(["clk"] + pins, vdd)
+    ramp = ramp_of(slew)
+    long = settle_time(load)
+
+    timeline.edge("clock_rise_idle", ["clk"], True, ramp, QUIET, "low", "evaluate_low")
+    timeline.edge("clock_fall_idle", ["clk"], False, ramp, QUIET, "low", "precharge_low")
+    for pin in pins:
+        timeline.edge(f"clock_rise_idle_{pin}", ["clk"], True, ramp, QUIET, "low", "evaluate_low")
+        timeline.edge(f"data_{pin}", [pin], True, ramp, long, "high", "evaluate_one")
+        timeline.edge(f"fall_{pin}", ["clk"], False, ramp, long, "low", "precharge_one")
+        timeline.edge(f"rise_{pin}", ["clk"], True, ramp, long, "high", "evaluate_one")
+        timeline.edge(f"fall_again_{pin}", ["clk"], False, ramp, long, "low", "precharge_one")
+        timeline.edge(f"data_fall_again_{pin}", [pin], False, ramp, QUIET, "low", "precharge_low")
+    timeline.edge("data_rise_all", pins, True, ramp, QUIET, "low", "precharge_all")
+    timeline.edge("rise_all", ["clk"], True, ramp, long, "high", "evaluate_all")
+    timeline.edge("fall_all", ["clk"], False, ramp, long, "low", "precharge_all")
+    timeline.edge("data_fall_all", pins, False, ramp, QUIET, "low", "precharge_low")
+
+    # data edges in precharge come last, so that they leave the arcs' history alone, and after one
+    # pair that is not measured, so that the first pin sees the same foot charge as the others
+    if passive:
+        timeline.edge("data_rise_settle", pins[:1], True, ramp, QUIET, "low", "precharge_one")
+        timeline.edge("data_fall_settle", pins[:1], False, ramp, QUIET, "low", "precharge_low")
+        for pin in pins:
+            timeline.edge(f"data_rise_{pin}", [pin], True, ramp, QUIET, "low", "precharge_one")
+            timeline.edge(f"data_fall_{pin}", [pin], False, ramp, QUIET, "low", "precharge_low")
+    return timeline
+
+
+def arcs_deck(cell, corner, slew, load, passive=True):
+    vdd = spice.CORNERS[corner].vdd
+    timeline = arcs_timeline(cell, vdd, slew, load, passive)
+    sources = ["clk"] + [pin.lower() for pin in cell.pins]
+    lines = [header(f"{cell.name} arcs at {corner}, slew {slew * 1e12:.1f} ps, load {load * 1e15:.1f} fF", cell, corner)]
+    lines += [timeline.pwl(source) for source in sources]
+    lines.append(instance(cell))
+    lines.append(f"cload x 0 {load:.6e}")
+    names = ["v(x)"] + [f"v({source})" for source in sources] + ["i(vvdd)"] + [f"i(v{source})" for source in sources]
+    lines.append(control(names, timeline.stop + QUIET))
+    return "\n".join(lines), timeline, names
+
+
+def check_settled(waves, timeline, vdd):
+    x = waves["v(x)"]
+    for label, _, stop, expect in timeline.windows:
+        level = x.at(stop)
+        target = vdd if expect == "high" else 0.0
+        if abs(level - target) > SETTLED_SHARE * vdd:
+            raise CharacteriseError(f"X is at {level:.3f} V at the end of {label}, not settled {expect}")
+
+
+def energy(waves, vdd, start, stop, load_charged, load, leakage):
+    """Supply energy over the window, less the leakage of the state it ends in and the load's CV2 where X rose."""
+    drawn = -vdd * measure.integral(waves["i(vvdd)"], start, stop)
+    return drawn - leakage * (stop - start) - (load * vdd * vdd if load_charged else 0.0)
+
+
+def charge(waves, source, start, stop, rising):
+    flowing = measure.integral(waves[f"i(v{source})"], start, stop)
+    return -flowing if rising else flowing
+
+
+def measure_arcs(waves, timeline, cell, vdd, load, leakage):
+    """Delays, transitions, energies and pin charges; leakage maps each state to its power."""
+    check_settled(waves, timeline, vdd)
+    windows = {label: (start, stop) for label, start, stop, _ in timeline.windows}
+    x, clk = waves["v(x)"], waves["v(clk)"]
+    result = {"rise": {}, "fall": {}, "data": {}, "pin": {}}
+
+    def timing(source, rising_in, rising_out, label):
+        start, stop = windows[label]
+        return (
+            measure.delay(source, x, vdd, rising_in, rising_out, start, stop),
+            measure.transition(x, vdd, rising_out, start, stop),
+            energy(waves, vdd, start, stop, rising_out, load, leakage[timeline.states[label]]),
+        )
+
+    for pin in (name.lower() for name in cell.pins):
+        result["data"][pin] = timing(waves[f"v({pin})"], True, True, f"data_{pin}")
+        result["rise"][pin] = timing(clk, True, True, f"rise_{pin}")
+        result["fall"][pin] = timing(clk, False, False, f"fall_{pin}")
+        result["fall"][f"{pin}_again"] = timing(clk, False, False, f"fall_again_{pin}")
+    result["rise"]["all"] = timing(clk, True, True, "rise_all")
+    result["fall"]["all"] = timing(clk, False, False, "fall_all")
+
+    def passive(source, label, rising):
+        start, stop = windows[label]
+        drawn = energy(waves, vdd, start, stop, False, 0.0, leakage[timeline.states[label]])
+        return charge(waves, source, start, stop, rising) / vdd, drawn
+
+    result["pin"]["clk"] = {
+        "rise": passive("clk", "clock_rise_idle", True),
+        "fall": passive("clk", "clock_fall_idle", False),
+    }
+    for pin in (name.lower() for name in cell.pins):
+        if f"data_rise_{pin}" not in windows:
+            continue
+        result["pin"][pin] = {
+            "rise": passive(pin, f"data_rise_{pin}", True),
+            "fall": passive(pin, f"data_fall_{pin}", False),
+            "rise_evaluating": passive(pin, f"data_{pin}", True),
+        }
+    return result
+
+
+# leakage per state, drawn from every source, inputs held high included
+
+def leakage_states(cell):
+    pins = [pin.lower() for pin in cell.pins]
+    return {
+        "precharge_low": ({"clk": 0}, {}),
+        "precharge_one": ({"clk": 0}, {pins[0]: 1}),
+        "precharge_all": ({"clk": 0}, {pin: 1 for pin in pins}),
+        "evaluate_low": ({"clk": 1}, {}),
+        "evaluate_one": ({"clk": 1}, {pins[0]: 1}),
+        "evaluate_all": ({"clk": 1}, {pin: 1 for pin in pins}),
+    }
+
+
+def leakage_deck(cell, corner):
+    vdd = spice.CORNERS[corner].vdd
+    pins = ["clk"] + [pin.lower() for pin in cell.pins]
+    lines = [header(f"{cell.name} leakage at {corner}", cell, corner)]
+    lines += [f"v{pin} {pin} 0 0" for pin in pins]
+    lines.append(instance(cell))
+    lines.append(f".nodeset v(xdut.dyn)={vdd:g}")
+    lines.append(".control")
+    for state, (clock, data) in leakage_states(cell).items():
+        levels = {**{pin: 0 for pin in pins}, **clock, **data}
+        for pin in pins:
+            lines.append(f"alter v{pin} dc = {levels[pin] * vdd:g}")
+        lines.append("op")
+        drawn = " ".join(f"- v({pin}) * i(v{pin})" for pin in pins)
+        lines.append(f"let leak_{state} = -i(vvdd) * {vdd:g} {drawn}")
+        lines.append(f"let level_{state} = v(x)")
+        lines.append(f"print leak_{state} level_{state}")
+        lines.append("destroy all")
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def run_leakage(cell, corner, folder):
+    vdd = spice.CORNERS[corner].vdd
+    names = []
+    for state in leakage_states(cell):
+        names += [f"leak_{state}", f"level_{state}"]
+    figures = spice.run(leakage_deck(cell, corner), folder, names)
+    result = {}
+    for state, (clock, data) in leakage_states(cell).items():
+        expect = vdd if clock["clk"] and data else 0.0
+        level = figures[f"level_{state}"]
+        if abs(level - expect) > SETTLED_SHARE * vdd:
+            raise CharacteriseError(f"{cell.name} at {corner}: X is {level:.3f} V in leakage state {state}")
+        power = figures[f"leak_{state}"]
+        if power <= 0:
+            raise CharacteriseError(f"{cell.name} at {corner}: leakage in state {state} is {power:g} W")
+        result[state] = power
+    return result
+
+
+# constraint scans
+
+def scan(trials, values, label):
+    """Bracket the last failing value of one scan, which must start failing and end passing.
+
+    The search keeps every value above the bracket passing, so a narrow failing band inside the passing
+    side moves the result up rather than being stepped over within one scan.
+    """
+    verdicts = [trials[value] for value in values]
+    if verdicts[0] or not verdicts[-1]:
+        raise CharacteriseError(f"{label}: the scan from {values[0]:.4g} to {values[-1]:.4g} s does not go from fail to pass")
+    last_fail = len(verdicts) - 1 - verdicts[::-1].index(False)
+    return values[last_fail], values[last_fail + 1]
+
+
+def search(run_pass, low, high, label):
+    """Scan [low, high] once per entry of SCAN_STEPS, each within the last bracket; return the least value above every failure."""
+    for number, steps in enumerate(SCAN_STEPS):
+        values = [low + (high - low) * step / steps for step in range(steps + 1)]
+        trials = run_pass(values, number)
+        low, high = scan(trials, values, label)
+    return high
+
+
+def settles(waves, vdd, start, stop):
+    """X stays under 10% and DYN over 90% of VDD through an evaluation with every input low."""
+    x_high = measure.extreme(waves["v(x)"], start, stop, highest=True)
+    dyn_low = measure.extreme(waves["v(xdut.dyn)"], start, stop, highest=False)
+    return x_high < GLITCH_SHARE * vdd and dyn_low > (1 - GLITCH_SHARE) * vdd
+
+
+def stays_low(waves, vdd, start, stop):
+    """X stays under 10% of VDD; DYN is left out because the data fall at the setup already takes it to its 90% bound."""
+    return measure.extreme(waves["v(x)"], start, stop, highest=True) < GLITCH_SHARE * vdd
+
+
+def evaluates(waves, vdd, start, stop):
+    """X reaches 90% of VDD before CLK falls."""
+    return measure.extreme(waves["v(x)"], start, stop, highest=True) > (1 - GLITCH_SHARE) * vdd
+
+
+def setup_cycle(cell, vdd, data_slew, clock_slew, lead):
+    """Every pin high from the operating point falls lead before CLK rises (50% to 50%)."""
+    pins = [pin.lower() for pin in cell.pins]
+    timeline = Timeline(["clk"] + pins, vdd, high=pins)
+    data_ramp, clock_ramp = ramp_of(data_slew), ramp_of(clock_slew)
+    clock_middle = timeline.now + max(data_ramp / 2 + lead, clock_ramp / 2)
+    data_start = clock_middle - lead - data_ramp / 2
+    for pin in pins:
+        timeline.ramp(pin, data_start, data_ramp, False)
+    clock_start = timeline.ramp("clk", clock_middle - clock_ramp / 2, clock_ramp, True) - clock_ramp / 2
+    stop = max(clock_start + clock_ramp, data_start + data_ramp) + EVALUATION
+    timeline.window("judged", clock_start, stop, "settles")
+    timeline.now = stop
+    return timeline, True
+
+
+def low_width_cycle(cell, vdd, clock_slew, setup, width):
+    """From evaluation with every pin high, CLK is low for the width while the pins fall as late as setup allows."""
+    pins = [pin.lower() for pin in cell.pins]
+    timeline = Timeline(["clk"] + pins, vdd, high=["clk"] + pins)
+    ramp = ramp_of(clock_slew)
+    fall_middle = timeline.ramp("clk", timeline.now, ramp, False)
+    rise_middle = fall_middle + width
+    data_middle = min(rise_middle - ramp / 2, rise_middle - setup)
+    if width <= ramp or data_middle < fall_middle:
+        return timeline, False
+    for pin in pins:
+        timeline.ramp(pin, data_middle - ramp / 2, ramp, False)
+    timeline.ramp("clk", rise_middle - ramp / 2, ramp, True)
+    stop = rise_middle + ramp / 2 + EVALUATION
+    timeline.window("judged", rise_middle - ramp / 2, stop, "stays_low")
+    timeline.now = stop
+    return timeline, True
+
+
+def high_width_cycle(cell, vdd, clock_slew, pin, width):
+    """CLK is high for the width with one pin high from the operating point."""
+    pin = pin.lower()
+    timeline = Timeline(["clk", pin], vdd, high=[pin])
+    ramp = ramp_of(clock_slew)
+    if width <= ramp:
+        return timeline, False
+    rise_middle = timeline.ramp("clk", timeline.now, ramp, True)
+    fall_middle = timeline.ramp("clk", rise_middle + width - ramp / 2, ramp, False)
+    timeline.window("judged", rise_middle - ramp / 2, fall_middle, "evaluates")
+    timeline.now = fall_middle + ramp / 2 + EVALUATION
+    return timeline, True
+
+
+def scan_deck(cell, corner, cycles, title):
+    """One transient per cycle in one ngspice process, each from its own operating point."""
+    sources = ["clk"] + [pin.lower() for pin in cell.pins]
+    names = ["v(x)", "v(xdut.dyn)", "v(clk)"]
+    columns = " ".join(names)
+    lines = [header(f"{cell.name} {title} at {corner}", cell, corner)]
+    first = cycles[0]
+    for source in sources:
+        lines.append(first.pwl(source) if source in first.points else f"v{source} {source} 0 pwl(0 0 1 0)")
+    lines.append(instance(cell))
+    lines.append(f"cload x 0 {LOADS[0]:.6e}")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {columns}"]
+    for index, timeline in enumerate(cycles):
+        for source in sources:
+            if source in timeline.points:
+                lines.append(f"alter @v{source}[pwl] = [ {timeline.pwl_values(source)} ]")
+        lines.append(f"tran {TIME_STEP:g} {timeline.stop + QUIET:.6e} 0 {MAX_STEP:g}")
+        lines.append(f"wrdata {index}.{WAVES} {columns}")
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+def scan_verdicts(folder, cell, corner, cycles, title):
+    vdd = spice.CORNERS[corner].vdd
+    judges = {"settles": settles, "stays_low": stays_low, "evaluates": evaluates}
+    runnable = [timeline for timeline, feasible in cycles if feasible]
+    verdicts = []
+    if runnable:
+        deck, names = scan_deck(cell, corner, runnable, title)
+        spice.run(deck, folder)
+    index = 0
+    for timeline, feasible in cycles:
+        if not feasible:
+            verdicts.append(False)
+            continue
+        waves = measure.read_columns(Path(folder) / f"{index}.{WAVES}", names)
+        index += 1
+        (_, start, stop, kind), = timeline.windows
+        verdicts.append(judges[kind](waves, vdd, start, stop))
+    return verdicts
+
+
+def run_search(cell, corner, low, high, cycle, title, folder):
+    def run_pass(values, number):
+        cycles = [cycle(value) for value in values]
+        verdicts = scan_verdicts(Path(folder) / f"pass{number}", cell, corner, cycles, f"{title} pass {number}")
+        return dict(zip(values, verdicts))
+
+    return search(run_pass, low, high, f"{cell.name} {corner} {title}")
+
+
+def run_setup(cell, corner, data_slew, clock_slew, folder):
+    vdd = spice.CORNERS[corner].vdd
+    data_ramp, clock_ramp = ramp_of(data_slew), ramp_of(clock_slew)
+    low = -(clock_ramp / 2 + 0.1e-9)
+    high = data_ramp / 2 + clock_ramp / 2 + 0.3e-9
+    cycle = lambda lead: setup_cycle(cell, vdd, data_slew, clock_slew, lead)
+    return run_search(cell, corner, low, high, cycle, "setup", folder)
+
+
+def run_low_width(cell, corner, clock_slew, setup, folder):
+    vdd = spice.CORNERS[corner].vdd
+    ramp = ramp_of(clock_slew)
+    low, high = ramp / 2, ramp + max(setup, 0.0) + 3e-9
+    cycle = lambda width: low_width_cycle(cell, vdd, clock_slew, setup, width)
+    return run_search(cell, corner, low, high, cycle, "CLK low width", folder)
+
+
+def run_high_width(cell, corner, clock_slew, pin, folder):
+    vdd = spice.CORNERS[corner].vdd
+    ramp = ramp_of(clock_slew)
+    low, high = ramp / 2, ramp + 3e-9
+    cycle = lambda width: high_width_cycle(cell, vdd, clock_slew, pin, width)
+    return run_search(cell, corner, low, high, cycle, "CLK high width", folder)
+
+
+# jobs and the pool
+
+def leakage_jobs(cells, corners):
+    return [Job(cell.name, corner, "leakage") for corner in corners for cell in cells]
+
+
+def first_jobs(cells, corners):
+    jobs = []
+    for corner in corners:
+        for cell in cells:
+            for data in range(len(CONSTRAINT_SLEWS)):
+                for clock in range(len(CONSTRAINT_SLEWS)):
+                    jobs.append(Job(cell.name, corner, "setup", (data, clock)))
+            for slew in range(len(SLEWS)):
+                for load in range(len(LOADS)):
+                    jobs.append(Job(cell.name, corner, "arcs", (slew, load)))
+    return jobs
+
+
+def second_jobs(cells, corners):
+    jobs = []
+    for corner in corners:
+        for cell in cells:
+            for clock in range(len(CONSTRAINT_SLEWS)):
+                jobs.append(Job(cell.name, corner, "low_width", (clock,)))
+                jobs.append(Job(cell.name, corner, "high_width", (clock,)))
+    return jobs
+
+
+def cost(job, cells):
+    """Rough run time, so that the pool starts the longest runs first."""
+    slews = {"arcs": SLEWS, "setup": CONSTRAINT_SLEWS, "low_width": CONSTRAINT_SLEWS, "high_width": CONSTRAINT_SLEWS}
+    slew = slews[job.kind][job.point[0]] if job.kind in slews else 0.0
+    pins = len(cells[job.cell].pins) if job.cell in cells else 0
+    return (pins, slew, job.label)
+
+
+def run_job(job, cells, work, results):
+    cell = cells[job.cell]
+    folder = Path(work) / job.corner / job.cell / job.label
+    vdd = spice.CORNERS[job.corner].vdd
+    if job.kind == "arcs":
+        slew, load = SLEWS[job.point[0]], LOADS[job.point[1]]
+        passive = job.point[1] == 0 or job.point == REFERENCE
+        deck, timeline, names = arcs_deck(cell, job.corner, slew, load, passive)
+        spice.run(deck, folder)
+        waves = measure.read_columns(folder / WAVES, names)
+        return measure_arcs(waves, timeline, cell, vdd, load, result(results, Job(job.cell, job.corner, "leakage")))
+    if job.kind == "leakage":
+        return run_leakage(cell, job.corner, folder)
+    if job.kind == "setup":
+        data, clock = job.point
+        return run_setup(cell, job.corner, CONSTRAINT_SLEWS[data], CONSTRAINT_SLEWS[clock], folder)
+    if job.kind == "low_width":
+        clock = job.point[0]
+        setup = result(results, Job(job.cell, job.corner, "setup", (clock, clock)))
+        return run_low_width(cell, job.corner, CONSTRAINT_SLEWS[clock], setup, folder)
+    if job.kind == "high_width":
+        pin = slowest_pin(results, job.cell, job.corner)
+        return run_high_width(cell, job.corner, CONSTRAINT_SLEWS[job.point[0]], pin, folder)
+    raise CharacteriseError(f"unknown job kind {job.kind}")
+
+
+def slowest_pin(results, cell, corner):
+    arcs = result(results, Job(cell, corner, "arcs", REFERENCE))
+    singles = {pin: value for pin, value in arcs["rise"].items() if pin != "all"}
+    return measure.slowest(singles)[0]
+
+
+def run_pool(jobs, cells, work, results, workers, log=None):
+    log = log or (lambda text: print(text, flush=True))
+    ordered = sorted(jobs, key=lambda job: cost(job, cells), reverse=True)
+    done = 0
+    began = time.monotonic()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(timed, run_job, job, cells, work, results): job for job in ordered}
+        pending = set(futures)
+        while pending:
+            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in sorted(finished, key=lambda item: futures[item].label):
+                job = futures[future]
+                error = future.exception()
+                if error is not None:
+                    for other in pending:
+                        other.cancel()
+                    raise CharacteriseError(f"{job.label}: {error}") from error
+                value, seconds = future.result()
+                results[job] = value
+                done += 1
+                log(f"[{done}/{len(jobs)}] {job.label} {seconds:.1f} s ({time.monotonic() - began:.0f} s)")
+    return results
+
+
+def timed(function, *arguments):
+    began = time.monotonic()
+    value = function(*arguments)
+    return value, time.monotonic() - began
+
+
+# tables
+
+def result(results, job):
+    if job not in results:
+        raise CharacteriseError(f"no result for {job.label}")
+    return results[job]
+
+
+def grid(results, cell, corner, pick):
+    return [[pick(result(results, Job(cell, corner, "arcs", (slew, load)))) for load in range(len(LOADS))] for slew in range(len(SLEWS))]
+
+
+def worst_delay(cases):
+    return measure.slowest(cases)[1]
+
+
+def costliest(cases):
+    return max(value[2] for value in cases.values())
+
+
+def cell_tables(cell, corner, results):
+    name = cell.name
+    pins = [pin.lower() for pin in cell.pins]
+    clock = {
+        "cell_rise": grid(results, name, corner, lambda arcs: worst_delay(arcs["rise"])[0]),
+        "rise_transition": grid(results, name, corner, lambda arcs: worst_delay(arcs["rise"])[1]),
+        "rise_power": grid(results, name, corner, lambda arcs: costliest(arcs["rise"])),
+        "cell_fall": grid(results, name, corner, lambda arcs: worst_delay(arcs["fall"])[0]),
+        "fall_transition": grid(results, name, corner, lambda arcs: worst_delay(arcs["fall"])[1]),
+        "fall_power": grid(results, name, corner, lambda arcs: costliest(arcs["fall"])),
+    }
+    data = {}
+    for pin, key in zip(cell.pins, pins):
+        data[pin] = {
+            "cell_rise": grid(results, name, corner, lambda arcs: arcs["data"][key][0]),
+            "rise_transition": grid(results, name, corner, lambda arcs: arcs["data"][key][1]),
+            "rise_power": grid(results, name, corner, lambda arcs: arcs["data"][key][2]),
+        }
+
+    reference = result(results, Job(name, corner, "arcs", REFERENCE))["pin"]
+    passive = [result(results, Job(name, corner, "arcs", (slew, 0)))["pin"] for slew in range(len(SLEWS))]
+    widths = range(len(CONSTRAINT_SLEWS))
+    clock_pin = {
+        "rise": reference["clk"]["rise"][0],
+        "fall": reference["clk"]["fall"][0],
+        "rise_power": [point["clk"]["rise"][1] for point in passive],
+        "fall_power": [point["clk"]["fall"][1] for point in passive],
+        "high_width": [result(results, Job(name, corner, "high_width", (index,))) for index in widths],
+        "low_width": [result(results, Job(name, corner, "low_width", (index,))) for index in widths],
+    }
+    setup = [[result(results, Job(name, corner, "setup", (data_index, clock_index))) for clock_index in widths] for data_index in widths]
+    hold = [[0.0 for _ in widths] for _ in widths]
+    data_pins = {}
+    for pin, key in zip(cell.pins, pins):
+        data_pins[pin] = {
+            "rise": max(reference[key]["rise"][0], reference[key]["rise_evaluating"][0]),
+            "fall": reference[key]["fall"][0],
+            "rise_power": [point[key]["rise"][1] for point in passive],
+            "fall_power": [point[key]["fall"][1] for point in passive],
+            "setup": setup,
+            "hold": hold,
+        }
+
+    states = result(results, Job(name, corner, "leakage"))
+    low = "&".join(f"!{pin}" for pin in cell.pins)
+    high = "(" + "|".join(cell.pins) + ")"
+    leakage = {
+        f"!CLK&{low}": states["precharge_low"],
+        f"!CLK&{high}": (states["precharge_one"] + states["precharge_all"]) / 2,
+        f"CLK&{low}": states["evaluate_low"],
+        f"CLK&{high}": (states["evaluate_one"] + states["evaluate_all"]) / 2,
+    }
+    return {
+        "name": name,
+        "pins": list(cell.pins),
+        "area": cell.area,
+        "leakage": leakage,
+        "clock": clock,
+        "data": data,
+        "clock_pin": clock_pin,
+        "data_pins": data_pins,
+    }
+
+
+def reference_delays(tables):
+    slew, load = REFERENCE
+    return {
+        "clk_rise": tables["clock"]["cell_rise"][slew][load],
+        "clk_fall": tables["clock"]["cell_fall"][slew][load],
+        "a0_rise": tables["data"]["A0"]["cell_rise"][slew][load],
+    }
+
+
+# command line
+
+def corner_of(name):
+    setting = spice.CORNERS[name]
+    return liberty.Corner(LIBRARY[name], setting.vdd, setting.temperature)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m epidom.characterise")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corners", nargs="+", default=sorted(LIBRARY), choices=sorted(LIBRARY))
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--lef", default="lef")
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    arguments = parser.parse_args(argv)
+    if arguments.workers < 1:
+        parser.error("--workers must be at least 1")
+
+    began = time.monotonic()
+    try:
+        cells = {name: load_cell(name, arguments.netlists, arguments.lef) for name in arguments.cells}
+        results = {}
+        run_pool(leakage_jobs(cells.values(), arguments.corners), cells, arguments.work, results, arguments.workers)
+        run_pool(first_jobs(cells.values(), arguments.corners), cells, arguments.work, results, arguments.workers)
+        run_pool(second_jobs(cells.values(), arguments.corners), cells, arguments.work, results, arguments.workers)
+        Path(arguments.out).mkdir(parents=True, exist_ok=True)
+        for corner in arguments.corners:
+            tables = [cell_tables(cells[name], corner, results) for name in arguments.cells]
+            path = Path(arguments.out) / f"{LIBRARY[corner]}.lib"
+            path.write_text(liberty.library(corner_of(corner), tables))
+            print(f"wrote {path}")
+            for table in tables:
+                delays = reference_delays(table)
+                print(f"{corner} {table['name']}: " + ", ".join(f"{key} {value * 1e12:.1f} ps" for key, value in delays.items()))
+    except (CharacteriseError, measure.MeasureError, spice.SpiceError, liberty.LibertyError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    runs = sum(1 if job.kind in ("arcs", "leakage") else len(SCAN_STEPS) for job in results)
+    print(
+        f"characterised {len(arguments.cells)} cells at {len(arguments.corners)} corners in"
+        f" {time.monotonic() - began:.0f} s, {runs} ngspice runs on {arguments.workers} workers"
+    )
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

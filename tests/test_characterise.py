@@ -1,0 +1,507 @@
+import math
+import shutil
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import pytest
+
+from epidom import characterise, liberty, measure, spice
+from epidom.characterise import CharacteriseError, Job
+
+REPO = Path(__file__).resolve().parent.parent
+CASES = REPO / "tests" / "cases"
+EXTRACTED = REPO / "build" / "extracted"
+VDD = spice.CORNERS["tt"].vdd
+
+TEST_CELL = "characterise_or2"
+REAL_CELL = "epidom_or4_fb_1"
+
+SLEW_COUNT = len(characterise.SLEWS)
+LOAD_COUNT = len(characterise.LOADS)
+WIDTH_COUNT = len(characterise.CONSTRAINT_SLEWS)
+
+
+# constraint scans
+
+LOW, HIGH = 0.0, 1.0
+FINEST = (HIGH - LOW) / math.prod(characterise.SCAN_STEPS)
+
+
+def fake_pass(edge, failing=None, passing=None):
+    calls = []
+
+    def passes(value):
+        if failing and failing[0] <= value <= failing[1]:
+            return False
+        if passing and passing[0] <= value <= passing[1]:
+            return True
+        return value >= edge
+
+    def run_pass(values, number):
+        calls.append((number, len(values)))
+        return {value: passes(value) for value in values}
+
+    return run_pass, calls
+
+
+def test_scan_brackets_last_failure():
+    values = [0.0, 0.25, 0.5, 0.75, 1.0]
+    assert characterise.scan(dict(zip(values, [False, False, True, True, True])), values, "scan") == (0.25, 0.5)
+    assert characterise.scan(dict(zip(values, [False, True, True, True, True])), values, "scan") == (0.0, 0.25)
+    assert characterise.scan(dict(zip(values, [False, False, False, False, True])), values, "scan") == (0.75, 1.0)
+
+
+def test_scan_moves_above_failing_band():
+    values = [0.0, 0.25, 0.5, 0.75, 1.0]
+    assert characterise.scan(dict(zip(values, [False, True, False, True, True])), values, "scan") == (0.5, 0.75)
+    assert characterise.scan(dict(zip(values, [False, False, True, False, True])), values, "scan") == (0.75, 1.0)
+
+
+@pytest.mark.parametrize("verdicts", [[True, False, True], [False, True, False], [True, True, True], [False, False, False]],
+                         ids=["starts_passing", "ends_failing", "all_passing", "all_failing"])
+def test_scan_without_fail_to_pass_raises(verdicts):
+    values = [0.0, 0.5, 1.0]
+    with pytest.raises(CharacteriseError, match="scan: the scan from 0 to 1 s does not go from fail to pass"):
+        characterise.scan(dict(zip(values, verdicts)), values, "scan")
+
+
+@pytest.mark.parametrize("edge", [LOW + 1e-6, 0.37, HIGH - 1e-6], ids=["near_low", "middle", "near_high"])
+def test_search_finds_edge(edge):
+    run_pass, calls = fake_pass(edge)
+    result = characterise.search(run_pass, LOW, HIGH, "search")
+    assert edge <= result <= edge + FINEST * (1 + 1e-9)
+    assert calls == [(number, steps + 1) for number, steps in enumerate(characterise.SCAN_STEPS)]
+
+
+@pytest.mark.parametrize("edge", [LOW, LOW - 0.1, HIGH + 1e-6, HIGH + 0.1],
+                         ids=["passes_at_low", "passes_below_low", "fails_at_high", "fails_above_high"])
+def test_search_without_bracket_raises(edge):
+    run_pass, _ = fake_pass(edge)
+    with pytest.raises(CharacteriseError, match="search: the scan"):
+        characterise.search(run_pass, LOW, HIGH, "search")
+
+
+@pytest.mark.parametrize("band", [(0.25, 0.35), (0.8, 0.9)], ids=["near_edge", "near_high"])
+def test_search_moves_above_failing_band(band):
+    run_pass, _ = fake_pass(0.2, failing=band)
+    result = characterise.search(run_pass, LOW, HIGH, "search")
+    assert band[1] < result <= band[1] + FINEST * (1 + 1e-9)
+
+
+def test_search_ignores_passing_band_below_edge():
+    run_pass, _ = fake_pass(0.6, passing=(0.1, 0.2))
+    result = characterise.search(run_pass, LOW, HIGH, "search")
+    assert 0.6 <= result <= 0.6 + FINEST * (1 + 1e-9)
+
+
+# netlist and LEF
+
+def test_subckt_ports_with_continuation():
+    ports = characterise.subckt_ports(CASES / f"{TEST_CELL}.spice", TEST_CELL)
+    assert ports == ["X", "CLK", "A0", "A1", "VDD", "VSS"]
+    assert characterise.data_pins(ports, TEST_CELL) == ("A0", "A1")
+
+
+def test_subckt_ports_missing_netlist_raises(tmp_path):
+    with pytest.raises(CharacteriseError, match="cannot read the netlist"):
+        characterise.subckt_ports(tmp_path / f"{TEST_CELL}.spice", TEST_CELL)
+
+
+def test_subckt_ports_missing_subckt_raises():
+    with pytest.raises(CharacteriseError, match="holds no .subckt characterise_or4"):
+        characterise.subckt_ports(CASES / f"{TEST_CELL}.spice", "characterise_or4")
+
+
+@pytest.mark.parametrize("ports", [
+    ["CLK", "X", "A0", "A1", "VDD", "VSS"],
+    ["X", "CLK", "A1", "A0", "VDD", "VSS"],
+    ["X", "CLK", "A0", "A1", "VSS", "VDD"],
+    ["X", "CLK", "A0", "A2", "VDD", "VSS"],
+    ["X", "CLK", "VDD", "VSS"],
+    ["X", "CLK", "A0", "A1", "VDD"],
+])
+def test_data_pins_wrong_order_raises(ports):
+    with pytest.raises(CharacteriseError, match="expected X CLK A0.. VDD VSS"):
+        characterise.data_pins(ports, TEST_CELL)
+
+
+def test_lef_area():
+    assert characterise.lef_area(CASES / f"{TEST_CELL}.lef") == pytest.approx(9.072)
+
+
+def test_load_cell():
+    cell = characterise.load_cell(TEST_CELL, CASES, CASES)
+    assert cell == characterise.Cell(TEST_CELL, ("A0", "A1"), (CASES / f"{TEST_CELL}.spice").resolve(), 9.072)
+
+
+def test_load_cell_missing_netlist_raises():
+    with pytest.raises(CharacteriseError, match="missing netlist .*characterise_absent.spice"):
+        characterise.load_cell("characterise_absent", CASES, CASES)
+
+
+def test_load_cell_wrong_port_order_raises():
+    with pytest.raises(CharacteriseError, match="characterise_swapped ports are CLK X A0 A1 VDD VSS"):
+        characterise.load_cell("characterise_swapped", CASES, CASES)
+
+
+def test_load_cell_missing_lef_raises(tmp_path):
+    with pytest.raises(CharacteriseError, match="cannot read the LEF"):
+        characterise.load_cell(TEST_CELL, CASES, tmp_path)
+
+
+def test_load_cell_lef_without_size_raises(tmp_path):
+    shutil.copy(CASES / "characterise_nosize.lef", tmp_path / f"{TEST_CELL}.lef")
+    with pytest.raises(CharacteriseError, match="has no SIZE line"):
+        characterise.load_cell(TEST_CELL, CASES, tmp_path)
+
+
+# timeline
+
+RAMP = 0.1e-9
+
+
+def test_timeline_edge_and_window():
+    timeline = characterise.Timeline(["clk", "a0"], VDD, high=["a0"])
+    assert timeline.edge("rise", ["clk"], True, RAMP, 0.4e-9, "high") == characterise.QUIET
+    assert timeline.edge("fall", ["clk", "a0"], False, RAMP, 0.5e-9, "low") == pytest.approx(1.0e-9)
+    assert timeline.pwl("clk") == (
+        "vclk clk 0 pwl(0.000000e+00 0 5.000000e-10 0 6.000000e-10 1.2 1.000000e-09 1.2 1.100000e-09 0)"
+    )
+    assert timeline.pwl("a0") == "va0 a0 0 pwl(0.000000e+00 1.2 1.000000e-09 1.2 1.100000e-09 0)"
+    assert [(label, expect) for label, _, _, expect in timeline.windows] == [("rise", "high"), ("fall", "low")]
+    assert timeline.windows[1][1] == pytest.approx(1.0e-9)
+    assert timeline.windows[1][2] == pytest.approx(1.6e-9)
+    assert timeline.stop == pytest.approx(1.6e-9)
+
+
+def test_timeline_edge_to_present_level_raises():
+    timeline = characterise.Timeline(["clk", "a0"], VDD, high=["a0"])
+    with pytest.raises(CharacteriseError, match="clk is already at 0 V"):
+        timeline.ramp("clk", 1e-9, RAMP, False)
+    with pytest.raises(CharacteriseError, match="a0 is already at 1.2 V"):
+        timeline.ramp("a0", 1e-9, RAMP, True)
+    with pytest.raises(CharacteriseError, match="a0 is already at 1.2 V"):
+        timeline.edge("both", ["clk", "a0"], True, RAMP, RAMP)
+
+
+def test_timeline_edge_out_of_order_raises():
+    timeline = characterise.Timeline(["clk"], VDD)
+    with pytest.raises(CharacteriseError, match="does not follow its last point"):
+        timeline.ramp("clk", 0.0, RAMP, True)
+    timeline.ramp("clk", 1e-9, RAMP, True)
+    for start in (0.5e-9, 1.05e-9, 1e-9 + RAMP):
+        with pytest.raises(CharacteriseError, match="does not follow its last point"):
+            timeline.ramp("clk", start, RAMP, False)
+    assert timeline.ramp("clk", 1e-9 + RAMP + 1e-15, RAMP, False) == pytest.approx(1e-9 + 1.5 * RAMP + 1e-15)
+
+
+@pytest.mark.parametrize("passive", [True, False], ids=["passive", "arcs_only"])
+def test_arcs_timeline_two_pins(passive):
+    cell = characterise.Cell(TEST_CELL, ("A0", "A1"), CASES / f"{TEST_CELL}.spice", 9.072)
+    timeline = characterise.arcs_timeline(cell, VDD, characterise.SLEWS[1], characterise.LOADS[1], passive)
+    labels = [label for label, _, _, _ in timeline.windows]
+    assert len(labels) == len(set(labels))
+    for pin in ("a0", "a1"):
+        assert {f"data_{pin}", f"rise_{pin}", f"fall_{pin}", f"fall_again_{pin}"} <= set(labels)
+        assert ({f"data_rise_{pin}", f"data_fall_{pin}"} <= set(labels)) == passive
+    assert {"rise_all", "fall_all", "clock_rise_idle", "clock_fall_idle"} <= set(labels)
+    ends = [stop for _, _, stop, _ in timeline.windows]
+    assert ends == sorted(ends)
+
+
+# tables from fake results
+
+def shift(values, slew, load, energy_step=1e-18):
+    delay, transition, energy = values
+    offset = (10 * slew + load) * 1e-13
+    return delay + offset, transition + offset, energy + (10 * slew + load) * energy_step
+
+
+RISE = {"a0": (134e-12, 25e-12, 15.9e-15), "a1": (135e-12, 26e-12, 16.0e-15), "all": (123e-12, 23e-12, 15.5e-15)}
+FALL = {
+    "a0": (162e-12, 28e-12, 32.9e-15),
+    "a0_again": (163e-12, 29e-12, 33.0e-15),
+    "a1": (164e-12, 30e-12, 33.1e-15),
+    "a1_again": (165e-12, 31e-12, 33.2e-15),
+    "all": (166e-12, 27e-12, 33.3e-15),
+}
+DATA = {"a0": (73e-12, 23.7e-12, 10.9e-15), "a1": (74e-12, 24.7e-12, 11.0e-15)}
+PINS = {
+    "clk": {"rise": (5.8e-15, 4.2e-15), "fall": (5.7e-15, 8.9e-15)},
+    "a0": {"rise": (1.03e-15, -0.56e-15), "fall": (1.04e-15, 0.59e-15), "rise_evaluating": (1.66e-15, 12.4e-15)},
+    "a1": {"rise": (1.07e-15, -0.55e-15), "fall": (1.08e-15, 0.57e-15), "rise_evaluating": (1.68e-15, 12.3e-15)},
+}
+STATES = {
+    "precharge_low": 1e-12,
+    "precharge_one": 2e-12,
+    "precharge_all": 4e-12,
+    "evaluate_low": 8e-12,
+    "evaluate_one": 16e-12,
+    "evaluate_all": 32e-12,
+}
+SLOWEST_DELAY = 200e-12
+COSTLIEST_ENERGY = 40e-15
+
+
+def pin_figures(pins, slew, load):
+    # the data pins are measured only at the smallest load and at the reference point
+    step = (10 * slew + load) * 1e-18
+    passive = load == 0 or (slew, load) == characterise.REFERENCE
+    return {pin: {edge: (charge + step, energy + step) for edge, (charge, energy) in edges.items()}
+            for pin, edges in pins.items() if passive or pin == "clk"}
+
+
+def fake_results(rise=RISE, fall=FALL, pins=PINS, corner="tt"):
+    results = {}
+    for slew in range(SLEW_COUNT):
+        for load in range(LOAD_COUNT):
+            results[Job(TEST_CELL, corner, "arcs", (slew, load))] = {
+                "rise": {name: shift(values, slew, load) for name, values in rise.items()},
+                "fall": {name: shift(values, slew, load) for name, values in fall.items()},
+                "data": {name: shift(values, slew, load) for name, values in DATA.items()},
+                "pin": pin_figures(pins, slew, load),
+            }
+    results[Job(TEST_CELL, corner, "leakage")] = dict(STATES)
+    for data in range(WIDTH_COUNT):
+        for clock in range(WIDTH_COUNT):
+            results[Job(TEST_CELL, corner, "setup", (data, clock))] = (50 + 10 * data + clock) * 1e-12
+    for clock in range(WIDTH_COUNT):
+        results[Job(TEST_CELL, corner, "low_width", (clock,))] = (300 + clock) * 1e-12
+        results[Job(TEST_CELL, corner, "high_width", (clock,))] = (200 + clock) * 1e-12
+    return results
+
+
+def worst_cases(cases, slowest, costliest, order):
+    chosen = dict(cases)
+    delay, transition, energy = chosen[slowest]
+    chosen[slowest] = (SLOWEST_DELAY, transition, energy)
+    delay, transition, energy = chosen[costliest]
+    chosen[costliest] = (delay, transition, COSTLIEST_ENERGY)
+    names = list(chosen) if order == "listed" else list(reversed(chosen))
+    return {name: chosen[name] for name in names}
+
+
+def fake_cell():
+    return characterise.Cell(TEST_CELL, ("A0", "A1"), CASES / f"{TEST_CELL}.spice", 9.072)
+
+
+def each_point():
+    for slew in range(SLEW_COUNT):
+        for load in range(LOAD_COUNT):
+            yield slew, load
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+@pytest.mark.parametrize("slowest, costliest", [("all", "all"), ("a1", "a1"), ("all", "a0_again"), ("a1_again", "all")])
+def test_fall_arc_from_slowest_and_costliest_precharge(slowest, costliest, order):
+    fall = worst_cases(FALL, slowest, costliest, order)
+    tables = characterise.cell_tables(fake_cell(), "tt", fake_results(fall=fall))
+    clock = tables["clock"]
+    for slew, load in each_point():
+        delay, transition, _ = shift(fall[slowest], slew, load)
+        assert clock["cell_fall"][slew][load] == delay
+        assert clock["fall_transition"][slew][load] == transition
+        assert clock["fall_power"][slew][load] == shift(fall[costliest], slew, load)[2]
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+@pytest.mark.parametrize("slowest, costliest", [("all", "all"), ("a0", "a0"), ("all", "a1"), ("a1", "all")])
+def test_rise_arc_from_slowest_and_costliest_evaluation(slowest, costliest, order):
+    rise = worst_cases(RISE, slowest, costliest, order)
+    tables = characterise.cell_tables(fake_cell(), "tt", fake_results(rise=rise))
+    clock = tables["clock"]
+    for slew, load in each_point():
+        delay, transition, _ = shift(rise[slowest], slew, load)
+        assert clock["cell_rise"][slew][load] == delay
+        assert clock["rise_transition"][slew][load] == transition
+        assert clock["rise_power"][slew][load] == shift(rise[costliest], slew, load)[2]
+
+
+def test_data_arcs_and_constraints():
+    tables = characterise.cell_tables(fake_cell(), "tt", fake_results())
+    assert tables["name"] == TEST_CELL and tables["pins"] == ["A0", "A1"] and tables["area"] == 9.072
+    for pin, key in (("A0", "a0"), ("A1", "a1")):
+        arc = tables["data"][pin]
+        for slew, load in each_point():
+            assert (arc["cell_rise"][slew][load], arc["rise_transition"][slew][load], arc["rise_power"][slew][load]) \
+                == shift(DATA[key], slew, load)
+        setup = tables["data_pins"][pin]["setup"]
+        assert setup == [[(50 + 10 * data + clock) * 1e-12 for clock in range(WIDTH_COUNT)] for data in range(WIDTH_COUNT)]
+    clock_pin = tables["clock_pin"]
+    assert clock_pin["low_width"] == [(300 + index) * 1e-12 for index in range(WIDTH_COUNT)]
+    assert clock_pin["high_width"] == [(200 + index) * 1e-12 for index in range(WIDTH_COUNT)]
+
+
+def test_pin_figures():
+    tables = characterise.cell_tables(fake_cell(), "tt", fake_results())
+    reference = 11e-18
+    clock_pin = tables["clock_pin"]
+    assert clock_pin["rise"] == 5.8e-15 + reference
+    assert clock_pin["fall"] == 5.7e-15 + reference
+    assert clock_pin["rise_power"] == [4.2e-15 + 10 * slew * 1e-18 for slew in range(SLEW_COUNT)]
+    assert clock_pin["fall_power"] == [8.9e-15 + 10 * slew * 1e-18 for slew in range(SLEW_COUNT)]
+    a1 = tables["data_pins"]["A1"]
+    assert a1["fall"] == 1.08e-15 + reference
+    assert a1["rise_power"] == [-0.55e-15 + 10 * slew * 1e-18 for slew in range(SLEW_COUNT)]
+    assert a1["fall_power"] == [0.57e-15 + 10 * slew * 1e-18 for slew in range(SLEW_COUNT)]
+
+
+@pytest.mark.parametrize("precharge, evaluating", [(1.03e-15, 1.66e-15), (1.70e-15, 1.66e-15)],
+                         ids=["evaluating_larger", "precharge_larger"])
+def test_data_pin_rise_capacitance_is_larger_case(precharge, evaluating):
+    pins = {name: dict(edges) for name, edges in PINS.items()}
+    pins["a0"]["rise"] = (precharge, pins["a0"]["rise"][1])
+    pins["a0"]["rise_evaluating"] = (evaluating, pins["a0"]["rise_evaluating"][1])
+    tables = characterise.cell_tables(fake_cell(), "tt", fake_results(pins=pins))
+    assert tables["data_pins"]["A0"]["rise"] == max(precharge, evaluating) + 11e-18
+
+
+def test_leakage_states():
+    tables = characterise.cell_tables(fake_cell(), "tt", fake_results())
+    assert tables["leakage"] == {
+        "!CLK&!A0&!A1": pytest.approx(1e-12),
+        "!CLK&(A0|A1)": pytest.approx(3e-12),
+        "CLK&!A0&!A1": pytest.approx(8e-12),
+        "CLK&(A0|A1)": pytest.approx(24e-12),
+    }
+
+
+def test_tables_make_a_library():
+    tables = characterise.cell_tables(fake_cell(), "tt", fake_results())
+    text = liberty.library(characterise.corner_of("tt"), [tables])
+    assert f"cell ({TEST_CELL})" in text
+    assert 'when : "!CLK&(A0|A1)";' in text
+
+
+def test_tables_missing_result_raise():
+    results = fake_results()
+    del results[Job(TEST_CELL, "tt", "high_width", (2,))]
+    with pytest.raises(CharacteriseError, match="no result for characterise_or2_tt_high_width_2"):
+        characterise.cell_tables(fake_cell(), "tt", results)
+
+
+# pool and command line
+
+POOL_JOBS = [
+    Job(REAL_CELL, "tt", "arcs", (0, 0)),
+    Job(REAL_CELL, "tt", "arcs", (1, 1)),
+    Job(REAL_CELL, "tt", "leakage"),
+]
+
+
+def extracted_cell():
+    netlist = EXTRACTED / f"{REAL_CELL}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"missing {netlist}: run make (signoff extract) before the tests")
+    return characterise.load_cell(REAL_CELL, EXTRACTED, REPO / "lef")
+
+
+def test_pool_results_equal_with_one_and_four_workers(tmp_path):
+    cell = extracted_cell()
+    results, logs = {}, {}
+    for workers in (1, 4):
+        lines = []
+        found = characterise.run_pool(POOL_JOBS[2:], {REAL_CELL: cell}, tmp_path / f"workers{workers}",
+                                      {}, workers, log=lines.append)
+        results[workers] = characterise.run_pool(POOL_JOBS[:2], {REAL_CELL: cell}, tmp_path / f"workers{workers}",
+                                                 found, workers, log=lines.append)
+        logs[workers] = lines
+    assert set(results[1]) == set(POOL_JOBS)
+    assert results[1] == results[4]
+    assert len(logs[1]) == len(logs[4]) == len(POOL_JOBS)
+
+    arcs = results[1][POOL_JOBS[1]]
+    assert sorted(arcs["fall"]) == ["a0", "a0_again", "a1", "a1_again", "a2", "a2_again", "a3", "a3_again", "all"]
+    for delay, transition, energy in list(arcs["rise"].values()) + list(arcs["fall"].values()):
+        assert 10e-12 < delay < 1e-9 and 5e-12 < transition < 1e-9 and energy > 0
+    assert all(power > 0 for power in results[1][POOL_JOBS[2]].values())
+    for workers in (1, 4):
+        for job in POOL_JOBS:
+            assert (tmp_path / f"workers{workers}" / "tt" / REAL_CELL / job.label / spice.LOG).is_file()
+
+
+def test_garbled_waves_fail(tmp_path):
+    cell = extracted_cell()
+    slew, load = characterise.SLEWS[0], characterise.LOADS[0]
+    deck, timeline, names = characterise.arcs_deck(cell, "tt", slew, load)
+    spice.run(deck, tmp_path)
+    path = tmp_path / characterise.WAVES
+    lines = path.read_text().splitlines()
+    waves = measure.read_columns(path, names)
+    leakage = dict.fromkeys(characterise.leakage_states(cell), 1e-9)
+    assert characterise.measure_arcs(waves, timeline, cell, VDD, load, leakage)["fall"]["all"][0] > 0
+
+    middle = len(lines) // 2
+    fields = lines[middle].split()
+    garbled = {
+        "cut short": lines[:middle] + [lines[middle][: len(lines[middle]) // 2]],
+        "not a number": lines[:middle] + [" ".join(fields[:3] + ["-nan"] + fields[4:])] + lines[middle + 1:],
+        "rows swapped": lines[:middle] + [lines[middle + 1], lines[middle]] + lines[middle + 2:],
+        "header only": lines[:1],
+    }
+    for what, text in garbled.items():
+        path.write_text("\n".join(text) + "\n")
+        try:
+            measure.read_columns(path, names)
+        except measure.MeasureError:
+            continue
+        pytest.fail(f"read_columns took waves that were {what}")
+
+
+def test_pool_failing_check_raises(tmp_path):
+    cell = characterise.load_cell(TEST_CELL, CASES, CASES)
+    job = Job(TEST_CELL, "tt", "arcs", (0, 0))
+    leakage = {Job(TEST_CELL, "tt", "leakage"): dict.fromkeys(characterise.leakage_states(cell), 1e-9)}
+    with pytest.raises(CharacteriseError, match=f"{job.label}: X is at .* not settled high"):
+        characterise.run_pool([job], {TEST_CELL: cell}, tmp_path, leakage, 1, log=lambda line: None)
+
+
+def test_pool_unknown_kind_raises(tmp_path):
+    job = Job(TEST_CELL, "tt", "sweep")
+    with pytest.raises(CharacteriseError, match="characterise_or2_tt_sweep: unknown job kind sweep"):
+        characterise.run_pool([job], {TEST_CELL: fake_cell()}, tmp_path, {}, 2, log=lambda line: None)
+
+
+def test_pool_logs_each_job_as_it_ends(tmp_path, monkeypatch):
+    fast_logged = threading.Event()
+
+    def fake_run(job, cells, work, results):
+        return fast_logged.wait(1.0) if job.kind == "slow" else True
+
+    def log(line):
+        if f"{TEST_CELL}_tt_fast" in line:
+            fast_logged.set()
+
+    monkeypatch.setattr(characterise, "run_job", fake_run)
+    slow, fast = Job(TEST_CELL, "tt", "slow"), Job(TEST_CELL, "tt", "fast")
+    results = characterise.run_pool([slow, fast], {}, tmp_path, {}, 2, log=log)
+    assert results[slow] is True
+
+
+def test_main_missing_netlist_fails(tmp_path, capsys):
+    code = characterise.main([
+        REAL_CELL, "--corners", "tt", "--netlists", str(tmp_path / "extracted"), "--lef", str(REPO / "lef"),
+        "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib"), "--workers", "1",
+    ])
+    assert code == 1
+    error = capsys.readouterr().err
+    assert f"characterise: missing netlist {tmp_path / 'extracted' / REAL_CELL}.spice" in error
+    assert not (tmp_path / "lib").exists()
+
+
+def test_command_line_missing_netlist_fails(tmp_path):
+    process = subprocess.run(
+        [sys.executable, "-m", "epidom.characterise", REAL_CELL, "--netlists", str(tmp_path),
+         "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib")],
+        cwd=REPO, capture_output=True, text=True, timeout=60,
+    )
+    assert process.returncode == 1
+    assert "missing netlist" in process.stderr
+
+
+def test_main_rejects_no_workers(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        characterise.main([REAL_CELL, "--workers", "0", "--out", str(tmp_path / "lib")])
+    assert stop.value.code == 2

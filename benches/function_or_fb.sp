@@ -4,6 +4,7 @@ footer-feedback domino OR function
 .lib cornerMOSlv.lib ${models}
 .include "${netlist}"
 .temp ${temperature}
+.option klu method=gear reltol=1e-4 trtol=0.15
 .param vdd=${vdd}
 .param ramp={96.6p/0.6}
 .param half={vdd/2}
@@ -22,7 +23,7 @@ valast alast 0 pwl(0 0 4.3n 0 {4.3n+ramp} {vdd} 6.3n {vdd} {6.3n+ramp} 0)
 xdut x clk ${pins} vdd 0 ${cell}
 cload x 0 23.4f
 
-.tran 20p 8n
+.tran 20p 8n 0 100p
 
 * end of precharge
 .meas tran x_pre2 find v(x) at=2.98n

@@ -18,8 +18,11 @@ LOW_WIDTH = 2e-9
 EVALUATION = 1e-9
 CLKD_RISE = 0.5e-9
 
-# no maximum step is given, so ngspice bounds its own step by the print step
+# ngspice bounds its step by the print step unless a maximum step is given, so the
+# tolerances set the accuracy (the characteriser's, within 1 ps of reltol=1e-5 with a 2 ps step)
 PRINT_STEP = "10p"
+MAX_STEP = "100p"
+SIMULATOR_OPTIONS = ".option klu method=gear reltol=1e-4 trtol=0.15"
 
 # search values are in ps, and the brackets span 1024 ps so that halving stays exact
 SETUP_BOUNDS = (-300.0, 724.0)
@@ -115,6 +118,7 @@ def header(title, cell, corner, netlist=None):
 .lib cornerMOSlv.lib {setting.models}
 .include "{netlist}"
 .temp {setting.temperature:g}
+{SIMULATOR_OPTIONS}
 .param vdd={setting.vdd:g}
 .param half={{vdd/2}}
 
@@ -152,7 +156,7 @@ def or16_deck(corner, pattern, lead, width=LOW_WIDTH, delays=False, netlist=None
     lines += [f"v{name} {name} 0 {data}" for name in high]
     lines.append(f"\nxdut x clk {pins} vdd 0 epidom_or16_fb_1")
     lines.append(f"cload x 0 {LOAD}")
-    lines.append(f"\n.tran {PRINT_STEP} {picoseconds(stop)}")
+    lines.append(f"\n.tran {PRINT_STEP} {picoseconds(stop)} 0 {MAX_STEP}")
     lines.append("\n* evaluation with every input low")
     lines.append(f".meas tran x_max max v(x) from={picoseconds(rise)} to={picoseconds(stop)}")
     lines.append(f".meas tran dyn_min min v(xdut.dyn) from={picoseconds(rise)} to={picoseconds(stop)}")
@@ -170,7 +174,7 @@ def or8_clkd_deck(edge, netlist=None):
     lines.append(f"vclk clk 0 {clock}")
     lines.append("\nxdut x clk 0 0 0 0 0 0 0 0 vdd 0 epidom_or8_fb_1")
     lines.append(f"cload x 0 {LOAD}")
-    lines.append(f"\n.tran {PRINT_STEP} 1n")
+    lines.append(f"\n.tran {PRINT_STEP} 1n 0 {MAX_STEP}")
     lines.append(".meas tran clk_to_clk90 trig v(clk) val={half} rise=1 targ v(clk) val={0.9*vdd} rise=1")
     lines.append(".meas tran clk_to_clkd trig v(clk) val={half} rise=1 targ v(xdut.clkd) val={half} rise=1")
     lines.append("\n.end\n")

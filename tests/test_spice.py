@@ -11,7 +11,7 @@ RC_DECK = f"""rc step
 vin in 0 pwl(0 0 1n 0 1.001n 1)
 r1 in out {RESISTANCE:g}
 c1 out 0 {CAPACITANCE:g}
-.tran 20p 5n
+.tran 20p 5n 0 100p
 .meas tran rc_delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
 .meas tran out_end find v(out) at=5n
 MORE
@@ -61,7 +61,7 @@ def test_run_folder_holds_deck_init_and_log(tmp_path):
 
 
 def test_garbled_deck_raises(tmp_path):
-    deck = "garbled\nv1 in 0 1\nxbad in out nosuchcell\n.tran 1p 1n\n.end\n"
+    deck = "garbled\nv1 in 0 1\nxbad in out nosuchcell\n.tran 1p 1n 0 100p\n.end\n"
     with pytest.raises(spice.SpiceError, match="nosuchcell"):
         spice.run(deck, tmp_path)
 
@@ -97,7 +97,7 @@ def test_ngspice_not_found_raises(tmp_path):
 def test_timeout_raises(tmp_path):
     deck = (
         "slow\nvin in 0 sin(0 1 10g)\nr1 in out 1k\nc1 out 0 1p\n"
-        ".tran 1p 100u\n.meas tran out_end find v(out) at=100u\n.end\n"
+        ".tran 1p 100u 0 100p\n.meas tran out_end find v(out) at=100u\n.end\n"
     )
     with pytest.raises(spice.SpiceError, match="timed out"):
         spice.run(deck, tmp_path, timeout=1.0)

@@ -389,16 +389,14 @@ def search(run_pass, low, high, label):
     return high
 
 
-def settles(waves, vdd, start, stop):
-    """X stays under 10% and DYN over 90% of VDD through an evaluation with every input low."""
-    x_high = measure.extreme(waves["v(x)"], start, stop, highest=True)
-    dyn_low = measure.extreme(waves["v(xdut.dyn)"], start, stop, highest=False)
-    return x_high < GLITCH_SHARE * vdd and dyn_low > (1 - GLITCH_SHARE) * vdd
-
-
 def stays_low(waves, vdd, start, stop):
-    """X stays under 10% of VDD; DYN is left out because the data fall at the setup already takes it to its 90% bound."""
-    return measure.extreme(waves["v(x)"], start, stop, highest=True) < GLITCH_SHARE * vdd
+    """Through an evaluation with every input low, X stays under 10% of VDD and DYN is back over 90% at its end.
+
+    The dip of DYN is not judged: sixteen data edges of 18.6 ps falling together couple 30% of VDD onto
+    DYN even while CLK is still low and MPRE fully on, and the keeper or MPRE restores it.
+    """
+    x_high = measure.extreme(waves["v(x)"], start, stop, highest=True)
+    return x_high < GLITCH_SHARE * vdd and waves["v(xdut.dyn)"].at(stop) > (1 - GLITCH_SHARE) * vdd
 
 
 def evaluates(waves, vdd, start, stop):
@@ -417,7 +415,7 @@ def setup_cycle(cell, vdd, data_slew, clock_slew, lead):
         timeline.ramp(pin, data_start, data_ramp, False)
     clock_start = timeline.ramp("clk", clock_middle - clock_ramp / 2, clock_ramp, True) - clock_ramp / 2
     stop = max(clock_start + clock_ramp, data_start + data_ramp) + EVALUATION
-    timeline.window("judged", clock_start, stop, "settles")
+    timeline.window("judged", clock_start, stop, "stays_low")
     timeline.now = stop
     return timeline, True
 
@@ -480,7 +478,7 @@ def scan_deck(cell, corner, cycles, title):
 
 def scan_verdicts(folder, cell, corner, cycles, title):
     vdd = spice.CORNERS[corner].vdd
-    judges = {"settles": settles, "stays_low": stays_low, "evaluates": evaluates}
+    judges = {"stays_low": stays_low, "evaluates": evaluates}
     runnable = [timeline for timeline, feasible in cycles if feasible]
     verdicts = []
     if runnable:
@@ -510,7 +508,7 @@ def run_search(cell, corner, low, high, cycle, title, folder):
 def run_setup(cell, corner, data_slew, clock_slew, folder):
     vdd = spice.CORNERS[corner].vdd
     data_ramp, clock_ramp = ramp_of(data_slew), ramp_of(clock_slew)
-    low = -(clock_ramp / 2 + 0.1e-9)
+    low = -(clock_ramp / 2 + data_ramp / 2 + 1e-9)
     high = data_ramp / 2 + clock_ramp / 2 + 0.3e-9
     cycle = lambda lead: setup_cycle(cell, vdd, data_slew, clock_slew, lead)
     return run_search(cell, corner, low, high, cycle, "setup", folder)

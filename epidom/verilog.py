@@ -186,9 +186,9 @@ class Table:
             positions.append(hits[0])
         if len(positions) != len(points):
             raise VerilogError(f"{what}: table has {len(positions)} variables, {len(points)} expected")
-        row = positions[0]
-        column = positions[1] if len(positions) > 1 else 0
-        return self.rows[row][column]
+        if len(positions) == 1:
+            return self.rows[0][positions[0]]
+        return self.rows[positions[0]][positions[1]]
 
 
 def numbers(text, what, line):

@@ -253,3 +253,12 @@ def test_simulation(tmp_path):
     assert len(vectors) == 8
     for clock, a0, a1, output in vectors:
         assert output == str(int(clock == "1" and (a0 == "1" or a1 == "1")))
+
+
+def test_one_variable_table_reads_each_point():
+    library = verilog.Library(str(LIBRARY))
+    clock = verilog.pins(library.cells[CELL])["CLK"]
+    timing = verilog.arc(clock, "CLK", "min_pulse_width", "CLK width")
+    table = library.table(verilog.child(timing, "fall_constraint", "CLK width"), "CLK low width")
+    found = [table.at({"constrained_pin_transition": slew}, "CLK low width") for slew in liberty.CONSTRAINT_INDEX]
+    assert found == [0.176, 0.181, 0.169, 0.263]

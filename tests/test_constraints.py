@@ -1,0 +1,475 @@
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from epidom import measure, spice, verilog
+
+REPO = Path(__file__).resolve().parent.parent
+CASES = REPO / "tests" / "cases"
+CELL = "epidom_or8_fb_1"
+NETLIST = REPO / "build" / "extracted" / f"{CELL}.spice"
+LIBRARIES = {"tt": REPO / "lib" / "epidom_tt_1p20V_25C.lib", "ss": REPO / "lib" / "epidom_ss_1p08V_125C.lib"}
+PINS = tuple(f"A{index}" for index in range(8))
+
+# grid points of the constraint tables in ns: the fastest, where the CLK widths are the cell's own, and
+# one where they are the full CLK ramp
+SLEWS = (0.0186, 0.51636)
+FLOOR_SLEW = 0.51636
+POINTS = [(corner, slew) for corner in ("tt", "ss") for slew in SLEWS]
+LOAD = 1e-15
+GLITCH = 0.1
+SHORT = 0.3
+
+FIRST_EDGE = 1e-9
+EVALUATION = 1e-9
+PRECHARGE = 2e-9
+HIGH_TIME = 2.5e-9
+DATA_IN_EVALUATION = 1.2e-9
+
+# the project's settings, where the tolerances and not the step bound set the accuracy
+SIMULATOR_OPTIONS = ".option klu method=gear reltol=1e-4 trtol=0.15"
+PRINT_STEP = 10e-12
+MAX_STEP = 100e-12
+
+
+# published figures
+
+def published(path, slew, cell=CELL, pins=PINS):
+    """Setup, hold and CLK widths of one cell at one constraint slew, in seconds."""
+    library = verilog.Library(str(path))
+    if cell not in library.cells:
+        raise verilog.VerilogError(f"{path}: no cell {cell}")
+    found = verilog.pins(library.cells[cell])
+
+    def value(pin, kind, table, points):
+        where = f"{path}: {cell} pin {pin} {kind} {table}"
+        if pin not in found:
+            raise verilog.VerilogError(f"{path}: {cell} has no pin {pin}")
+        group = verilog.child(verilog.arc(found[pin], "CLK", kind, where), table, where)
+        return lookup(library.table(group, where), points, where) * 1e-9
+
+    figures = {}
+    both = {"constrained_pin_transition": slew, "related_pin_transition": slew}
+    for kind, key in (("setup_rising", "setup"), ("hold_falling", "hold")):
+        values = {pin: value(pin, kind, "fall_constraint", both) for pin in pins}
+        # every pin falls at once in the setup runs, so the tables must agree
+        if len(set(values.values())) != 1:
+            raise verilog.VerilogError(f"{path}: {cell} {kind} differs between pins: {values}")
+        figures[key] = values[pins[0]]
+    width = {"constrained_pin_transition": slew}
+    figures["high"] = value("CLK", "min_pulse_width", "rise_constraint", width)
+    figures["low"] = value("CLK", "min_pulse_width", "fall_constraint", width)
+    return figures
+
+
+def lookup(table, points, where):
+    """Entry of a one- or two-variable table at grid points given by variable name."""
+    if sorted(table.variables) != sorted(points):
+        raise verilog.VerilogError(f"{where}: variables are {table.variables}, not {sorted(points)}")
+    positions = []
+    for variable, index in zip(table.variables, table.indexes):
+        if points[variable] not in index:
+            raise verilog.VerilogError(f"{where}: {points[variable]} is not a point of {variable} {index}")
+        positions.append(index.index(points[variable]))
+    if len(positions) == 1:
+        return table.rows[0][positions[0]]
+    return table.rows[positions[0]][positions[1]]
+
+
+# sources
+
+def toggles(high, middles, vdd, ramp):
+    """PWL points from one rail through one or two full-swing edges placed by their 50% times."""
+    first, second = (vdd, 0.0) if high else (0.0, vdd)
+    if not middles or len(middles) > 2:
+        raise ValueError(f"one or two edges expected, not {len(middles)}")
+    if middles[0] - ramp / 2 <= 0:
+        raise ValueError(f"an edge at {middles[0]:.4g} s starts before the run")
+    points = [(0.0, first), (middles[0] - ramp / 2, first)]
+    if len(middles) == 1:
+        return points + [(middles[0] + ramp / 2, second)]
+
+    width = middles[1] - middles[0]
+    if width <= 0:
+        raise ValueError(f"a pulse of {width:.4g} s has no width")
+    if width > ramp:
+        return points + [(middles[0] + ramp / 2, second), (middles[1] - ramp / 2, second), (middles[1] + ramp / 2, first)]
+    # edges closer than the ramp meet short of the rail, still 50% to 50% apart by the width
+    peak = first + (second - first) * (1 + width / ramp) / 2
+    return points + [((middles[0] + middles[1]) / 2, peak), (middles[1] + ramp / 2, first)]
+
+
+def source(points):
+    if len(points) == 1:
+        return f"dc {points[0][1]:g}"
+    return "pwl(" + " ".join(f"{moment:.6e} {level:g}" for moment, level in points) + ")"
+
+
+# checks
+
+def quiet(x_peak, dyn_level, vdd):
+    return x_peak < GLITCH * vdd and dyn_level > (1 - GLITCH) * vdd
+
+
+def evaluated(x_peak, vdd):
+    return x_peak > (1 - GLITCH) * vdd
+
+
+# testbench
+
+@dataclass
+class Case:
+    name: str
+    clock: list
+    data: list
+    pins: tuple
+    window: tuple
+    rise: float = None
+
+
+def cases(figures, vdd, ramp):
+    setup, low, high, hold = figures["setup"], figures["low"], figures["high"], figures["hold"]
+    made = []
+
+    # all pins high through precharge fall lead before the CLK rise
+    rise = FIRST_EDGE + max(setup, 0.0)
+    for name, lead in (("setup_at", setup), ("setup_short", setup - SHORT * abs(setup))):
+        made.append(Case(name, toggles(False, [rise], vdd, ramp), toggles(True, [rise - lead], vdd, ramp), PINS,
+                         (rise - ramp / 2, max(rise, rise - lead) + ramp / 2 + EVALUATION)))
+
+    # from evaluation with all pins high, CLK low for the width, pins fall as late as the setup allows
+    for name, width in (("low_at", low), ("low_short", (1 - SHORT) * low)):
+        fall, rise = FIRST_EDGE, FIRST_EDGE + width
+        data = min(rise - ramp / 2, rise - setup)
+        made.append(Case(name, toggles(True, [fall, rise], vdd, ramp), toggles(True, [data], vdd, ramp), PINS,
+                         (rise - ramp / 2, rise + ramp / 2 + EVALUATION)))
+
+    # A0 high throughout, CLK high for the width; A0 stands for every pin, since the data
+    # transistors are equal and the other pins are held low
+    for name, width in (("high_at", high), ("high_short", (1 - SHORT) * high)):
+        rise = FIRST_EDGE
+        made.append(Case(name, toggles(False, [rise, rise + width], vdd, ramp), [(0.0, vdd)], PINS[:1],
+                         (rise - ramp / 2, rise + width), rise))
+
+    # pins fall at the CLK fall, then a precharge and an evaluation with every pin low
+    fall, rise = FIRST_EDGE, FIRST_EDGE + PRECHARGE
+    made.append(Case("hold_precharge", toggles(True, [fall, rise], vdd, ramp), toggles(True, [fall + hold], vdd, ramp), PINS,
+                     (rise - ramp / 2, rise + ramp / 2 + EVALUATION)))
+
+    # pins fall in evaluation once X is high
+    rise, data = FIRST_EDGE, FIRST_EDGE + DATA_IN_EVALUATION
+    made.append(Case("hold_evaluate", toggles(False, [rise, rise + HIGH_TIME], vdd, ramp), toggles(True, [data], vdd, ramp), PINS,
+                     (data - ramp / 2, rise + HIGH_TIME)))
+    return made
+
+
+def deck(corner, made, stop):
+    setting = spice.CORNERS[corner]
+    lines = [
+        f"* {CELL} constraint checks at {corner}",
+        f".lib cornerMOSlv.lib {setting.models}",
+        f'.include "{NETLIST}"',
+        f".temp {setting.temperature:g}",
+        SIMULATOR_OPTIONS,
+        f"vvdd vdd 0 {setting.vdd:g}",
+    ]
+    columns = []
+    for case in made:
+        name = case.name
+        nodes = [f"data_{name}" if pin in case.pins else "0" for pin in PINS]
+        lines.append(f"vclk_{name} clk_{name} 0 {source(case.clock)}")
+        lines.append(f"vdata_{name} data_{name} 0 {source(case.data)}")
+        lines.append(f"x{name} x_{name} clk_{name} {' '.join(nodes)} vdd 0 {CELL}")
+        lines.append(f"cload_{name} x_{name} 0 {LOAD:g}")
+        columns += [f"v(x_{name})", f"v(x{name}.dyn)"]
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(columns),
+        f"tran {PRINT_STEP:g} {stop:.6e} 0 {MAX_STEP:g}",
+        "wrdata waves.txt " + " ".join(columns),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), columns
+
+
+@dataclass
+class Run:
+    vdd: float
+    figures: dict
+    measured: dict
+
+
+def simulate(corner, slew, folder):
+    if not NETLIST.is_file():
+        raise FileNotFoundError(f"missing netlist {NETLIST}: run signoff extract first")
+    figures = published(LIBRARIES[corner], slew)
+    vdd = spice.CORNERS[corner].vdd
+    made = cases(figures, vdd, slew / 0.6 * 1e-9)
+    stop = max(case.window[1] for case in made) + 0.2e-9
+    text, columns = deck(corner, made, stop)
+    spice.run(text, folder)
+    waves = measure.read_columns(Path(folder) / "waves.txt", columns)
+
+    measured = {}
+    for case in made:
+        x, dyn = waves[f"v(x_{case.name})"], waves[f"v(x{case.name}.dyn)"]
+        start, stop = case.window
+        found = {
+            "x_peak": measure.extreme(x, start, stop, highest=True),
+            "x_trough": measure.extreme(x, start, stop, highest=False),
+            "x_start": x.at(start),
+            "dyn_trough": measure.extreme(dyn, start, stop, highest=False),
+            "dyn_end": dyn.at(stop),
+        }
+        if case.rise is not None:
+            try:
+                found["x_delay"] = measure.crossing(x, (1 - GLITCH) * vdd, True, start, x.time[-1]) - case.rise
+            except measure.MeasureError:
+                found["x_delay"] = None
+        measured[case.name] = found
+    return Run(vdd, figures, measured)
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    done = {}
+
+    def run(corner, slew):
+        key = (corner, slew)
+        if key not in done:
+            try:
+                done[key] = simulate(corner, slew, tmp_path_factory.mktemp(f"constraints_{corner}"))
+            except Exception as error:
+                done[key] = error
+        if isinstance(done[key], Exception):
+            raise done[key]
+        return done[key]
+
+    return run
+
+
+def volts(value, vdd):
+    return f"{value:.4f} V ({value / vdd:.1%} of VDD)"
+
+
+# setup and CLK low width: X stays under 10% of VDD and DYN is back over 90% at the end; the DYN dip
+# is not judged, since the data edges couple onto DYN even with the precharge on
+
+def setup_detail(run, found, what):
+    return (f"{what}: X peak {volts(found['x_peak'], run.vdd)}, DYN at the end {volts(found['dyn_end'], run.vdd)},"
+            f" DYN trough {volts(found['dyn_trough'], run.vdd)}")
+
+
+@pytest.mark.parametrize("corner, slew", POINTS)
+def test_setup_works_at_published_lead(runs, corner, slew):
+    run = runs(corner, slew)
+    found = run.measured["setup_at"]
+    assert quiet(found["x_peak"], found["dyn_end"], run.vdd), (
+        setup_detail(run, found, f"lead {run.figures['setup'] * 1e12:.1f} ps"))
+
+
+@pytest.mark.parametrize("corner, slew", POINTS)
+def test_setup_disturbed_when_short(runs, corner, slew):
+    run = runs(corner, slew)
+    found = run.measured["setup_short"]
+    assert not quiet(found["x_peak"], found["dyn_end"], run.vdd), (
+        setup_detail(run, found, f"lead {run.figures['setup'] * 1e12:.1f} ps less 30%"))
+
+
+@pytest.mark.parametrize("corner, slew", POINTS)
+def test_low_width_works_at_published_width(runs, corner, slew):
+    run = runs(corner, slew)
+    found = run.measured["low_at"]
+    assert quiet(found["x_peak"], found["dyn_end"], run.vdd), (
+        setup_detail(run, found, f"width {run.figures['low'] * 1e12:.1f} ps"))
+
+
+@pytest.mark.parametrize("corner, slew", POINTS)
+def test_low_width_disturbed_when_short(runs, corner, slew):
+    run = runs(corner, slew)
+    found = run.measured["low_short"]
+    assert not quiet(found["x_peak"], found["dyn_end"], run.vdd), (
+        setup_detail(run, found, f"width 70% of {run.figures['low'] * 1e12:.1f} ps"))
+
+
+# CLK high width
+
+@pytest.mark.parametrize("corner, slew", POINTS)
+def test_high_width_works_at_published_width(runs, corner, slew):
+    run = runs(corner, slew)
+    found = run.measured["high_at"]
+    assert evaluated(found["x_peak"], run.vdd), (
+        f"width {run.figures['high'] * 1e12:.1f} ps: X peak {volts(found['x_peak'], run.vdd)}")
+
+
+# the published high width is the first scan point past the 860.6 ps full CLK ramp, the least width the
+# characteriser accepts, and the cell evaluates well inside it
+SHORT_HIGH_WIDTH = {
+    "tt": "tt: CLK high 603.4 ps (70% of the published 862.1 ps, peak 85% of VDD) still evaluates,"
+          " X at 90% of VDD 349.2 ps after the CLK 50% rise, X peak 100.0% of VDD",
+    "ss": "ss: CLK high 603.4 ps (70% of the published 862.1 ps, peak 85% of VDD) still evaluates,"
+          " X at 90% of VDD 518.4 ps after the CLK 50% rise, X peak 99.9% of VDD",
+}
+
+
+@pytest.mark.parametrize("corner, slew", [
+    pytest.param(corner, slew, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=SHORT_HIGH_WIDTH[corner]))
+    if slew == FLOOR_SLEW else (corner, slew)
+    for corner, slew in POINTS
+])
+def test_high_width_disturbed_when_short(runs, corner, slew):
+    run = runs(corner, slew)
+    found = run.measured["high_short"]
+    delay = "none" if found["x_delay"] is None else f"{found['x_delay'] * 1e12:.1f} ps"
+    assert not evaluated(found["x_peak"], run.vdd), (
+        f"width 70% of {run.figures['high'] * 1e12:.1f} ps: X peak {volts(found['x_peak'], run.vdd)},"
+        f" X at 90% {delay} after the CLK 50% rise")
+
+
+# hold
+
+@pytest.mark.parametrize("corner, slew", POINTS)
+def test_hold_is_the_domino_rule(runs, corner, slew):
+    assert runs(corner, slew).figures["hold"] == 0.0
+
+
+@pytest.mark.parametrize("corner, slew", POINTS)
+def test_data_fall_at_clock_fall_precharges_and_evaluates_low(runs, corner, slew):
+    run = runs(corner, slew)
+    found = run.measured["hold_precharge"]
+    assert quiet(found["x_start"], found["dyn_trough"], run.vdd), (
+        f"at the CLK rise X is {volts(found['x_start'], run.vdd)}, DYN trough {volts(found['dyn_trough'], run.vdd)}")
+    assert quiet(found["x_peak"], found["dyn_trough"], run.vdd), (
+        f"X peak {volts(found['x_peak'], run.vdd)}, DYN trough {volts(found['dyn_trough'], run.vdd)}")
+
+
+@pytest.mark.parametrize("corner, slew", POINTS)
+def test_data_fall_in_evaluation_leaves_x_high(runs, corner, slew):
+    run = runs(corner, slew)
+    found = run.measured["hold_evaluate"]
+    assert evaluated(found["x_start"], run.vdd), f"X is {volts(found['x_start'], run.vdd)} as the pins fall"
+    assert found["x_trough"] > (1 - GLITCH) * run.vdd, (
+        f"X drops to {volts(found['x_trough'], run.vdd)} before the CLK falls")
+
+
+# missing views
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(verilog.VerilogError, match="no such file"):
+        published(tmp_path / "epidom_tt_1p20V_25C.lib", FLOOR_SLEW)
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "NETLIST", tmp_path / f"{CELL}.spice")
+    with pytest.raises(FileNotFoundError, match="missing netlist"):
+        simulate("tt", FLOOR_SLEW, tmp_path / "run")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(verilog.VerilogError, match=f"no cell {CELL}"):
+        published(CASES / "figures_or2.lib", FLOOR_SLEW)
+
+
+def test_garbled_library_fails():
+    with pytest.raises(verilog.VerilogError, match="file ends"):
+        published(CASES / "figures_or2_garbled.lib", FLOOR_SLEW, cell="figures_or2", pins=("A0", "A1"))
+
+
+# library reader
+
+def test_published_reads_grid_point():
+    figures = published(CASES / "figures_or2.lib", FLOOR_SLEW, cell="figures_or2", pins=("A0", "A1"))
+    assert figures == pytest.approx({"setup": -0.2e-9, "hold": 0.0, "high": 0.9e-9, "low": 0.95e-9}, rel=1e-12)
+
+
+@pytest.mark.parametrize("changed", [0, 1], ids=["A0", "A1"])
+def test_published_unequal_pins_fail(tmp_path, changed):
+    row, other = '"-0.03, -0.2, -0.28, -0.4"', '"-0.03, -0.21, -0.28, -0.4"'
+    parts = (CASES / "figures_or2.lib").read_text().split(row)
+    assert len(parts) == 3
+    path = tmp_path / "unequal.lib"
+    path.write_text(row.join(parts[:changed + 1]) + other + row.join(parts[changed + 1:]))
+    with pytest.raises(verilog.VerilogError, match="setup_rising differs between pins"):
+        published(path, FLOOR_SLEW, cell="figures_or2", pins=("A0", "A1"))
+
+
+def test_published_off_grid_fails(tmp_path):
+    text = (CASES / "figures_or2.lib").read_text()
+    path = tmp_path / "off_grid.lib"
+    path.write_text(text.replace('index_1 ("0.0186, 0.51636, 1.263, 2.5074");', 'index_1 ("0.0186, 0.5, 1.263, 2.5074");'))
+    with pytest.raises(verilog.VerilogError, match="0.51636 is not a point of constrained_pin_transition"):
+        published(path, FLOOR_SLEW, cell="figures_or2", pins=("A0", "A1"))
+
+
+def test_published_missing_pin_fails():
+    with pytest.raises(verilog.VerilogError, match="figures_or2 has no pin A2"):
+        published(CASES / "figures_or2.lib", FLOOR_SLEW, cell="figures_or2", pins=("A0", "A1", "A2"))
+
+
+# sources
+
+def level(points, moment):
+    for (time0, value0), (time1, value1) in zip(points, points[1:]):
+        if time0 <= moment <= time1:
+            return value0 + (value1 - value0) * (moment - time0) / (time1 - time0)
+    return points[-1][1]
+
+
+def test_toggles_single_edge():
+    points = toggles(True, [1e-9], 1.2, ramp=0.2e-9)
+    assert [moment for moment, _ in points] == pytest.approx([0.0, 0.9e-9, 1.1e-9])
+    assert [value for _, value in points] == [1.2, 1.2, 0.0]
+
+
+@pytest.mark.parametrize("share", [2.0, 1.0 + 1e-6, 1.0, 1.0 - 1e-6, 0.5, 0.01])
+@pytest.mark.parametrize("high", [True, False])
+def test_toggles_pulse_crosses_half_at_both_middles(share, high):
+    ramp = 0.2e-9
+    middles = [1e-9, 1e-9 + share * ramp]
+    points = toggles(high, middles, 1.2, ramp=ramp)
+    assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
+    assert len(points) == (5 if share > 1 else 4)
+    for middle in middles:
+        assert level(points, middle) == pytest.approx(0.6, abs=1e-9)
+    rail = 0.0 if high else 1.2
+    assert abs(level(points, sum(middles) / 2) - rail) == pytest.approx(1.2 * (1 - min(share, 1.0)) / 2, abs=1e-9)
+
+
+@pytest.mark.parametrize("middles, message", [
+    ([1e-9, 1e-9], "has no width"),
+    ([1e-9, 0.9e-9], "has no width"),
+    ([0.1e-9], "starts before the run"),
+    ([], "one or two edges"),
+    ([1e-9, 2e-9, 3e-9], "one or two edges"),
+])
+def test_toggles_bad_edges_fail(middles, message):
+    with pytest.raises(ValueError, match=message):
+        toggles(True, middles, 1.2, ramp=0.2e-9)
+
+
+def test_source_forms():
+    assert source([(0.0, 1.2)]) == "dc 1.2"
+    assert source([(0.0, 0.0), (1e-9, 1.2)]) == "pwl(0.000000e+00 0 1.000000e-09 1.2)"
+
+
+# checks
+
+EPSILON = 1e-9
+
+
+def test_quiet_limits():
+    vdd = 1.2
+    assert quiet(0.1 * vdd - EPSILON, 0.9 * vdd + EPSILON, vdd)
+    assert not quiet(0.1 * vdd + EPSILON, 0.9 * vdd + EPSILON, vdd)
+    assert not quiet(0.1 * vdd - EPSILON, 0.9 * vdd - EPSILON, vdd)
+
+
+def test_evaluated_limits():
+    assert evaluated(1.08 + EPSILON, 1.2)
+    assert not evaluated(1.08 - EPSILON, 1.2)

@@ -19,15 +19,15 @@ L2 a gate with no keeper passes the UNG row                         high     fau
 L3 jitter pooled over both edges                                    medium   each edge on its own, the worse edge is the figure                      fanin and clkbuf benches (not built, pending)
 L4 charge-sharing sequence not the worst                            medium   sequence defined exactly, mirrored order run too                        share_ao22_fb row (not built, pending)
 L5 a locked pending reason stays 'not written' after a miss         medium   reasons reworded to the measured figure                                 lock item of every signoff run; the OR4 and OR8 goal rows carry their areas
-B1 the 2-core CI column does not close                              high     no forced time step, 20% margin, one transient for many arcs            .ci/run prints the wall time of each step
+B1 the 2-core CI column does not close                              high     no forced time step, 20% margin, one transient for many arcs            .ci/run prints the wall time of each step; tests/test_decks.py reads every transient
 B2 widths estimated on a 0.50 um pitch, MFB too wide for one finger medium   fingers at most 0.74 um, OR8 stick diagram first, misses kept with area doc/layout.rst; goals item (OR16 met, OR4 and OR8 one site over, pending)
 B3 keeper lift 0.099 V at ss with wide inputs                       medium   M1 widened from the start                                               M1 drawn at 0.74 um; lift rows once the noise bench runs (pending)
 B4 UNG ceiling reported as a measured value                         medium   as L1, each position printed                                            as L1
 B5 AND-OR keeper ratio 0.60 with 0.5 um series devices              low      series devices at least 0.74 um                                         QA deck on epidom_ao22_fb_1 (not built, pending)
-O1 rising-edge launch and capture passes STA, captures wrong data   high     launch at precharge, capture before CLK falls, setup and hold arcs      block STA and gate-level run (not built, pending)
+O1 rising-edge launch and capture passes STA, captures wrong data   high     launch at precharge, capture before CLK falls, setup and hold arcs      setup and hold in lib/, tests/test_constraints.py; block STA and gate-level run (not built, pending)
 O2 the flow deletes an instantiated clock buffer                    high     set_dont_touch on every epidom instance                                 block presence test (not built, pending)
 O3 HS keeper off during the reference edge                          medium   equalise with footer and evaluation widths first                        isodelay_match row (not built, pending)
-O4 precharge with an input high is slower and costlier              medium   fall arc, low width and energy with inputs high                         characteriser (not built); strengthened by second-review case 3
+O4 precharge with an input high is slower and costlier              medium   fall arc, low width and energy with inputs high                         doc/characterisation.rst; tests/test_characterise.py picks the slower, costlier case
 O5 clock feedthrough counted as keeper lift                         low      lift taken against the all-inputs-low run                               lift rows (not built); M5 adds feedthrough from CLK, which the same difference removes
 == ================================================================ ======== ======================================================================= =========================================================================================
 
@@ -38,8 +38,8 @@ Second review
 # Case                                                                     Outcome      Action                                                                Test or run
 = ======================================================================== ============ ===================================================================== ========================================================================================
 1 steady supply current while CLK is low and an input is high              held, fixed  M5 (gate CLK) in series with M1, so FOOT cannot reach KG in precharge tests/test_schematic.py, standby tests
-2 setup taken one pin at a time, all inputs falling together fire the gate held         setup with every pin falling together, given to every pin             tests/test_review_cases.py; doc/requirements.rst; epidom:arcs and epidom:liberty pending
-3 minimum CLK low width and X fall taken with one input high               held         fall arc, low width and energy with every data pin high               tests/test_review_cases.py; doc/requirements.rst; epidom:arcs pending
+2 setup taken one pin at a time, all inputs falling together fire the gate held, fixed  setup with every pin falling together, given to every pin             tests/test_review_cases.py; doc/characterisation.rst; tests/test_constraints.py
+3 minimum CLK low width and X fall taken with one input high               held, fixed  fall arc, low width and energy with every data pin high               tests/test_review_cases.py; doc/characterisation.rst; tests/test_characterise.py
 4 the mismatch row can pass on identical samples                           not built    whole search of a sample in one ngspice process, two-sample test      doc/requirements.rst; ung_or8_fb_mismatch pending
 5 noise pulses can miss the window in which the peers' keepers are off     held in part window measured at the bench's edge, a pulse inside it                tests/test_review_cases.py; doc/requirements.rst; ung_or8_hs pending
 = ======================================================================== ============ ===================================================================== ========================================================================================
@@ -47,6 +47,6 @@ Second review
 Case 1 draws 23.6 uA on the OR8 at tt once M5 is shorted. Case 2 was seen at tt on the OR16 schematic: A0
 alone may fall 146 ps after CLK rises, and all sixteen pins falling then drive
 X to 1.19 V. Case 3 makes the OR16 X fall 71 ps slower and its minimum CLK low
-width 123 ps longer at tt. Case 5 holds at both CLK edges, but the window after
-CLK reaches 90% is only 18.6 ps with a 96.6 ps edge and 38.6 ps with an 18.6 ps
+width 122 ps longer at tt. Case 5 holds at both CLK edges, but the window after
+CLK reaches 90% is only 18.4 ps with a 96.6 ps edge and 38.7 ps with an 18.6 ps
 edge, so only the first pulse position falls inside it.

@@ -505,3 +505,26 @@ def test_main_rejects_no_workers(tmp_path):
     with pytest.raises(SystemExit) as stop:
         characterise.main([REAL_CELL, "--workers", "0", "--out", str(tmp_path / "lib")])
     assert stop.value.code == 2
+
+
+# accuracy of the simulator settings
+
+def test_settings_match_a_fine_step_reference(tmp_path, monkeypatch):
+    cell = extracted_cell()
+    slew, load = characterise.SLEWS[3], characterise.LOADS[0]
+    leakage = dict.fromkeys(characterise.leakage_states(cell), 0.0)
+
+    def data_arc(folder):
+        deck, timeline, names = characterise.arcs_deck(cell, "tt", slew, load, passive=False)
+        spice.run(deck, folder)
+        waves = measure.read_columns(folder / characterise.WAVES, names)
+        return characterise.measure_arcs(waves, timeline, cell, VDD, load, leakage)["data"]["a0"]
+
+    chosen = data_arc(tmp_path / "chosen")
+    monkeypatch.setattr(characterise, "SIMULATOR_OPTIONS", ".option klu method=gear reltol=1e-5 trtol=0.1")
+    monkeypatch.setattr(characterise, "MAX_STEP", 2e-12)
+    reference = data_arc(tmp_path / "reference")
+    print(f"A0 to X at 0.3294 ns, 1 fF: delay {chosen[0] * 1e12:.2f} against {reference[0] * 1e12:.2f} ps,"
+          f" transition {chosen[1] * 1e12:.2f} against {reference[1] * 1e12:.2f} ps")
+    assert chosen[0] == pytest.approx(reference[0], abs=1e-12)
+    assert chosen[1] == pytest.approx(reference[1], abs=1e-12)

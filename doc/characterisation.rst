@@ -1,0 +1,168 @@
+Characterisation
+================
+
+The timing and power views of the footer-feedback cells come from the
+project's own ngspice runs on the netlists that ``signoff extract`` writes
+into ``build/extracted``, which are the netlists that the sign-off run
+simulates again. ``make lib`` runs ``python -m epidom.characterise`` and writes
+``build/lib``; ``make update`` copies the files to ``lib/`` and writes the
+Verilog models into ``verilog/`` from the typical Liberty file.
+
+========================== ======== ===== =========== =======================
+Library                    Models   VDD   Temperature Kit library of the corner
+========================== ======== ===== =========== =======================
+epidom_tt_1p20V_25C        mos_tt   1.20  25 C        sg13g2_stdcell_typ_1p20V_25C
+epidom_ss_1p08V_125C       mos_ss   1.08  125 C       sg13g2_stdcell_slow_1p08V_125C
+========================== ======== ===== =========== =======================
+
+The tables use the kit's templates, index values, thresholds and units, so that
+a block can mix both libraries: input transition 0.0186 to 2.5074 ns, load
+0.001 to 0.3 pF, constraint transitions 0.0186 to 2.5074 ns, 50% delay
+thresholds and 20% to 80% transitions, ns, pF, pJ and pW. Every input is a
+straight ramp whose 0% to 100% time is the transition over 0.6.
+
+Arcs
+----
+
+A domino cell is described by the function ``CLK&(A0|...)``. The sign-off
+configuration sets ``precharge = "!CLK"``, which states that the data inputs
+are monotonic while CLK is high.
+
+============================= ======================================== ==================================================
+Liberty group                 Arc                                      Condition
+============================= ======================================== ==================================================
+X, combinational from CLK     CLK rise to X rise, CLK fall to X fall   rise: slowest single data pin high through
+                                                                       precharge; fall: slowest of one pin high and every
+                                                                       pin high, which is every pin high in every table
+X, combinational_rise from Ai Ai rise to X rise                        CLK high, every other pin low
+X, internal_power from CLK    energy of the evaluation and precharge   costliest of the same cases, less the load's
+                                                                       C VDD\ :sup:`2` and the leakage
+X, internal_power from Ai     energy of the data arc                   as the arc, less C VDD\ :sup:`2` and leakage
+CLK and Ai, internal_power    edges that leave X alone                 CLK with every pin low, Ai while CLK is low
+pin capacitance               charge over swing at 0.0966 ns, 23.4 fF  CLK with every pin low; Ai the larger of its rise
+                                                                       in precharge and in evaluation
+leakage_power                 four states                              operating point, power drawn from every source
+============================= ======================================== ==================================================
+
+The transition tables come from the same case as the delay at each point, and
+the slowest and costliest cases are picked separately at each point. The four
+leakage states are ``!CLK`` and ``CLK`` each with every pin low or with some
+pin high; the second value of each pair is the mean of one pin high and every
+pin high, and ``cell_leakage_power`` is the mean of the four.
+
+One transient per grid point measures every arc of a cell. It runs through a
+fixed sequence of edges, each followed by time for X to settle into the load.
+For every data pin in turn, CLK rises with every pin low, the pin rises (the
+data arc), CLK falls, CLK rises again (the CLK arc with that pin high), CLK
+falls and the pin falls. Then every pin rises in precharge, CLK rises and
+falls (the precharge with every pin high), and every pin falls. At the first
+load column and the reference point, the data edges in precharge that give the
+pin energies and capacitances follow at the end, so that they leave the
+history of the arcs alone. A run fails when X is not within 5% of its rail at
+the end of any edge's slot.
+
+Constraints
+-----------
+
+The sign-off run does not simulate the constraints of these cells (its arcs
+check prints them as not simulated, since no allowed input sequence shows
+them), so ``tests/test_constraints.py`` stands in for it. It runs its own
+decks on the OR8 at both corners and at the 0.0186 ns and 0.51636 ns grid
+points, and checks that the cell works at each published figure and is
+disturbed 30% short of it.
+
+Setup (``setup_rising``, fall_constraint)
+   Every data pin is high through precharge, from the operating point, and all
+   fall together, as the second review asks. The lead is the time from the
+   data's 50% fall to the CLK 50% rise, and the cell works when X stays below
+   10% of VDD through 1 ns of evaluation and DYN is back above 90% of VDD at
+   its end. The table holds the least lead above which every scanned lead
+   works, from three scans of 24, 12 and 8 steps, each within the last bracket
+   of the one before. Most entries are negative, because the footer and the
+   input devices need time to discharge DYN. At the published setup X
+   approaches its 10% bound and DYN dips to about half of VDD (OR8, 0.51636 ns
+   at both pins, tt: X 9.0% and DYN 54% of VDD), so the setup is a boundary and
+   not a margin.
+
+Hold (``hold_falling``, fall_constraint)
+   Zero at every point. It states the domino rule, under which no data pin
+   falls until CLK has fallen. It is not an electrical boundary: a data fall in
+   evaluation after X has risen leaves X high until CLK falls, which
+   ``tests/test_constraints.py`` shows, and the Verilog model drives X to x
+   for it.
+
+CLK low width (``min_pulse_width``, fall_constraint)
+   From an evaluation with every pin high, CLK falls and the pins fall as late
+   as the setup of that slew allows, and no later than the start of the CLK
+   rise. The width works when the following evaluation with every input low
+   meets the setup's bound. The data slew equals the CLK slew.
+
+CLK high width (``min_pulse_width``, rise_constraint)
+   One data pin high through precharge (the slowest pin of the CLK-to-X rise at
+   the reference point). The width works when X rises above 90% of VDD before
+   the CLK 50% fall.
+
+Both widths are taken at the smallest load (1 fF), and neither is taken
+shorter than the full CLK ramp, because a shorter pulse does not reach its
+rail. From a CLK transition of 0.51636 ns upwards that floor sets most entries
+(0.862, 2.106 and 4.179 ns), and the cell itself needs less: at 70% of the
+high width the OR8 still evaluates at both corners, which
+``tests/test_constraints.py`` keeps as a listed miss.
+
+The widths at the fastest CLK transition, in ps, from the committed Liberty
+files:
+
+================ ========= ======== ========= ========
+Cell             tt high   tt low   ss high   ss low
+================ ========= ======== ========= ========
+epidom_or4_fb_1  156       213      255       326
+epidom_or8_fb_1  180       256      297       392
+epidom_or16_fb_1 228       362      378       567
+================ ========= ======== ========= ========
+
+Runs
+----
+
+The driver starts the leakage runs, then the arcs and setup runs, then the
+width runs, which use the setup and the slowest pin. A pool of workers, one
+per core or as many as ``--workers`` gives, runs them, longest first, and
+prints a line as each one ends. Every run has its own folder under
+``build/characterise`` and one ngspice thread, so the results do not depend on
+the number of workers, which ``tests/test_characterise.py`` checks with one and
+four. A failed measurement, a missing netlist, a garbled waveform file or an
+ngspice error stops the run with the name of the job.
+
+The accuracy comes from the tolerances (``reltol=1e-4``, ``trtol=0.15``,
+Gear integration) and a largest step of 100 ps, never from the print step. At
+one point (OR4 A0 to X, tt, 0.3294 ns, 1 fF) the delay and transition lie
+within 0.4 ps and 0.6 ps of a run with ``reltol=1e-5``, ``trtol=0.1`` and a
+2 ps step (``tests/test_characterise.py``, which allows 1 ps).
+
+The three cells at two corners take 732 ngspice runs. On the 8-core CI
+machine the characterisation took 194 s of wall time while other work shared
+the cores.
+
+Checks of the figures
+---------------------
+
+The sign-off run compares every delay and transition table at one grid point
+and at sharp bends with its own ngspice runs, within 5% or 2 ps, and the pin
+capacitance, the leakage states and each pin's energy within a factor of 1.35.
+The energy and leakage are also compared at one point each with a second
+simulation of another kind (``tests/test_energy_leakage.py``):
+
+=========================== ======================= ==================== ===============
+Figure (OR8)                Liberty                 Second simulation    Difference
+=========================== ======================= ==================== ===============
+leakage, !CLK, pins low, tt 234.26 pW               234.29 pW            after 200 us
+leakage, !CLK, pins low, ss 836.91 pW               836.91 pW            after 200 us
+CLK energy, rise, tt        15.84 fJ                16.04 fJ             +1.3%
+CLK energy, fall, tt        43.06 fJ (pins high)    38.99 fJ (A0 high)   -9.4%
+=========================== ======================= ==================== ===============
+
+The energy runs are ten clock cycles of 4 ns with A0 held high, at 0.0966 ns
+and 23.4 fF, and a rough estimate from the extracted capacitances and the
+kit's gate and junction parameters gives 42.0 fJ for the same cycle. Note that
+the leakage states are settled values: the foot node floats in precharge and
+takes tens of microseconds to settle, and for the first microseconds of a
+precharge the cell draws about twice the published figure.

@@ -17,11 +17,15 @@ fails must be removed.
 
 ## Committed views
 
-The LEF files in `lef/` are written by `epidom/lef.py` from the built GDS. After
-a layout change, rebuild and refresh them with `make update`; the `[[rebuilt]]`
-entry of `signoff/epidom.toml` fails while the committed LEF differs from a
-fresh build. GDS, extracted netlists and simulation output stay in `build/`,
-which is not committed.
+The LEF files in `lef/` are written by `epidom/lef.py` from the built GDS, the
+Liberty files in `lib/` by `epidom/characterise.py` from the extracted
+netlists, and the Verilog models in `verilog/` by `epidom/verilog.py` from the
+committed typical Liberty file. After a change to a layout, a schematic or the
+characteriser, rebuild and refresh them with `make update`. The `[[rebuilt]]`
+entries of `signoff/epidom.toml` fail while a committed view differs from a
+fresh build (Liberty figures by more than 1% or 0.5 ps). GDS, extracted
+netlists, characterisation runs and simulation output stay in `build/`, which
+is not committed.
 
 ## Faults
 
@@ -35,13 +39,18 @@ check to fail. The product itself has no switch that plants a fault.
 |---|---|---|
 | feedback_gate_cut_layout | the poly link from the DYN comb to the M1 gate is removed from the layout macro | lvs |
 | clock_data_swap_layout | the CLK and A0 labels are exchanged in the layout macro | lvs |
+| clock_data_swap_design | CLK and A0 are exchanged in the OR8 schematic and, for fan-in 8 only, in the layout macro | logic |
 
 ## Simulation runs
 
 Every ngspice run goes through `epidom/spice.py`, in its own folder, with one
 thread and a fixed seed. A run fails on any error or warning line, a failed
-measurement, a missing figure or a time-out. Decks never force the time step
-through a small print step.
+measurement, a missing figure or a time-out. Every transient names a largest
+step of at least 100 ps, so that the print step never bounds the time step,
+and takes its accuracy from the tolerances (`reltol=1e-4 trtol=0.15`).
+`tests/test_decks.py` reads every transient of the benches and of the decks
+that the tests and the characteriser write, and a new bench must be listed
+there.
 
 ## Tests
 

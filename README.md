@@ -23,18 +23,43 @@ data pins A0 upwards, VDD and VSS.
 
 Every data input must obey the domino rule: while CLK is high it is either
 steady or makes a single rising transition. Inputs may change freely while CLK
-is low.
+is low. The Liberty files state this as a setup check of each data pin's fall
+before CLK rises and a hold check of zero after CLK falls, and the Verilog
+models drive X to x when a data pin falls while CLK is high.
+
+## Timing
+
+The Liberty files `lib/epidom_tt_1p20V_25C.lib` (mos_tt, 1.20 V, 25 C) and
+`lib/epidom_ss_1p08V_125C.lib` (mos_ss, 1.08 V, 125 C) use the kit's index
+values, thresholds and units, and the Verilog models in `verilog/` take their
+delays from the typical file. The delays below are at the reference point
+(input transition 96.6 ps, load 23.4 fF), as printed by `make lib` for the
+committed files. The CLK-to-X rise is taken with the slowest single data pin
+high, and the fall with every data pin held high through precharge.
+
+| Cell | CLK to X rise, tt (ps) | A0 to X rise, tt (ps) | CLK to X fall, tt (ps) | CLK to X rise, ss (ps) | A0 to X rise, ss (ps) | CLK to X fall, ss (ps) |
+|---|---|---|---|---|---|---|
+| epidom_or4_fb_1 | 251.2 | 194.1 | 308.4 | 384.1 | 283.6 | 472.8 |
+| epidom_or8_fb_1 | 275.6 | 209.5 | 354.8 | 425.6 | 310.3 | 545.7 |
+| epidom_or16_fb_1 | 323.3 | 239.8 | 446.3 | 507.4 | 363.2 | 690.2 |
+
+How the tables, setup, hold and CLK pulse widths are measured is in
+doc/characterisation.rst.
 
 ## Building
 
 Two commands build and check the library from a clean checkout:
 
-    make          # layouts, LEF, extraction, then signoff run signoff/epidom.toml
+    make          # layouts, LEF, extraction, characterisation, then signoff run signoff/epidom.toml
     make test     # pytest
 
-The build needs the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout,
+`make lib` characterises the extracted netlists into `build/lib` on one worker
+per core (`WORKERS=N` sets the count), and `make update` copies the fresh LEF
+and Liberty files into `lef/` and `lib/` and writes the Verilog models. The
+build needs the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout,
 ngspice, Python 3.11 with the `klayout` module, and the sign-off command
-`signoff`, which runs the kit's DRC deck, Magic and Netgen. Only a run whose
+`signoff`, which runs the kit's DRC deck, Magic, Netgen, OpenSTA and Yosys.
+The tests also need Icarus Verilog and OpenSTA (`sta`). Only a run whose
 last line is `SIGNOFF PASS` is signed off. Until every part of the plan is
 built, the run ends in `SIGNOFF OPEN` and prints the open items, which are
 listed with their reasons in `signoff/pending`.
@@ -46,5 +71,6 @@ listed with their reasons in `signoff/pending`.
 | doc/cells.rst | the footer-feedback gate, its devices and their sizes |
 | doc/layout.rst | cell frame, floorplan, tracks and the OR8 stick diagram |
 | doc/design_review.rst | the cases raised in the plan's reviews and what covers each |
-| doc/requirements.rst | rules that the characteriser and benches still to come must follow |
+| doc/characterisation.rst | how the Liberty files are made, the constraints and the checks of the figures |
+| doc/requirements.rst | rules that the noise benches still to come must follow |
 | DEVELOPERS.md | locked files, pending rows, faults and committed views |

@@ -48,7 +48,7 @@ def published(path, slew, cell=CELL, pins=PINS):
         if pin not in found:
             raise verilog.VerilogError(f"{path}: {cell} has no pin {pin}")
         group = verilog.child(verilog.arc(found[pin], "CLK", kind, where), table, where)
-        return lookup(library.table(group, where), points, where) * 1e-9
+        return library.table(group, where).at(points, where) * 1e-9
 
     figures = {}
     both = {"constrained_pin_transition": slew, "related_pin_transition": slew}
@@ -62,20 +62,6 @@ def published(path, slew, cell=CELL, pins=PINS):
     figures["high"] = value("CLK", "min_pulse_width", "rise_constraint", width)
     figures["low"] = value("CLK", "min_pulse_width", "fall_constraint", width)
     return figures
-
-
-def lookup(table, points, where):
-    """Entry of a one- or two-variable table at grid points given by variable name."""
-    if sorted(table.variables) != sorted(points):
-        raise verilog.VerilogError(f"{where}: variables are {table.variables}, not {sorted(points)}")
-    positions = []
-    for variable, index in zip(table.variables, table.indexes):
-        if points[variable] not in index:
-            raise verilog.VerilogError(f"{where}: {points[variable]} is not a point of {variable} {index}")
-        positions.append(index.index(points[variable]))
-    if len(positions) == 1:
-        return table.rows[0][positions[0]]
-    return table.rows[positions[0]][positions[1]]
 
 
 # sources
@@ -403,7 +389,7 @@ def test_published_off_grid_fails(tmp_path):
     text = (CASES / "figures_or2.lib").read_text()
     path = tmp_path / "off_grid.lib"
     path.write_text(text.replace('index_1 ("0.0186, 0.51636, 1.263, 2.5074");', 'index_1 ("0.0186, 0.5, 1.263, 2.5074");'))
-    with pytest.raises(verilog.VerilogError, match="0.51636 is not a point of constrained_pin_transition"):
+    with pytest.raises(verilog.VerilogError, match="0.51636 is not a point of the constrained_pin_transition index"):
         published(path, FLOOR_SLEW, cell="figures_or2", pins=("A0", "A1"))
 
 

@@ -34,19 +34,6 @@ def any_state(clock, pins=PINS):
 
 # library reader
 
-def lookup(table, points, where):
-    if sorted(table.variables) != sorted(points):
-        raise verilog.VerilogError(f"{where}: variables are {table.variables}, not {sorted(points)}")
-    positions = []
-    for variable, index in zip(table.variables, table.indexes):
-        if points[variable] not in index:
-            raise verilog.VerilogError(f"{where}: {points[variable]} is not a point of {variable} {index}")
-        positions.append(index.index(points[variable]))
-    if len(positions) == 1:
-        return table.rows[0][positions[0]]
-    return table.rows[positions[0]][positions[1]]
-
-
 def cell_of(library, cell):
     if cell not in library.cells:
         raise verilog.VerilogError(f"{library.path}: no cell {cell}")
@@ -87,7 +74,7 @@ def clock_energy(path, slew, load, cell=CELL, output="X"):
     for kind in ("rise_power", "fall_power"):
         where = f"{path}: {cell} pin {output} {kind} from CLK"
         table = library.table(verilog.child(found[0], kind, where), where)
-        energies.append(lookup(table, points, where) * PICOJOULE)
+        energies.append(table.at(points, where) * PICOJOULE)
     return tuple(energies)
 
 
@@ -540,7 +527,7 @@ def test_clock_energy_reads_grid_point():
 
 
 def test_clock_energy_off_grid_fails():
-    with pytest.raises(verilog.VerilogError, match="0.1 is not a point of input_transition_time"):
+    with pytest.raises(verilog.VerilogError, match="0.1 is not a point of the input_transition_time index"):
         clock_energy(TEST_LIBRARY, 0.1, 0.0234, cell="figures_or2")
 
 

@@ -1,11 +1,10 @@
 import argparse
-import math
 import os
 import re
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from epidom import liberty, measure, spice
@@ -179,7 +178,7 @@ class Timeline:
         return f"v{source} {source} 0 pwl({self.pwl_values(source)})"
 
 
-def control(names, stop, extra=""):
+def control(names, stop):
     columns = " ".join(names)
     return f""".control
 set wr_singlescale
@@ -187,7 +186,7 @@ set wr_vecnames
 save {columns}
 tran {TIME_STEP:g} {stop:.6e} 0 {MAX_STEP:g}
 wrdata {WAVES} {columns}
-{extra}.endc
+.endc
 .end
 """
 

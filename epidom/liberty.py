@@ -66,7 +66,7 @@ def table(kind, template, values, what, indent=8):
     return "\n".join(text)
 
 
-def header(corner, cells):
+def header(corner):
     slews = ", ".join(number(value, "index") for value in SLEW_INDEX)
     loads = ", ".join(number(value, "index") for value in LOAD_INDEX)
     constraints = ", ".join(number(value, "index") for value in CONSTRAINT_INDEX)
@@ -283,4 +283,4 @@ def cell(tables):
 def library(corner, cells):
     if not cells:
         raise LibertyError(f"{corner.library}: no cells")
-    return header(corner, cells) + "\n".join(cell(tables) for tables in cells) + "\n}\n"
+    return header(corner) + "\n".join(cell(tables) for tables in cells) + "\n}\n"

@@ -476,6 +476,6 @@ def test_tables_left_unchanged():
 
 
 def test_header_names_a_make_target():
-    first = liberty.header(CORNER, []).splitlines()[0]
+    first = liberty.header(CORNER).splitlines()[0]
     target = re.search(r"rebuild with make (\w+)", first).group(1)
     assert re.search(rf"^{target}:", (REPO / "Makefile").read_text(), re.MULTILINE)

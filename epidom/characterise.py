@@ -178,17 +178,16 @@ class Timeline:
         return f"v{source} {source} 0 pwl({self.pwl_values(source)})"
 
 
-def control(names, stop):
+def control(names, runs):
+    """ngspice control block: one transient per run of (source alterations, stop time, waveform file)."""
     columns = " ".join(names)
-    return f""".control
-set wr_singlescale
-set wr_vecnames
-save {columns}
-tran {TIME_STEP:g} {stop:.6e} 0 {MAX_STEP:g}
-wrdata {WAVES} {columns}
-.endc
-.end
-"""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", f"save {columns}"]
+    for alterations, stop, waves in runs:
+        lines += alterations
+        lines.append(f"tran {TIME_STEP:g} {stop:.6e} 0 {MAX_STEP:g}")
+        lines.append(f"wrdata {waves} {columns}")
+        lines.append("destroy all")
+    return "\n".join(lines + [".endc", ".end", ""])
 
 
 def ramp_of(slew):
@@ -242,7 +241,7 @@ def arcs_deck(cell, corner, slew, load, passive=True):
     lines.append(instance(cell))
     lines.append(f"cload x 0 {load:.6e}")
     names = ["v(x)"] + [f"v({source})" for source in sources] + ["i(vvdd)"] + [f"i(v{source})" for source in sources]
-    lines.append(control(names, timeline.stop + QUIET))
+    lines.append(control(names, [([], timeline.stop + QUIET, WAVES)]))
     return "\n".join(lines), timeline, names
 
 
@@ -456,22 +455,19 @@ def scan_deck(cell, corner, cycles, title):
     """One transient per cycle in one ngspice process, each from its own operating point."""
     sources = ["clk"] + [pin.lower() for pin in cell.pins]
     names = ["v(x)", "v(xdut.dyn)", "v(clk)"]
-    columns = " ".join(names)
     lines = [header(f"{cell.name} {title} at {corner}", cell, corner)]
     first = cycles[0]
     for source in sources:
         lines.append(first.pwl(source) if source in first.points else f"v{source} {source} 0 pwl(0 0 1 0)")
     lines.append(instance(cell))
     lines.append(f"cload x 0 {LOADS[0]:.6e}")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {columns}"]
+    runs = []
     for index, timeline in enumerate(cycles):
-        for source in sources:
-            if source in timeline.points:
-                lines.append(f"alter @v{source}[pwl] = [ {timeline.pwl_values(source)} ]")
-        lines.append(f"tran {TIME_STEP:g} {timeline.stop + QUIET:.6e} 0 {MAX_STEP:g}")
-        lines.append(f"wrdata {index}.{WAVES} {columns}")
-        lines.append("destroy all")
-    lines += [".endc", ".end", ""]
+        alterations = [
+            f"alter @v{source}[pwl] = [ {timeline.pwl_values(source)} ]" for source in sources if source in timeline.points
+        ]
+        runs.append((alterations, timeline.stop + QUIET, f"{index}.{WAVES}"))
+    lines.append(control(names, runs))
     return "\n".join(lines), names
 
 

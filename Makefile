@@ -6,13 +6,14 @@ NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBRARIES := epidom_tt_1p20V_25C epidom_ss_1p08V_125C
 LIB := $(LIBRARIES:%=build/lib/%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+QA := $(CELLS:%=build/qa/%.pass)
 PYTHON ?= python3
 KLAYOUT ?= klayout
 WORKERS ?= $(shell nproc)
 
-.PHONY: all gds lef extract lib verilog signoff test update clean
+.PHONY: all gds lef extract qa lib verilog signoff test update clean
 
-all: signoff
+all: qa signoff
 
 gds: $(GDS)
 
@@ -29,6 +30,13 @@ extract: $(NETLISTS)
 
 $(NETLISTS) &: $(GDS) $(LEF) $(CELLS:%=cells/%.spice)
 	signoff extract signoff/epidom.toml
+
+# domino structure of the extracted netlists; the report stays in build/qa/ when a check fails
+qa: $(QA)
+
+build/qa/%.pass: build/extracted/%.spice qa/domino.rb
+	$(KLAYOUT) -b -r qa/domino.rb -rd netlist=$< -rd report=build/qa/$*.txt
+	@touch $@
 
 # characterised from the extracted netlists, which signoff's arcs check simulates again
 lib: $(LIB)

@@ -51,6 +51,38 @@ specification decide them once their benches run on the extracted netlists,
 and the equal-delay comparison with the peer gates sizes the footer and the
 evaluation devices.
 
+Keeper ratio and output inverter
+--------------------------------
+
+``qa/domino.rb`` reads each extracted netlist and checks the domino structure
+(``make qa``, reports in ``build/qa/``). It takes every net that a pmos from
+VDD gated by CLK pulls up as a dynamic node, unless a pull-down free of data
+devices also drives it (the CLK delay inverter). Every other pmos from VDD
+onto a dynamic node is a keeper. Its W/L is divided by that of the weakest
+single pull-down path from the dynamic node to the foot, with series devices
+adding L/W. The keeper's state at the end of precharge decides the limit. A
+keeper that is on then (KG low, as here) must lie within 0.05 to 0.5, with the
+footers left out. A keeper that turns on later must lie within 0.05 to 1.5,
+and its path includes the footers in parallel, since they are on by then.
+Every output pin must be driven by exactly one pmos from VDD and one nmos to
+VSS, after fingers and parallel devices are merged, whose gates share a
+dynamic node, and no dynamic node may be a pin.
+
+The ratios below are from ``make qa`` on the extracted netlists of the CI run
+for this change. The schematics give the same figures (``tests/test_qa.py``).
+
+================ ============ ================== ===== ===========
+Cell             Keeper       Weakest path       Ratio Limit
+================ ============ ================== ===== ===========
+epidom_or4_fb_1  MK 0.15/0.13 one MPDi 0.74/0.13 0.203 0.05 to 0.5
+epidom_or8_fb_1  MK 0.15/0.13 one MPDi 0.74/0.13 0.203 0.05 to 0.5
+epidom_or16_fb_1 MK 0.15/0.13 one MPDi 0.74/0.13 0.203 0.05 to 0.5
+================ ============ ================== ===== ===========
+
+The deck judges each keeper on its own, so two keepers on the same dynamic node
+that are on at the same time are not added together. A keeper whose gate is
+tied to VDD fails as never on.
+
 Standby
 -------
 

@@ -23,7 +23,7 @@ B1 the 2-core CI column does not close                              high     no 
 B2 widths estimated on a 0.50 um pitch, MFB too wide for one finger medium   fingers at most 0.74 um, OR8 stick diagram first, misses kept with area doc/layout.rst; goals item (OR16 met, OR4 and OR8 one site over, pending)
 B3 keeper lift 0.099 V at ss with wide inputs                       medium   M1 widened from the start                                               M1 drawn at 0.74 um; lift rows once the noise bench runs (pending)
 B4 UNG ceiling reported as a measured value                         medium   as L1, each position printed                                            as L1
-B5 AND-OR keeper ratio 0.60 with 0.5 um series devices              low      series devices at least 0.74 um                                         QA deck on epidom_ao22_fb_1 (not built, pending)
+B5 AND-OR keeper ratio 0.60 with 0.5 um series devices              low      series devices at least 0.74 um                                         tests/test_qa.py gives 0.60 on a 0.5 um AND-OR case; epidom_ao22_fb_1 (not built, pending)
 O1 rising-edge launch and capture passes STA, captures wrong data   high     launch at precharge, capture before CLK falls, setup and hold arcs      setup and hold in lib/, tests/test_constraints.py; block STA and gate-level run (not built, pending)
 O2 the flow deletes an instantiated clock buffer                    high     set_dont_touch on every epidom instance                                 block presence test (not built, pending)
 O3 HS keeper off during the reference edge                          medium   equalise with footer and evaluation widths first                        isodelay_match row (not built, pending)

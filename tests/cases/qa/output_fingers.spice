@@ -1,0 +1,11 @@
+* output inverter drawn as two fingers of each device, merged into one pmos and one nmos
+.subckt output_fingers X CLK A0 VDD VSS
+XMPRE DYN CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMK DYN X VDD VDD sg13_lv_pmos w=0.2u l=0.1u
+XMPD0 DYN A0 FOOT VSS sg13_lv_nmos w=1u l=0.1u
+XMFT FOOT CLK VSS VSS sg13_lv_nmos w=1u l=0.1u
+XMOPA X DYN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMOPB VDD DYN X VDD sg13_lv_pmos w=1u l=0.13u
+XMONA X DYN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMONB VSS DYN X VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends

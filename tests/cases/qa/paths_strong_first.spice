@@ -1,0 +1,10 @@
+* two inputs, A1 (W/L 10) weaker than A0 (W/L 20); keeper ratio 0.20
+.subckt paths_strong_first X CLK A0 A1 VDD VSS
+XMPRE DYN CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMK DYN X VDD VDD sg13_lv_pmos w=0.2u l=0.1u
+XMPD0 DYN A0 FOOT VSS sg13_lv_nmos w=2u l=0.1u
+XMPD1 DYN A1 FOOT VSS sg13_lv_nmos w=1u l=0.1u
+XMFT FOOT CLK VSS VSS sg13_lv_nmos w=1u l=0.1u
+XMOP X DYN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMON X DYN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends

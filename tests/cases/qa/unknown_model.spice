@@ -1,0 +1,9 @@
+* an input device of the made-up model nokit_nmos
+.subckt unknown_model X CLK A0 VDD VSS
+XMPRE DYN CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMK DYN X VDD VDD sg13_lv_pmos w=0.2u l=0.1u
+XMPD0 DYN A0 FOOT VSS nokit_nmos w=1u l=0.1u
+XMFT FOOT CLK VSS VSS sg13_lv_nmos w=1u l=0.1u
+XMOP X DYN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMON X DYN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends

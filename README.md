@@ -50,7 +50,7 @@ doc/characterisation.rst.
 
 Two commands build and check the library from a clean checkout:
 
-    make          # layouts, LEF, extraction, characterisation, then signoff run signoff/epidom.toml
+    make          # layouts, LEF, extraction, QA deck, characterisation, then signoff run signoff/epidom.toml
     make test     # pytest
 
 `make lib` characterises the extracted netlists into `build/lib` on one worker
@@ -68,7 +68,7 @@ listed with their reasons in `signoff/pending`.
 
 | File | Contents |
 |---|---|
-| doc/cells.rst | the footer-feedback gate, its devices and their sizes |
+| doc/cells.rst | the footer-feedback gate, its devices, their sizes and the QA deck's keeper ratios |
 | doc/layout.rst | cell frame, floorplan, tracks and the OR8 stick diagram |
 | doc/design_review.rst | the cases raised in the plan's reviews and what covers each |
 | doc/characterisation.rst | how the Liberty files are made, the constraints and the checks of the figures |

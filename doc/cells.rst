@@ -68,8 +68,9 @@ Every output pin must be driven by exactly one pmos from VDD and one nmos to
 VSS, after fingers and parallel devices are merged, whose gates share a
 dynamic node, and no dynamic node may be a pin.
 
-The ratios below are from ``make qa`` on the extracted netlists of the CI run
-for this change. The schematics give the same figures (``tests/test_qa.py``).
+The ratios below were printed by ``make qa`` on the extracted netlists in the
+``.ci/run`` of 2026-12-22 that closed issue 9. The schematics give the same
+figures (``tests/test_qa.py``).
 
 ================ ============ ================== ===== ===========
 Cell             Keeper       Weakest path       Ratio Limit

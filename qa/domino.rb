@@ -170,6 +170,25 @@ module DominoQA
     raise Error, "the precharge state does not settle"
   end
 
+  # the instant CLK rises: CLK high, every other gate still at its precharge value
+
+  def self.start_state(devices, precharge, fixed, clock)
+    gates = precharge.merge(fixed).merge(clock => 1)
+    conducting = devices.select do |d|
+      d.type == :nmos ? gates[d.gate] == 1 : gates[d.gate] == 0
+    end
+    state = fixed.merge(clock => 1)
+    stops = state.keys
+    nets = devices.flat_map { |d| [d.drain, d.source, d.gate] }.uniq - stops
+    nets.each do |net|
+      reached = reach(net, conducting, stops)
+      state[net] = if reached.include?(SUPPLY) && !reached.include?(GROUND) then 1
+                   elsif reached.include?(GROUND) && !reached.include?(SUPPLY) then 0
+                   end
+    end
+    state
+  end
+
   def self.reach(start, conducting, stops)
     seen = [start]
     queue = [start]
@@ -241,7 +260,7 @@ module DominoQA
     fixed = { SUPPLY => 1, GROUND => 0, clock => 0 }
     data.each { |pin| fixed[pin] = 0 }
     dynamic.each { |net| fixed[net] = 1 }
-    state = precharge_state(devices, fixed)
+    state = start_state(devices, precharge_state(devices, fixed), fixed, clock)
 
     lines = []
     failures = []
@@ -263,7 +282,7 @@ module DominoQA
           next
         end
         gate = state[keeper.gate]
-        raise Error, "#{circuit.name}: cannot tell whether keeper #{keeper.name} is on at the start of evaluation (gate #{keeper.gate} undecided in precharge)" if gate.nil?
+        raise Error, "#{circuit.name}: cannot tell whether keeper #{keeper.name} is on at the start of evaluation (gate #{keeper.gate} undecided as CLK rises)" if gate.nil?
         late = gate == 1
         limits = late ? LATE_LIMITS : EARLY_LIMITS
         path, foot, footers = found.min_by { |p, _, f| strength(p, late ? f : []) }

@@ -122,6 +122,15 @@ def test_and_or_review_case(decks):
     assert result.returncode == 1
 
 
+@pytest.mark.parametrize("case", ["keeper_clocked_hold", "keeper_order"])
+def test_keeper_taken_low_as_clock_rises_is_on_at_the_start(decks, case):
+    result, text = decks[case]
+    keeper = keepers(text)["XMK"]
+    assert keeper["late"] is False
+    assert keeper["limits"] == (0.05, 0.5)
+    assert result.returncode == 0
+
+
 def test_keeper_never_on(decks):
     result, text = decks["keeper_tied_off"]
     assert "keeper XMK never turns on (gate on VDD)" in result.stderr

@@ -13,19 +13,19 @@ XMPD2 DYN A2 FOOT VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd
 XMPD3 DYN A3 FOOT VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
 
 * footer and delayed footer
-XMFT FOOT CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMFT FOOT CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMFB FOOT CLKD VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
 XMDP1 CLKB CLK VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMDN1 CLKB CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMDP2 CLKD CLKB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMDN2 CLKD CLKB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* keeper gate control; M5 opens the feedback path only while CLK is high
-XM5 FBS CLK FOOT VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
-XM1 KG DYN FBS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
+* keeper gate control; M5 cuts M4 from VSS while CLK is low
+XM1 KG DYN FOOT VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
 XM2 NKP CLKB VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XM3 KG DYN NKP VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XM4 KG DYN VSS VSS sg13_lv_nmos w=0.15u l=0.50u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM4 KG DYN N4 VSS sg13_lv_nmos w=0.15u l=0.50u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM5 N4 CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
 
 * output inverter
 XMOP X DYN VDD VDD sg13_lv_pmos w=1.04u l=0.13u ng=1 ad=0.3536p as=0.3536p pd=2.76u ps=2.76u

@@ -6,7 +6,7 @@ high-speed, leakage-tolerant domino circuit with footer feedback" (section
 Proposed domino circuit). In precharge (CLK low) MPRE pulls DYN to VDD and X is
 low. When CLK rises with an input high, DYN discharges into FOOT through the
 small footer MFT, so FOOT rises for the two inverter delays before MFB grounds
-it. M5 and M1 pass that voltage onto KG against the weak M4, which lowers the
+it. M1 passes that voltage onto KG against the weak M4, which lowers the
 keeper's gate drive while it fights the pull-down. Once CLKB has fallen and DYN
 is low, M2 and M3 pull KG to VDD and the keeper is off for the rest of
 evaluation. With every input low FOOT stays at ground and M4 keeps the keeper
@@ -23,18 +23,18 @@ Device Type Drain Gate Source W/L (um)  Reason for the size
 ====== ==== ===== ==== ====== ========= =======================================================================
 MPRE   pmos DYN   CLK  VDD    0.60      start size of the plan
 MPDi   nmos DYN   Ai   FOOT   0.74      widest single nmos finger of the kit's row cells, for keeper lift
-MFT    nmos FOOT  CLK  VSS    0.30      small footer, so FOOT rises early in evaluation
+MFT    nmos FOOT  CLK  VSS    0.15      small footer, so FOOT rises early in evaluation (keeper lift)
 MFB    nmos FOOT  CLKD VSS    0.74      one finger, grounds the foot after two inverter delays
 MDP1   pmos CLKB  CLK  VDD    0.45      first delay inverter
 MDN1   nmos CLKB  CLK  VSS    0.30      first delay inverter
 MDP2   pmos CLKD  CLKB VDD    0.45      second delay inverter
 MDN2   nmos CLKD  CLKB VSS    0.30      second delay inverter
 MK     pmos DYN   KG   VDD    0.15      minimum keeper, as in the paper
-M5     nmos FBS   CLK  FOOT   0.74      opens the feedback path only while CLK is high
-M1     nmos KG    DYN  FBS    0.74      shares its diffusion with M5, and a wide M1 helps the lift
+M1     nmos KG    DYN  FOOT   0.74      passes the rising FOOT onto KG; a narrower M1 loses lift
 M2     pmos NKP   CLKB VDD    0.30      start size of the plan
 M3     pmos KG    DYN  NKP    0.30      start size of the plan
-M4     nmos KG    DYN  VSS    0.15/0.50 weak hold of KG while every input is low
+M4     nmos KG    DYN  N4     0.15/0.50 weak hold of KG while every input is low
+M5     nmos N4    CLK  VSS    0.74      cuts M4 from VSS while CLK is low
 MOP    pmos X     DYN  VDD    1.04      tallest pmos the row allows beside track 3, skewed towards the rising X
 MON    nmos X     DYN  VSS    0.50      start size of the plan
 ====== ==== ===== ==== ====== ========= =======================================================================
@@ -42,14 +42,58 @@ MON    nmos X     DYN  VSS    0.50      start size of the plan
 M5 is not in the paper's circuit. Without it, an input held high while CLK is
 low leaves a steady path VDD, MPRE, DYN, the input device, FOOT, M1, KG, M4,
 VSS. On the OR8 schematic at tt that path draws 23.6 uA (``tests/test_schematic.py``,
-test_standby_sees_m5_shorted, with M5 shorted), against 0.23 nA with M5 in
-place (test_standby). M5 turns off with CLK, so FOOT cannot feed KG in
-precharge, and KG stays low there.
+test_standby_sees_m5_shorted, with M5 shorted), against 0.14 nA with M5 in
+place (test_standby). M5 turns off with CLK, so M4 holds KG only in evaluation.
+In precharge KG floats or follows FOOT, and M4 takes it low as CLK rises.
 
-The sizes are start values. The keeper-lift, noise and hold rows of the
-specification decide them once their benches run on the extracted netlists,
-and the equal-delay comparison with the peer gates sizes the footer and the
-evaluation devices.
+Sizing
+------
+
+The landed cells had M5 between FOOT and M1 and a 0.30 um MFT, and missed the
+keeper-lift row (0.094 V at tt and 0.088 V at ss on the extracted OR8, 0.085 V
+on the OR16 at ss). At the moment DYN has fallen by 10% of VDD (26 ps after CLK
+at tt), M5 is still turning on with the CLK ramp, so KG lags FOOT, and the CLK
+edge couples through M5 onto KG in the all-low reference run. MFB turns on
+after that moment, so a later CLKD does not help. A probe on the schematics,
+with the lift bench's definition and its settled precharge before the measured
+edge, gave the figures below. UNG is the 10 ns figure at the first position and
+1 fF, and the delay is A0 to X at the reference point.
+
+========================================= ============= ============= ============= =============
+OR8 schematic, tt / ss                    keeper_lift V UNG 10 ns V   delay ps      R2 ratio, ss
+========================================= ============= ============= ============= =============
+as landed                                 0.086 / 0.080 0.550 / 0.499 210.5 / 312.0 1.000
+MFT 0.15                                  0.099 / 0.091 0.550 / 0.499 212.1 / 314.7 1.000
+M4 0.15/1.0                               0.093 / 0.086 0.550 / 0.495 217.8 / 323.6 1.000
+MK 0.30                                   0.084 / 0.079 0.577 / 0.536 220.5 / 333.2 1.067
+later CLKD (MDN1, MDP2 0.15)              0.086 / 0.080 0.550 / 0.499 210.4 / 311.9 1.000
+M5 between KG and M1, MFT 0.15, M4 L 1.0  0.124 / 0.111 0.550 / 0.499 220.7 / 327.1 1.000
+M5 below M4                               0.110 / 0.117 0.550 / 0.499 210.0 / 311.2 1.000
+M5 below M4, M1 0.30                      0.083 / 0.087 0.550 / 0.495 205.0 / 304.1 1.000
+M5 below M4, MFT 0.15 (drawn)             0.124 / 0.129 0.550 / 0.499 211.6 / 313.8 1.000
+========================================= ============= ============= ============= =============
+
+With M5 between KG and M1 the OR16 still missed (0.097 V at tt and 0.086 V at
+ss after an all-low evaluation), and with M5 below M4 alone it gave 0.097 V at
+tt. M5 below
+M4 with MFT at 0.15 um is drawn in all three cells: on the schematics it gives
+0.139 / 0.146 V (OR4), 0.124 / 0.129 V (OR8) and 0.107 / 0.109 V (OR16) at tt /
+ss, for 1 to 3 ps more delay, with UNG, droop and the late-input rule R2 (one
+input rising 200 ps after CLK evaluates at ss within 1.25 times its delay with
+the smallest keeper) unchanged. The figures of the drawn cells on their
+extracted netlists are in doc/noise.rst.
+
+The new wiring has a cost. In a precharge with an input high, FOOT and KG
+charge up to about 0.7 and 0.85 V, and their fall as CLK rises couples DYN down
+through the gate of M1. In the next evaluation with every input low DYN dips
+to 1.069 V on the OR4 schematic at tt, below the 90% of VDD that
+``tests/test_schematic.py`` asks of a hold (a listed miss there), and to 0.974
+V at ss, 2 mV inside it. X stays below 3 mV. The lift also depends on that
+history: with an input high through precharge that falls 300 ps before CLK
+rises, both runs of the lift start with KG high, and the probe gave 0.058 to
+0.066 V. The lift bench starts from a settled precharge with every input low.
+The equal-delay comparison with the peer gates is still to size the footer and
+the evaluation devices.
 
 Keeper ratio and output inverter
 --------------------------------

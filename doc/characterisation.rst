@@ -81,7 +81,7 @@ Setup (``setup_rising``, fall_constraint)
    of the one before. Most entries are negative, because the footer and the
    input devices need time to discharge DYN. At the published setup X
    approaches its 10% bound and DYN dips to about half of VDD (OR8, 0.51636 ns
-   at both pins, tt: X 9.0% and DYN 54% of VDD), so the setup is a boundary and
+   at both pins, tt: X 9.7% and DYN 54% of VDD), so the setup is a boundary and
    not a margin.
 
 Hold (``hold_falling``, fall_constraint)
@@ -115,9 +115,9 @@ files:
 ================ ========= ======== ========= ========
 Cell             tt high   tt low   ss high   ss low
 ================ ========= ======== ========= ========
-epidom_or4_fb_1  156       213      255       326
-epidom_or8_fb_1  180       256      297       392
-epidom_or16_fb_1 228       362      378       567
+epidom_or4_fb_1  165       209      269       320
+epidom_or8_fb_1  191       251      315       387
+epidom_or16_fb_1 241       396      402       618
 ================ ========= ======== ========= ========
 
 Runs
@@ -155,15 +155,15 @@ simulation of another kind (``tests/test_energy_leakage.py``):
 =========================== ======================= ==================== ===============
 Figure (OR8)                Liberty                 Second simulation    Difference
 =========================== ======================= ==================== ===============
-leakage, !CLK, pins low, tt 234.26 pW               234.29 pW            after 200 us
-leakage, !CLK, pins low, ss 836.91 pW               836.91 pW            after 200 us
-CLK energy, rise, tt        15.84 fJ                16.04 fJ             +1.3%
-CLK energy, fall, tt        43.06 fJ (pins high)    38.99 fJ (A0 high)   -9.4%
+leakage, !CLK, pins low, tt 142.19 pW               141.40 pW            after 200 us
+leakage, !CLK, pins low, ss 766.36 pW               766.36 pW            after 200 us
+CLK energy, rise, tt        18.29 fJ                18.47 fJ             +1.0%
+CLK energy, fall, tt        39.33 fJ (pins high)    35.43 fJ (A0 high)   -9.9%
 =========================== ======================= ==================== ===============
 
 The energy runs are ten clock cycles of 4 ns with A0 held high, at 0.0966 ns
 and 23.4 fF, and a rough estimate from the extracted capacitances and the
-kit's gate and junction parameters gives 42.0 fJ for the same cycle. Note that
+kit's gate and junction parameters gives 42.5 fJ for the same cycle. Note that
 the leakage states are settled values: the foot node floats in precharge and
 takes tens of microseconds to settle, and for the first microseconds of a
 precharge the cell draws about twice the published figure.

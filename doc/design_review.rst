@@ -14,21 +14,21 @@ First review
 == ================================================================ ======== ======================================================================= =========================================================================================
 #  Case                                                             Severity Fix                                                                     Test or run
 == ================================================================ ======== ======================================================================= =========================================================================================
-L1 UNG search closes on its top bound and prints about VDD          high     both ends checked first, no figure within one step of a bound           noise bench, its search unit test and an ss run on the extracted OR8 (not built, pending)
-L2 a gate with no keeper passes the UNG row                         high     fault keeper_removed must fail ung_or8_fb                               fault keeper_removed (not built, pending)
+L1 UNG search closes on its top bound and prints about VDD          high     both ends checked first, no figure within one step of a bound           tests/test_noise.py (crossings at the first and top steps, no crossing at 1 ns and 10 ns); noise_or8_fb at ss
+L2 a gate with no keeper passes the UNG row                         high     fault keeper_removed must fail ung_or8_fb                               fault keeper_removed (faults item of signoff run)
 L3 jitter pooled over both edges                                    medium   each edge on its own, the worse edge is the figure                      fanin and clkbuf benches (not built, pending)
 L4 charge-sharing sequence not the worst                            medium   sequence defined exactly, mirrored order run too                        share_ao22_fb row (not built, pending)
 L5 a locked pending reason stays 'not written' after a miss         medium   reasons reworded to the measured figure                                 lock item of every signoff run; the OR4 and OR8 goal rows carry their areas
 B1 the 2-core CI column does not close                              high     no forced time step, 20% margin, one transient for many arcs            .ci/run prints the wall time of each step; tests/test_decks.py reads every transient
 B2 widths estimated on a 0.50 um pitch, MFB too wide for one finger medium   fingers at most 0.74 um, OR8 stick diagram first, misses kept with area doc/layout.rst; goals item (OR16 met, OR4 and OR8 one site over, pending)
-B3 keeper lift 0.099 V at ss with wide inputs                       medium   M1 widened from the start                                               M1 drawn at 0.74 um; lift rows once the noise bench runs (pending)
-B4 UNG ceiling reported as a measured value                         medium   as L1, each position printed                                            as L1
+B3 keeper lift 0.099 V at ss with wide inputs                       medium   M1 widened from the start                                               M1 drawn at 0.74 um; lift_or4_fb, lift_or8_fb, lift_or16_fb (missed, pending)
+B4 UNG ceiling reported as a measured value                         medium   as L1; every width, position and load in ung_table.txt of each run, each position printed                                            as L1; every width, position and load in ung_table.txt of each run
 B5 AND-OR keeper ratio 0.60 with 0.5 um series devices              low      series devices at least 0.74 um                                         tests/test_qa.py gives 0.60 on a 0.5 um AND-OR case; epidom_ao22_fb_1 (not built, pending)
 O1 rising-edge launch and capture passes STA, captures wrong data   high     launch at precharge, capture before CLK falls, setup and hold arcs      setup and hold in lib/, tests/test_constraints.py; block STA and gate-level run (not built, pending)
 O2 the flow deletes an instantiated clock buffer                    high     set_dont_touch on every epidom instance                                 block presence test (not built, pending)
 O3 HS keeper off during the reference edge                          medium   equalise with footer and evaluation widths first                        isodelay_match row (not built, pending)
 O4 precharge with an input high is slower and costlier              medium   fall arc, low width and energy with inputs high                         doc/characterisation.rst; tests/test_characterise.py picks the slower, costlier case
-O5 clock feedthrough counted as keeper lift                         low      lift taken against the all-inputs-low run                               lift rows (not built); M5 adds feedthrough from CLK, which the same difference removes
+O5 clock feedthrough counted as keeper lift                         low      lift taken against the all-inputs-low run                               lift benches take KG against a second instance with every input low; tests/test_noise.py reads the same from a plain transient
 == ================================================================ ======== ======================================================================= =========================================================================================
 
 Second review
@@ -40,13 +40,40 @@ Second review
 1 steady supply current while CLK is low and an input is high              held, fixed  M5 (gate CLK) in series with M1, so FOOT cannot reach KG in precharge tests/test_schematic.py, standby tests
 2 setup taken one pin at a time, all inputs falling together fire the gate held, fixed  setup with every pin falling together, given to every pin             tests/test_review_cases.py; doc/characterisation.rst; tests/test_constraints.py
 3 minimum CLK low width and X fall taken with one input high               held, fixed  fall arc, low width and energy with every data pin high               tests/test_review_cases.py; doc/characterisation.rst; tests/test_characterise.py
-4 the mismatch row can pass on identical samples                           not built    whole search of a sample in one ngspice process, two-sample test      doc/requirements.rst; ung_or8_fb_mismatch pending
-5 noise pulses can miss the window in which the peers' keepers are off     held in part window measured at the bench's edge, a pulse inside it                tests/test_review_cases.py; doc/requirements.rst; ung_or8_hs pending
+4 the mismatch row can pass on identical samples                           held, fixed  whole search of a sample in one ngspice process, two-sample test      epidom/spice.py Session; tests/test_noise.py test_two_mismatch_samples_differ
+5 noise pulses can miss the window in which the peers' keepers are off     held in part window measured at the bench's edge, a pulse inside it                tests/test_review_cases.py; every noise bench fails unless the first pulse tops inside the CLKD window; ung_or8_hs pending
 = ======================================================================== ============ ===================================================================== ========================================================================================
 
-Case 1 draws 23.6 uA on the OR8 at tt once M5 is shorted. Case 2 was seen at tt on the OR16 schematic: A0
-alone may fall 146 ps after CLK rises, and all sixteen pins falling then drive
-X to 1.19 V. Case 3 makes the OR16 X fall 71 ps slower and its minimum CLK low
+Case 1 draws 23.6 uA on the OR8 at tt once M5 is shorted. Case 2 was seen at
+tt on the OR16 schematic with the first keeper-gate wiring: A0 alone may fall
+146 ps after CLK rises, and all sixteen pins falling then drive X to 1.19 V.
+With the drawn wiring (M5 below M4, MFT 0.15 um) A0 alone may fall 132 ps
+after CLK rises, and all sixteen falling then pull DYN to 0.51 V and X to
+0.11 V, so the test that X fires is a listed miss, while the all-pin setup
+still comes 261 ps earlier. Case 3 makes the OR16 X fall 71 ps slower and its minimum CLK low
 width 122 ps longer at tt. Case 5 holds at both CLK edges, but the window after
 CLK reaches 90% is only 18.4 ps with a 96.6 ps edge and 38.7 ps with an 18.6 ps
 edge, so only the first pulse position falls inside it.
+
+Third round
+-----------
+
+After the first cells were drawn, runs on the extracted netlists showed that
+the planned search could not work in this process, and a third review worked
+cases through the changed plan.
+
+== ===================================================================== ============ ========================================================================================================
+#  Case                                                                  Outcome      Test or run
+== ===================================================================== ============ ========================================================================================================
+R1 no 30 ps pulse up to VDD reaches unity gain, so it cannot see a keeper held, fixed  widths 30 ps to 10 ns in every noise bench; tests/test_noise.py (saturating X peak); fault keeper_removed
+R2 a late keeper at the old QA ceiling stops a late input at ss          not built    the peers are not drawn; tests/test_qa.py counts the footers of a late keeper (late_footer_counted)
+R3 UNG still falls between 1 ns and 3 ns on the OR16 at ss               held, fixed  the 10 ns width must cross; on the OR16 at ss the 10 ns UNG is the lowest (doc/noise.rst)
+R4 the searches alone take 13 to 23 minutes on 8 cores                   held, fixed  lift and droop are benches of their own; every open search moves one step per transient; reduced_gap_mv
+== ===================================================================== ============ ========================================================================================================
+
+The pulse positions follow the noise-bench issue and are counted from CLK at
+VDD/2, not from 90% as L1 proposed. The plan's speed-up of starting a wider
+pulse's scan at the narrower one's UNG is not used. Instead the scan of every
+condition stops above its full-supply X peak, since no higher step can reach
+unity gain. The CI wall time of each step is in the closing note of the
+noise-bench issue.

@@ -1,9 +1,11 @@
 import math
 import os
+import queue
 import re
 import shutil
 import signal
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -42,6 +44,7 @@ ERROR = re.compile(
     re.IGNORECASE,
 )
 HARMLESS = re.compile(r"^\s*note\b", re.IGNORECASE)
+PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 
 class SpiceError(RuntimeError):
@@ -166,3 +169,99 @@ def run(deck_text, folder, figures=(), *, timeout=600.0, ngspice="ngspice", kit=
             f" (printed: {', '.join(sorted(found)) or 'none'})"
         )
     return found
+
+
+class Session:
+    """One ngspice process in pipe mode, so that a mismatch draw holds over every run of a bench."""
+
+    def __init__(self, deck_text, folder, *, timeout=600.0, ngspice="ngspice", kit=None):
+        executable = shutil.which(ngspice)
+        if executable is None:
+            raise SpiceError(f"ngspice not found: {ngspice}")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spiceinit_text(kit))
+        (self.folder / DECK).write_text(deck_text)
+        self.timeout = timeout
+        self.log = []
+        self.count = 0
+        self.process = subprocess.Popen(
+            [executable, "-p", DECK],
+            cwd=self.folder,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            errors="replace",
+            bufsize=1,
+            start_new_session=True,
+        )
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+        try:
+            self.command()
+        except SpiceError:
+            self.close()
+            raise
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, *commands):
+        """Send commands and return what ngspice printed for them; any error line fails."""
+        self.count += 1
+        marker = f"@@done{self.count}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in commands) + f"echo {marker}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SpiceError(f"ngspice in {self.folder} stopped taking commands: {error}") from error
+        chunk = []
+        while True:
+            try:
+                line = self.lines.get(timeout=self.timeout)
+            except queue.Empty:
+                self.kill()
+                raise SpiceError(f"ngspice timed out after {self.timeout} s in {self.folder}\n" + "".join(chunk[-15:]))
+            if line is None:
+                self.log += chunk
+                raise SpiceError(f"ngspice ended early in {self.folder}\n" + "".join(chunk[-15:]))
+            if line.strip() == marker:
+                break
+            chunk.append(line)
+        self.log += chunk
+        # the prompt echoes each command, whose words must not read as errors
+        printed = "".join(line for line in chunk if not PROMPT.match(line))
+        errors = error_lines(printed)
+        if errors:
+            raise SpiceError(f"ngspice reported errors in {self.folder}\n" + "\n".join(errors))
+        return printed
+
+    def kill(self):
+        if self.process.poll() is None:
+            os.killpg(self.process.pid, signal.SIGKILL)
+        self.process.wait()
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=60)
+            except (OSError, subprocess.TimeoutExpired):
+                self.kill()
+        self.reader.join(timeout=10)
+        while not self.lines.empty():
+            line = self.lines.get()
+            if line is not None:
+                self.log.append(line)
+        (self.folder / LOG).write_text("".join(self.log))
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

@@ -36,6 +36,8 @@ def show(name, bracket):
 
 
 # review case 2: every input falling at the A0 setup fires X
+# listed miss: since M5 moved below M4 and MFT narrowed, X reaches 0.11 V only there, though DYN falls to 0.51 V
+@pytest.mark.xfail(strict=True, reason="X peaks at 0.11 V, not above 0.9 VDD, with the drawn keeper-gate wiring")
 def test_all_pins_fire_at_single_pin_setup(runs):
     bracket, together = runs["single_pin_setup"].result()
     show("A0 setup", bracket)

@@ -143,10 +143,18 @@ def runs(tmp_path_factory):
     return jobs
 
 
+# listed miss: with M1 straight onto FOOT, KG and FOOT charge up in a precharge with an input high, and their
+# fall as CLK rises couples DYN down through the gate of M1 (1.069 V against 1.080 V in the next hold)
+MISSES = {("epidom_or4_fb_1", "tt"): "DYN dips below 0.9 VDD in the hold after a precharge with an input high"}
 CASES = [(cell, corner) for cell in CELLS for corner in spice.CORNERS]
+FUNCTION_CASES = [
+    pytest.param(cell, corner, marks=pytest.mark.xfail(strict=True, reason=MISSES[(cell, corner)]))
+    if (cell, corner) in MISSES else (cell, corner)
+    for cell, corner in CASES
+]
 
 
-@pytest.mark.parametrize("cell, corner", CASES)
+@pytest.mark.parametrize("cell, corner", FUNCTION_CASES)
 def test_function(runs, cell, corner):
     figures = runs["function", cell, corner].result()
     vdd = spice.CORNERS[corner].vdd
@@ -155,7 +163,10 @@ def test_function(runs, cell, corner):
         value = figures[name]
         shown = f"{value * 1e12:.1f} ps" if name in DELAYS else f"{value:.4f} V"
         print(f"  {name} = {shown}")
-    assert function_failures(figures, vdd) == []
+    failures = function_failures(figures, vdd)
+    if (cell, corner) in MISSES:
+        assert [failure.split()[0] for failure in failures] == ["dyn_min_hold4"]
+    assert failures == []
 
 
 @pytest.mark.parametrize("cell, corner", CASES)

@@ -20,17 +20,17 @@ module epidom_or4_fb_1 (X, CLK, A0, A1, A2, A3);
 
   specify
     // delays at 0.0966 ns input slew and 0.0234 pF load
-    (CLK => X) = (0.251166, 0.308363);
-    (A0 => X) = 0.194102;
-    (A1 => X) = 0.194009;
-    (A2 => X) = 0.194009;
-    (A3 => X) = 0.193983;
+    (CLK => X) = (0.258421, 0.297028);
+    (A0 => X) = 0.201024;
+    (A1 => X) = 0.200898;
+    (A2 => X) = 0.200887;
+    (A3 => X) = 0.200865;
 
     // largest entry of each constraint table
-    $setup(negedge A0, posedge CLK, -0.0798464);
-    $setup(negedge A1, posedge CLK, -0.0798464);
-    $setup(negedge A2, posedge CLK, -0.0798464);
-    $setup(negedge A3, posedge CLK, -0.0798464);
+    $setup(negedge A0, posedge CLK, -0.0975807);
+    $setup(negedge A1, posedge CLK, -0.0975807);
+    $setup(negedge A2, posedge CLK, -0.0975807);
+    $setup(negedge A3, posedge CLK, -0.0975807);
     $hold(negedge CLK, negedge A0, 0);
     $hold(negedge CLK, negedge A1, 0);
     $hold(negedge CLK, negedge A2, 0);

@@ -20,25 +20,25 @@ module epidom_or8_fb_1 (X, CLK, A0, A1, A2, A3, A4, A5, A6, A7);
 
   specify
     // delays at 0.0966 ns input slew and 0.0234 pF load
-    (CLK => X) = (0.275567, 0.354812);
-    (A0 => X) = 0.209451;
-    (A1 => X) = 0.209372;
-    (A2 => X) = 0.209365;
-    (A3 => X) = 0.209363;
-    (A4 => X) = 0.209361;
-    (A5 => X) = 0.209361;
-    (A6 => X) = 0.209361;
-    (A7 => X) = 0.209342;
+    (CLK => X) = (0.287074, 0.343626);
+    (A0 => X) = 0.216622;
+    (A1 => X) = 0.216494;
+    (A2 => X) = 0.216487;
+    (A3 => X) = 0.216485;
+    (A4 => X) = 0.216482;
+    (A5 => X) = 0.216485;
+    (A6 => X) = 0.216483;
+    (A7 => X) = 0.216463;
 
     // largest entry of each constraint table
-    $setup(negedge A0, posedge CLK, -0.0792552);
-    $setup(negedge A1, posedge CLK, -0.0792552);
-    $setup(negedge A2, posedge CLK, -0.0792552);
-    $setup(negedge A3, posedge CLK, -0.0792552);
-    $setup(negedge A4, posedge CLK, -0.0792552);
-    $setup(negedge A5, posedge CLK, -0.0792552);
-    $setup(negedge A6, posedge CLK, -0.0792552);
-    $setup(negedge A7, posedge CLK, -0.0792552);
+    $setup(negedge A0, posedge CLK, -0.098763);
+    $setup(negedge A1, posedge CLK, -0.098763);
+    $setup(negedge A2, posedge CLK, -0.098763);
+    $setup(negedge A3, posedge CLK, -0.098763);
+    $setup(negedge A4, posedge CLK, -0.098763);
+    $setup(negedge A5, posedge CLK, -0.098763);
+    $setup(negedge A6, posedge CLK, -0.098763);
+    $setup(negedge A7, posedge CLK, -0.098763);
     $hold(negedge CLK, negedge A0, 0);
     $hold(negedge CLK, negedge A1, 0);
     $hold(negedge CLK, negedge A2, 0);

@@ -1,0 +1,136 @@
+Noise benches
+=============== ================ ================================================
+Bench           Cell             Figures
+=============== ================ ================================================
+noise_or4_fb    epidom_or4_fb_1  ung, ung_30ps where it exists, x_peak_30ps_pct
+noise_or8_fb    epidom_or8_fb_1  as noise_or4_fb, and reduced_gap_mv
+noise_or16_fb   epidom_or16_fb_1 as noise_or4_fb
+noise_or8_fb_mc epidom_or8_fb_1  ung on the reduced set, once per mismatch sample
+lift_orN_fb     epidom_orN_fb_1  keeper_lift (N = 4, 8, 16)
+droop_orN_fb    epidom_orN_fb_1  droop_pct, run at 125 C (N = 4, 8, 16)
+=============== ================ ================================================
+
+Unity noise gain
+----------------
+
+CLK rises with an 18.6 ps edge (20% to 80%) while every data input is low. A
+pulse with 10 ps edges is then applied to every data input at once. It starts
+0, 20, 40, 100 or 200 ps after CLK crosses VDD/2 and is 30 ps, 300 ps, 1 ns or
+10 ns wide at half height. The X peak is taken from the start of the pulse to
+the falling CLK edge, 0.4 ns after the pulse ends. The UNG of one condition is
+the amplitude at which the X peak first reaches the amplitude. ``ung`` is the
+lowest UNG over every width, position and load (1 fF and 23.4 fF).
+
+The search of each condition first applies a full-supply pulse, whose X peak
+bounds the scan. It then raises the amplitude in steps of VDD/24 until the X
+peak reaches the amplitude and bisects between that step and the one below to
+2 mV. The scan goes up from below because X cannot rise above VDD, so near VDD
+the X peak of a gate that has switched still falls short of the amplitude. The
+X peak grows with the amplitude, so no step above the full-supply peak can
+reach unity gain, and the scan stops there. A condition with no crossing then
+has its UNG above VDD. It is left out of ``ung`` and written as ``above_vdd``
+in the run's ``ung_table.txt``, which lists every width, position and load.
+
+A run fails, and prints no figure, when
+
+- the X peak reaches the amplitude at the first step, since the gain is then
+  not measured;
+- the first crossing is at the top step, on the bound;
+- no amplitude up to VDD reaches unity gain at 1 ns or 10 ns, because a gate
+  that does not evaluate under such an input is broken;
+- DYN is not above 90% or X not below 10% of VDD at any CLK edge, which means
+  one evaluation disturbed the next;
+- the first pulse does not reach its top before CLKD crosses VDD/2 after CLK,
+  measured on the netlist under test in the same run;
+- ngspice prints an error or a reading cannot be parsed.
+
+Each pulse position is a separate evaluation cycle of one transient, and each
+transient moves every open search one step, so a search takes about 20
+transients. The transients of one load and width run in one ngspice process
+(``epidom/spice.py``, class ``Session``), which changes the amplitudes with
+``alterparam`` and ``reset``, and the eight processes of a bench run at the
+same time (``--workers`` sets the count). A mismatch sample of
+``noise_or8_fb_mc`` runs every width at the first position and 1 fF only, all
+in one process, so it keeps one device draw for its whole search.
+``reduced_gap_mv`` of ``noise_or8_fb`` is the lowest UNG on that reduced set
+less ``ung``.
+
+``x_peak_30ps_pct`` is the highest X peak under a full-supply 30 ps pulse, over
+every position and load, as a share of VDD.
+
+Keeper lift and droop
+---------------------
+
+``keeper_lift`` is read from one transient with two instances and a 23.4 fF
+load on each. In one, A0 rises with CLK (both 18.6 ps edges, crossing VDD/2
+together). In the other, every input stays low. The figure is KG of the first
+at the moment its DYN has fallen by 10% of VDD, less KG of the second at the
+same moment, so that the clock feedthrough onto KG is not counted as lift.
+
+``droop_pct`` is the fall of DYN over 1 us of evaluation with every input low
+and 1 fF on X, as a share of VDD. It is the larger of VDD less the lowest DYN,
+and the fall from DYN 1 ns after the CLK edge to the lowest DYN after it. The
+second term matters only for a floating DYN, which the CLK edge couples above
+VDD.
+
+Figures
+-------
+
+The figures below are from the ``make signoff`` run of 2026-12-22 on the drawn
+cells (M5 below M4, MFT 0.15 um), read from each run's log and
+``ung_table.txt``. UNG is the lowest over the five positions and both loads,
+in V, and the X peak under a full-supply 30 ps pulse is a share of VDD. The
+30 ps pulse reaches unity gain nowhere ("above"), so ``ung_30ps`` is not
+printed, and ``x_peak_30ps_pct`` stands in for the paper's figure.
+
+============ ===== ====== ===== ===== ===============
+Cell, corner 30 ps 300 ps 1 ns  10 ns X peak at 30 ps
+============ ===== ====== ===== ===== ===============
+OR4, tt      above 0.638  0.607 0.604 63.7%
+OR4, ss      above 0.615  0.556 0.546 2.9%
+OR8, tt      above 0.584  0.552 0.549 54.2%
+OR8, ss      above 0.566  0.507 0.497 3.9%
+OR16, tt     above 0.545  0.507 0.504 7.6%
+OR16, ss     above 0.539  0.468 0.455 4.8%
+============ ===== ====== ===== ===== ===============
+
+The lowest UNG is always the 10 ns pulse at the first position and 1 fF, so
+``reduced_gap_mv`` is 0 at both corners, and the OR16 at ss holds the 0.45 V
+row by 5 mV. Under 30 mismatch samples at tt the OR8 gives 0.535 to 0.562 V.
+At ss a full-supply 30 ps pulse barely moves X, because the slow corner's
+discharge is far longer than the pulse. The CLKD window, from CLK to CLKD at
+VDD/2, is 83, 90 and 104 ps at tt and 132, 145 and 171 ps at ss for the OR4,
+OR8 and OR16, so every position up to 40 ps lies inside it.
+
+================ ============== ============== =============================
+Cell             keeper_lift tt keeper_lift ss droop_pct at 125 C, tt / ss
+================ ============== ============== =============================
+epidom_or4_fb_1  0.138 V        0.148 V        0.010 / 0.005
+epidom_or8_fb_1  0.126 V        0.136 V        0.013 / 0.005
+epidom_or16_fb_1 0.113 V        0.121 V        0.018 / 0.004
+================ ============== ============== =============================
+
+In the all-low run KG is 0.03 to 0.14 V at the moment of the reading, since in
+a settled precharge KG floats with FOOT and M4 takes it low only once CLK has
+risen. In the faults item of the same run, the OR8 with its keeper's gate on
+VDD (keeper_removed) gives a UNG of 0.318 V at tt and 0.292 V at ss, and with
+M1's gate on VSS (feedback_gate_cut_design) a keeper_lift of -0.053 V at tt
+and -0.046 V at ss, so both fail their rows.
+
+Checks of the figures
+---------------------
+
+``tests/test_noise.py`` holds the search to synthetic peak curves (crossings
+at and next to the first and top steps, no crossing at the long widths, an X
+peak that saturates below the amplitude) and picks the lowest UNG in both
+orders over widths, positions and loads. Three figures are compared with
+a second reading on the extracted OR8 at tt:
+
+- the 10 ns UNG of the reduced set, against two plain transients 2 mV below and
+  above it, whose gains lie on either side of 1;
+- ``keeper_lift``, against KG and DYN read from a plain transient (within 3 mV);
+- ``droop_pct`` of the OR8 schematic with its keeper's gate on VDD, at 75 C, against the
+  leakage current out of DYN held at VDD times 1 us over the DYN capacitance
+  from a 1 uA charge step (within 30%).
+
+Two mismatch samples of ``noise_or8_fb_mc`` must print different figures.

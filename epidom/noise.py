@@ -1,0 +1,495 @@
+import argparse
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from epidom import measure, spice
+from epidom.characterise import CharacteriseError, data_pins, subckt_ports
+
+WIDTHS = (30e-12, 300e-12, 1e-9, 10e-9)
+POSITIONS = (0.0, 20e-12, 40e-12, 100e-12, 200e-12)
+LOADS = (1e-15, 23.4e-15)
+MUST_CROSS = (1e-9, 10e-9)
+STEPS = 24
+RESOLUTION = 2e-3
+ROUND_LIMIT = 60
+
+# 18.6 ps from 20% to 80% is a 31 ps full ramp; pulses have 10 ps full edges
+CLOCK_RAMP = 18.6e-12 / 0.6
+PULSE_EDGE = 10e-12
+SETTLE = 0.4e-9
+PRECHARGE = 1.0e-9
+START = 1.0e-9
+SETTLED_SHARE = 0.1
+
+LIFT_LOAD = 23.4e-15
+LIFT_FALL = 0.1
+DROOP_TIME = 1e-6
+KICK_SETTLE = 1e-9
+
+SIMULATOR_OPTIONS = ".option klu method=gear reltol=1e-4 trtol=0.15"
+TIME_STEP = 10e-12
+MAX_STEP = 100e-12
+WRITE_SETTINGS = ("set wr_singlescale", "set wr_vecnames")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# unity noise gain search of one condition
+
+@dataclass
+class Search:
+    """Upward scan in VDD/24 steps to the first step whose X peak reaches the amplitude, then bisection."""
+
+    vdd: float
+    must_cross: bool = False
+    steps: int = STEPS
+    resolution: float = RESOLUTION
+    step: int = 0
+    top_peak: float = None
+    low: float = None
+    high: float = None
+    trials: list = field(default_factory=list)
+    result: float = None
+    above: bool = False
+
+    @property
+    def done(self):
+        return self.result is not None or self.above
+
+    def amplitude(self, step):
+        return self.vdd * step / self.steps
+
+    def next(self):
+        """The amplitude to try next, or None when the search has ended."""
+        if self.done:
+            return None
+        if self.top_peak is None:
+            return self.vdd
+        if self.low is None:
+            return self.amplitude(self.step + 1)
+        return (self.low + self.high) / 2
+
+    def record(self, amplitude, peak):
+        if self.done or amplitude != self.next():
+            raise BenchError(f"search was given {amplitude!r}, expected {self.next()!r}")
+        if not (math.isfinite(peak) and -0.5 * self.vdd < peak < 1.5 * self.vdd):
+            raise BenchError(f"X peak {peak!r} V at {amplitude:.4g} V is not a reading")
+        self.trials.append((amplitude, peak))
+        crossed = peak >= amplitude
+
+        # the top end bounds the scan: the X peak grows with the amplitude, so no step
+        # above the full-supply peak can reach unity gain
+        if self.top_peak is None:
+            self.top_peak = peak
+            return
+        if self.low is None:
+            self.step += 1
+            if crossed:
+                if self.step == 1:
+                    raise BenchError(f"X peak {peak:.4g} V reaches the first step {amplitude:.4g} V, so the gain is not measured")
+                if self.step == self.steps:
+                    raise BenchError(f"first crossing at the top step {amplitude:.4g} V, on the bound")
+                self.low, self.high = self.amplitude(self.step - 1), amplitude
+            elif self.step == self.steps or self.amplitude(self.step + 1) > self.top_peak:
+                if self.must_cross:
+                    raise BenchError(f"no amplitude up to {self.vdd:.4g} V reaches unity gain (full-supply X peak {self.top_peak:.4g} V)")
+                self.above = True
+                return
+            else:
+                return
+        elif crossed:
+            self.high = amplitude
+        else:
+            self.low = amplitude
+        if self.high - self.low <= self.resolution:
+            self.result = (self.low + self.high) / 2
+
+
+@dataclass(frozen=True)
+class Condition:
+    width: float
+    position: float
+    load: float
+
+    @property
+    def label(self):
+        return f"{self.width * 1e12:g} ps at {self.position * 1e12:g} ps, {self.load * 1e15:g} fF"
+
+
+def conditions(reduced=False):
+    if reduced:
+        return [Condition(width, POSITIONS[0], LOADS[0]) for width in WIDTHS]
+    return [Condition(width, position, load) for load in LOADS for width in WIDTHS for position in POSITIONS]
+
+
+def lowest(results):
+    """The lowest UNG of a mapping of condition to UNG (None where it lies above VDD)."""
+    found = {condition: value for condition, value in results.items() if value is not None}
+    if not found:
+        raise BenchError("no condition reached unity gain")
+    condition = min(sorted(found, key=lambda c: (c.width, c.position, c.load)), key=lambda c: found[c])
+    return condition, found[condition]
+
+
+# cell and deck
+
+@dataclass(frozen=True)
+class Setting:
+    cell: str
+    pins: tuple
+    netlist: Path
+    header: Path
+    folder: Path
+    vdd: float
+
+
+def setting_from(arguments):
+    netlist = Path(arguments.netlist or os.environ.get("SIGNOFF_NETLIST", ""))
+    header = Path(arguments.header or os.environ.get("SIGNOFF_HEADER", ""))
+    folder = Path(arguments.dir or os.environ.get("SIGNOFF_DIR", ""))
+    vdd = arguments.vdd or os.environ.get("SIGNOFF_VDD")
+    for name, path in (("netlist", netlist), ("header", header)):
+        if not str(path) or not path.is_file():
+            raise BenchError(f"no {name} file: give --{name} or set SIGNOFF_{name.upper()}")
+    if not str(folder):
+        raise BenchError("no run folder: give --dir or set SIGNOFF_DIR")
+    try:
+        vdd = float(vdd)
+    except (TypeError, ValueError):
+        raise BenchError(f"supply {vdd!r} is not a number: give --vdd or set SIGNOFF_VDD") from None
+    if not 0.5 < vdd < 2.0:
+        raise BenchError(f"supply {vdd} V is outside the sg13_lv range")
+    try:
+        pins = data_pins(subckt_ports(netlist, arguments.cell), arguments.cell)
+    except CharacteriseError as error:
+        raise BenchError(str(error)) from error
+    return Setting(arguments.cell, pins, netlist.resolve(), header.resolve(), folder.resolve(), vdd)
+
+
+def deck_head(setting, title):
+    return f"""* {title} {setting.cell}
+.include "{setting.header}"
+.include "{setting.netlist}"
+{SIMULATOR_OPTIONS}
+
+vvdd vdd 0 {setting.vdd:g}
+vvss vss 0 0
+"""
+
+
+def instance(setting, name, output, clock, inputs):
+    nodes = [output, clock, *inputs, "vdd", "vss"]
+    return f"{name} {' '.join(nodes)} {setting.cell}"
+
+
+def voltages(folder, name, nodes):
+    waves = measure.read_columns(folder / name, [f"v({node})" for node in nodes])
+    return {node: waves[f"v({node})"] for node in nodes}
+
+
+def pwl(name, node, points):
+    values = " ".join(f"{time:.6e} {level}" for time, level in points)
+    return f"{name} {node} 0 pwl({values})"
+
+
+@dataclass
+class Cycle:
+    condition: Condition
+    rise: float
+    pulse: float
+    fall: float
+
+
+def noise_timeline(chosen, vdd):
+    """CLK edges and pulse starts, one evaluation per condition of the first load."""
+    cycles = []
+    clock = [(0.0, 0.0)]
+    now = START
+    for condition in chosen:
+        rise = now
+        pulse = rise + CLOCK_RAMP / 2 + condition.position
+        fall = pulse + condition.width + PULSE_EDGE + SETTLE
+        clock += [(rise, 0.0), (rise + CLOCK_RAMP, vdd), (fall, vdd), (fall + CLOCK_RAMP, 0.0)]
+        cycles.append(Cycle(condition, rise, pulse, fall))
+        now = fall + CLOCK_RAMP + PRECHARGE
+    return cycles, clock, now
+
+
+def pulse_points(cycles, parameters):
+    points = [(0.0, 0.0)]
+    for cycle, parameter in zip(cycles, parameters):
+        start, width = cycle.pulse, cycle.condition.width
+        points += [(start, 0.0), (start + PULSE_EDGE, f"{{{parameter}}}"),
+                   (start + width, f"{{{parameter}}}"), (start + width + PULSE_EDGE, 0.0)]
+    return points
+
+
+class NoiseDeck:
+    """One instance per load, each with its own pulse source, driven by one CLK."""
+
+    def __init__(self, setting, chosen, folder=None):
+        self.setting = setting
+        self.folder = Path(folder or setting.folder)
+        self.loads = sorted({condition.load for condition in chosen})
+        shapes = []
+        for condition in chosen:
+            shape = (condition.width, condition.position)
+            if shape not in shapes:
+                shapes.append(shape)
+        self.cycles, clock, self.stop = noise_timeline(
+            [Condition(width, position, None) for width, position in shapes], setting.vdd)
+        self.parameters = {}
+        lines = [deck_head(setting, "noise bench"), pwl("vclk", "clk", clock)]
+        names = []
+        for index, load in enumerate(self.loads):
+            parameters = []
+            for number, cycle in enumerate(self.cycles):
+                parameter = f"amp_{index}_{number}"
+                condition = Condition(cycle.condition.width, cycle.condition.position, load)
+                self.parameters[condition] = parameter
+                parameters.append(parameter)
+            lines.append(".param " + " ".join(f"{parameter}=0" for parameter in parameters))
+            lines.append(pwl(f"vin{index}", f"in{index}", pulse_points(self.cycles, parameters)))
+            lines.append(instance(setting, f"xdut{index}", f"x{index}", "clk", [f"in{index}"] * len(setting.pins)))
+            lines.append(f"cload{index} x{index} 0 {load:.4g}")
+            names += [f"x{index}", f"xdut{index}.dyn"]
+        self.columns = ["clk", "xdut0.clkd"] + names
+        self.text = "\n".join(lines) + "\n.end\n"
+
+    def run(self, session, amplitudes, name):
+        """One transient with the given amplitude per condition (zero for the rest); X peak per condition."""
+        commands = [f"alterparam {self.parameters[condition]}={amplitude:.6g}" for condition, amplitude in amplitudes.items()]
+        commands += [*WRITE_SETTINGS, "reset", f"tran {TIME_STEP:g} {self.stop:.6e} 0 {MAX_STEP:g}",
+                     f"wrdata {name} {' '.join(f'v({column})' for column in self.columns)}", "destroy all"]
+        # reset keeps parameters altered earlier, so every condition is set each time
+        for condition in self.parameters:
+            if condition not in amplitudes:
+                commands.insert(0, f"alterparam {self.parameters[condition]}=0")
+        session.command(*commands)
+        waves = voltages(self.folder, name, self.columns)
+        return self.peaks(waves, amplitudes), waves
+
+    def peaks(self, waves, amplitudes):
+        vdd = self.setting.vdd
+        found = {}
+        for index, load in enumerate(self.loads):
+            output, dynamic = waves[f"x{index}"], waves[f"xdut{index}.dyn"]
+            for cycle in self.cycles:
+                if output.at(cycle.rise) > SETTLED_SHARE * vdd or dynamic.at(cycle.rise) < (1 - SETTLED_SHARE) * vdd:
+                    raise BenchError(f"{self.setting.cell} is not precharged at {cycle.rise:.4g} s "
+                                     f"(X {output.at(cycle.rise):.3f} V, DYN {dynamic.at(cycle.rise):.3f} V)")
+                condition = Condition(cycle.condition.width, cycle.condition.position, load)
+                if condition in amplitudes:
+                    first, last = output.window(cycle.pulse, cycle.fall)
+                    found[condition] = max(output.value[first:last + 1])
+        return found
+
+    def window(self, waves):
+        """Shortest time from CLK at VDD/2 to CLKD at VDD/2 over the run's evaluations."""
+        vdd = self.setting.vdd
+        gaps = []
+        for cycle in self.cycles:
+            clock = measure.crossing(waves["clk"], vdd / 2, True, cycle.rise, cycle.fall)
+            delayed = measure.crossing(waves["xdut0.clkd"], vdd / 2, True, cycle.rise, cycle.fall)
+            gaps.append(delayed - clock)
+        return min(gaps)
+
+
+def run_searches(deck, session, chosen, vdd, log):
+    searches = {condition: Search(vdd, must_cross=condition.width in MUST_CROSS) for condition in chosen}
+    window = None
+    for number in range(ROUND_LIMIT):
+        amplitudes = {condition: search.next() for condition, search in searches.items() if not search.done}
+        if not amplitudes:
+            break
+        peaks, waves = deck.run(session, amplitudes, f"round{number:02d}.txt")
+        if window is None:
+            window = deck.window(waves)
+        for condition, amplitude in amplitudes.items():
+            try:
+                searches[condition].record(amplitude, peaks[condition])
+            except BenchError as error:
+                raise BenchError(f"{condition.label}: {error}") from error
+        log(f"{deck.folder.name} round {number}: {len(amplitudes)} searches")
+    else:
+        raise BenchError(f"searches still open after {ROUND_LIMIT} transients")
+    return searches, window
+
+
+def check_window(window, deck):
+    first = min(cycle.condition.position for cycle in deck.cycles)
+    if first + PULSE_EDGE >= window:
+        raise BenchError(f"no pulse peaks inside the CLKD window of {window * 1e12:.1f} ps")
+
+
+def table(searches, vdd):
+    lines = ["width_ps position_ps load_fF ung_V full_supply_x_peak_V"]
+    for condition, search in searches.items():
+        value = "above_vdd" if search.above else f"{search.result:.4f}"
+        lines.append(f"{condition.width * 1e12:g} {condition.position * 1e12:g} {condition.load * 1e15:g} "
+                     f"{value} {search.top_peak:.4f}")
+    return lines
+
+
+def groups_of(chosen, reduced):
+    """One ngspice process per load and width, or one for the whole reduced set of a mismatch sample."""
+    if reduced:
+        return [chosen]
+    keys = sorted({(condition.load, condition.width) for condition in chosen})
+    return [[c for c in chosen if (c.load, c.width) == key] for key in keys]
+
+
+def search_group(setting, chosen, folder, log):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = NoiseDeck(setting, chosen, folder)
+    with spice.Session(deck.text, folder) as session:
+        searches, window = run_searches(deck, session, chosen, setting.vdd, log)
+    check_window(window, deck)
+    return searches, window
+
+
+def noise(setting, reduced, gap, log, workers=None):
+    chosen = conditions(reduced)
+    groups = groups_of(chosen, reduced)
+    workers = max(1, min(len(groups), workers or os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(search_group, setting, group, setting.folder / f"group{index}", log)
+                   for index, group in enumerate(groups)]
+        outcomes = [future.result() for future in futures]
+    searches = {}
+    for found, _ in outcomes:
+        searches.update(found)
+    searches = {condition: searches[condition] for condition in chosen}
+    window = min(window for _, window in outcomes)
+
+    lines = table(searches, setting.vdd)
+    (setting.folder / "ung_table.txt").write_text("\n".join(lines) + "\n")
+    for line in lines:
+        log(line)
+    log(f"clkd window {window * 1e12:.1f} ps")
+
+    results = {condition: search.result for condition, search in searches.items()}
+    worst, ung = lowest(results)
+    log(f"lowest: {worst.label}")
+    figures = {"ung": ung}
+    if not reduced:
+        short = {c: v for c, v in results.items() if c.width == WIDTHS[0] and v is not None}
+        if short:
+            figures["ung_30ps"] = min(short.values())
+        peak = max(search.top_peak for c, search in searches.items() if c.width == WIDTHS[0])
+        figures["x_peak_30ps_pct"] = 100 * peak / setting.vdd
+        if gap:
+            reduced_set = {c: results[c] for c in conditions(reduced=True)}
+            figures["reduced_gap_mv"] = 1000 * (lowest(reduced_set)[1] - ung)
+    return figures
+
+
+# keeper lift and droop
+
+def lift(setting, log):
+    """KG at the moment DYN has fallen by 10% of VDD with A0 rising at the CLK edge, less KG with every input low."""
+    vdd = setting.vdd
+    rise = START
+    stop = rise + 2e-9
+    clock = [(0.0, 0.0), (rise, 0.0), (rise + CLOCK_RAMP, vdd)]
+    lines = [deck_head(setting, "keeper lift"), pwl("vclk", "clk", clock), pwl("va0", "a0", clock)]
+    low = ["vss"] * (len(setting.pins) - 1)
+    lines.append(instance(setting, "xrise", "xr", "clk", ["a0", *low]))
+    lines.append(instance(setting, "xlow", "xl", "clk", ["vss", *low]))
+    lines += [f"cloadr xr 0 {LIFT_LOAD:.4g}", f"cloadl xl 0 {LIFT_LOAD:.4g}"]
+    columns = ["xrise.dyn", "xrise.kg", "xlow.kg", "xlow.dyn"]
+    text = "\n".join(lines) + "\n.end\n"
+    with spice.Session(text, setting.folder) as session:
+        session.command(*WRITE_SETTINGS, f"tran {TIME_STEP:g} {stop + MAX_STEP:.6e} 0 {MAX_STEP:g}",
+                        f"wrdata lift.txt {' '.join(f'v({column})' for column in columns)}")
+    waves = voltages(setting.folder, "lift.txt", columns)
+    return lift_figure(waves, vdd, rise, stop, log)
+
+
+def lift_figure(waves, vdd, rise, stop, log):
+    start = waves["xrise.dyn"].at(rise)
+    if start < (1 - SETTLED_SHARE) * vdd:
+        raise BenchError(f"DYN is not precharged at the CLK edge ({start:.3f} V)")
+    moment = measure.crossing(waves["xrise.dyn"], (1 - LIFT_FALL) * vdd, False, rise, stop)
+    switched = waves["xrise.kg"].at(moment)
+    reference = waves["xlow.kg"].at(moment)
+    log(f"DYN at {100 * (1 - LIFT_FALL):g}% of VDD {(moment - rise) * 1e12:.1f} ps after the CLK edge: "
+        f"KG {switched:.4f} V with A0 rising, {reference:.4f} V with every input low")
+    return {"keeper_lift": switched - reference}
+
+
+def droop(setting, log):
+    """Largest fall of DYN over 1 us of evaluation with every input low, as a share of VDD."""
+    vdd = setting.vdd
+    rise = START
+    stop = rise + CLOCK_RAMP + DROOP_TIME
+    clock = [(0.0, 0.0), (rise, 0.0), (rise + CLOCK_RAMP, vdd)]
+    lines = [deck_head(setting, "hold droop"), pwl("vclk", "clk", clock),
+             instance(setting, "xdut", "x", "clk", ["vss"] * len(setting.pins)),
+             f"cload x 0 {LOADS[0]:.4g}"]
+    text = "\n".join(lines) + "\n.end\n"
+    with spice.Session(text, setting.folder) as session:
+        session.command(*WRITE_SETTINGS, f"tran {TIME_STEP:g} {stop + MAX_STEP:.6e} 0 {10 * MAX_STEP:g}", "wrdata droop.txt v(xdut.dyn)")
+    waves = voltages(setting.folder, "droop.txt", ["xdut.dyn"])
+    return droop_figure(waves["xdut.dyn"], vdd, rise, stop, log)
+
+
+def droop_figure(dynamic, vdd, rise, stop, log):
+    start = dynamic.at(rise)
+    if start < (1 - SETTLED_SHARE) * vdd:
+        raise BenchError(f"DYN is not precharged at the CLK edge ({start:.3f} V)")
+    first, last = dynamic.window(rise, stop)
+    lowest_value = min(dynamic.value[first:last + 1])
+
+    # the CLK edge couples a floating DYN above VDD, so the later fall is counted from there too
+    settled = rise + KICK_SETTLE
+    reference = dynamic.at(settled)
+    first, last = dynamic.window(settled, stop)
+    lowest_after = min(dynamic.value[first:last + 1])
+    fall = max(vdd - lowest_value, reference - lowest_after)
+    log(f"DYN {start:.4f} V at the CLK edge and {reference:.4f} V {KICK_SETTLE * 1e9:g} ns later, "
+        f"lowest {lowest_value:.4f} V within {DROOP_TIME * 1e6:g} us")
+    return {"droop_pct": 100 * fall / vdd}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m epidom.noise")
+    parser.add_argument("bench", choices=("noise", "lift", "droop"))
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--reduced", action="store_true", help="every width at the first position and 1 fF only")
+    parser.add_argument("--gap", action="store_true", help="also print reduced_gap_mv")
+    parser.add_argument("--netlist")
+    parser.add_argument("--header")
+    parser.add_argument("--dir")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--workers", type=int, help="ngspice processes at once (default: one per core)")
+    arguments = parser.parse_args(argv)
+
+    def log(line):
+        print(f"# {line}", file=sys.stderr)
+
+    try:
+        setting = setting_from(arguments)
+        setting.folder.mkdir(parents=True, exist_ok=True)
+        if arguments.bench == "noise":
+            figures = noise(setting, arguments.reduced, arguments.gap, log, arguments.workers)
+        elif arguments.bench == "lift":
+            figures = lift(setting, log)
+        else:
+            figures = droop(setting, log)
+    except (BenchError, spice.SpiceError, measure.MeasureError) as error:
+        print(f"{arguments.bench} bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,392 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from epidom import measure, noise, spice
+
+REPO = Path(__file__).resolve().parent.parent
+CELL = "epidom_or8_fb_1"
+NETLIST = REPO / "build" / "extracted" / f"{CELL}.spice"
+SCHEMATIC = REPO / "cells" / f"{CELL}.spice"
+VDD = 1.2
+STEP = VDD / noise.STEPS
+DROOP_TEMPERATURE = 75.0
+
+
+def kit_lib():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models", "cornerMOSlv.lib")
+
+
+def write_header(folder, corner="tt", seed=None, temperature=None):
+    models = spice.CORNERS[corner].models + ("_mismatch" if seed is not None else "")
+    temperature = spice.CORNERS[corner].temperature if temperature is None else temperature
+    lines = [f"* {corner}", f".lib {kit_lib()} {models}", f".temp {temperature:g}",
+             f".param vdd={spice.CORNERS[corner].vdd:g}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    path = Path(folder) / f"header_{corner}_{seed}_{temperature:g}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def extracted():
+    if not NETLIST.is_file():
+        pytest.fail(f"missing {NETLIST}: run make (signoff extract) before the tests")
+    return NETLIST
+
+
+def search_with(curve, vdd=VDD, must_cross=False):
+    search = noise.Search(vdd, must_cross=must_cross)
+    while not search.done:
+        amplitude = search.next()
+        search.record(amplitude, curve(amplitude))
+    return search
+
+
+# search
+
+def test_gain_crossing_is_bracketed_to_the_resolution():
+    search = search_with(lambda a: max(0.0, min(VDD, 2 * a - 0.4)))
+    assert search.result == pytest.approx(0.4, abs=noise.RESOLUTION)
+    assert search.high - search.low <= noise.RESOLUTION
+
+
+def test_crossing_just_past_the_first_step_is_measured():
+    search = search_with(lambda a: 0.99 * a if a <= STEP * 1.01 else a + 0.01)
+    assert search.result == pytest.approx(STEP, abs=noise.RESOLUTION)
+
+
+def test_crossing_at_the_first_step_fails():
+    with pytest.raises(noise.BenchError, match="first step"):
+        search_with(lambda a: a + 0.01)
+
+
+def test_crossing_at_the_top_step_fails():
+    with pytest.raises(noise.BenchError, match="top step"):
+        search_with(lambda a: a if a >= VDD - 1e-9 else 0.5 * a)
+
+
+def test_crossing_one_step_under_the_top_is_measured():
+    top = VDD - STEP
+    search = search_with(lambda a: a + 0.001 if a >= top - 1e-9 else 0.5 * a)
+    assert top - STEP < search.result <= top + 1e-9
+
+
+@pytest.mark.parametrize("width", noise.MUST_CROSS)
+def test_no_crossing_fails_at_the_long_widths(width):
+    with pytest.raises(noise.BenchError, match="reaches unity gain"):
+        search_with(lambda a: 0.5 * a, must_cross=width in noise.MUST_CROSS)
+
+
+def test_no_crossing_at_30ps_lies_above_vdd():
+    search = search_with(lambda a: 0.5 * a)
+    assert search.above and search.result is None
+
+
+def test_saturated_peak_near_vdd_is_not_immunity():
+    # the gate switches from 0.5 V on, and X then peaks at 1.15 V, below amplitudes near VDD
+    search = search_with(lambda a: 1.15 if a >= 0.5 else 0.2 * a)
+    assert search.result == pytest.approx(0.5, abs=noise.RESOLUTION)
+    assert search.trials[0] == (VDD, 1.15)
+
+
+def test_scan_stops_above_the_full_supply_peak():
+    search = search_with(lambda a: 0.3 * a / VDD)
+    assert search.above
+    assert max(amplitude for amplitude, _ in search.trials[1:]) <= 0.3 + STEP
+    assert len(search.trials) < noise.STEPS
+
+
+@pytest.mark.parametrize("peak", [math.nan, math.inf, 5.0, -3.0])
+def test_garbled_peak_fails(peak):
+    search = noise.Search(VDD)
+    with pytest.raises(noise.BenchError, match="not a reading"):
+        search.record(search.next(), peak)
+
+
+def test_out_of_turn_amplitude_fails():
+    search = noise.Search(VDD)
+    with pytest.raises(noise.BenchError, match="expected"):
+        search.record(0.3, 0.1)
+
+
+# lowest over widths, positions and loads
+
+@pytest.mark.parametrize("field", ["width", "position", "load"])
+@pytest.mark.parametrize("order", [(0.52, 0.48), (0.48, 0.52)])
+def test_lowest_is_picked_in_both_orders(field, order):
+    base = {"width": 1e-9, "position": 0.0, "load": 1e-15}
+    other = {"width": 10e-9, "position": 200e-12, "load": 23.4e-15}[field]
+    first = noise.Condition(**base)
+    second = noise.Condition(**{**base, field: other})
+    condition, value = noise.lowest({first: order[0], second: order[1], noise.Condition(30e-12, 0.0, 1e-15): None})
+    assert value == 0.48
+    assert condition == (second if order[1] < order[0] else first)
+
+
+def test_lowest_without_any_crossing_fails():
+    with pytest.raises(noise.BenchError, match="no condition"):
+        noise.lowest({noise.Condition(30e-12, 0.0, 1e-15): None})
+
+
+# waveform readings
+
+def test_lift_reading_from_waveforms():
+    time = (0.0, 1e-9, 1.02e-9, 1.04e-9, 1.06e-9, 2e-9)
+    waves = {
+        "xrise.dyn": measure.Wave(time, (1.2, 1.2, 1.15, 1.05, 0.9, 0.0)),
+        "xrise.kg": measure.Wave(time, (0.0, 0.0, 0.05, 0.15, 0.2, 1.2)),
+        "xlow.kg": measure.Wave(time, (0.0, 0.0, 0.02, 0.03, 0.03, 0.0)),
+    }
+    # DYN reaches 1.08 V at 1.034 ns, where KG is 0.12 V against 0.027 V
+    figures = noise.lift_figure(waves, 1.2, 1e-9, 2e-9, lambda line: None)
+    assert figures["keeper_lift"] == pytest.approx(0.12 - 0.027, abs=1e-6)
+
+
+def test_lift_fails_without_precharge():
+    time = (0.0, 1e-9, 2e-9)
+    waves = {"xrise.dyn": measure.Wave(time, (0.5, 0.5, 0.0)), "xrise.kg": measure.Wave(time, (0, 0, 0)),
+             "xlow.kg": measure.Wave(time, (0, 0, 0))}
+    with pytest.raises(noise.BenchError, match="not precharged"):
+        noise.lift_figure(waves, 1.2, 1e-9, 2e-9, lambda line: None)
+
+
+def test_droop_reading():
+    wave = measure.Wave((0.0, 1e-9, 2e-9, 5e-7, 1.001e-6), (1.2, 1.2, 1.2, 1.14, 1.17))
+    assert noise.droop_figure(wave, 1.2, 1e-9, 1.001e-6, lambda line: None)["droop_pct"] == pytest.approx(5.0)
+
+
+def test_droop_counts_the_fall_after_the_clock_kick():
+    # DYN is lifted to 1.24 V by the CLK edge and falls to 1.21 V, still above VDD
+    wave = measure.Wave((0.0, 1e-9, 1.05e-9, 2e-9, 1.001e-6), (1.2, 1.2, 1.25, 1.24, 1.21))
+    assert noise.droop_figure(wave, 1.2, 1e-9, 1.001e-6, lambda line: None)["droop_pct"] == pytest.approx(2.5)
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    (tmp_path / "round00.txt").write_text(" time v(x0)\n 0 1.2\n 1e-9 abc\n")
+    with pytest.raises(measure.MeasureError):
+        noise.voltages(tmp_path, "round00.txt", ["x0"])
+
+
+def test_missing_inputs_fail(tmp_path, capsys):
+    code = noise.main(["lift", "--cell", CELL, "--netlist", str(tmp_path / "none.spice"),
+                       "--header", str(tmp_path / "none.spice"), "--dir", str(tmp_path), "--vdd", "1.2"])
+    assert code == 1
+    assert "no netlist file" in capsys.readouterr().err
+
+
+def test_wrong_cell_fails(tmp_path, capsys):
+    header = write_header(tmp_path)
+    code = noise.main(["lift", "--cell", "nokit_or8", "--netlist", str(SCHEMATIC), "--header", str(header),
+                       "--dir", str(tmp_path), "--vdd", "1.2"])
+    assert code == 1
+    assert "no .subckt nokit_or8" in capsys.readouterr().err
+
+
+def test_every_transient_leaves_the_step_to_the_tolerances(tmp_path):
+    header = write_header(tmp_path)
+    setting = noise.Setting(CELL, tuple(f"A{index}" for index in range(8)), SCHEMATIC, header, tmp_path, VDD)
+    deck = noise.NoiseDeck(setting, noise.conditions())
+    sent = []
+
+    class Recorder:
+        def command(self, *commands):
+            sent.extend(commands)
+            raise spice.SpiceError("recorded")
+
+    with pytest.raises(spice.SpiceError):
+        deck.run(Recorder(), {noise.conditions()[0]: 0.1}, "round00.txt")
+    transients = [line for line in sent if line.startswith("tran ")]
+    assert len(transients) == 1
+    assert float(transients[0].split()[4]) >= 100e-12
+
+
+# runs on the kit's models
+
+def test_session_fails_on_an_ngspice_error(tmp_path):
+    deck = "* session\nvdd a 0 1\nr1 a 0 1k\n.end\n"
+    with spice.Session(deck, tmp_path) as session:
+        assert "1" in session.command("op", "print v(a)")
+        with pytest.raises(spice.SpiceError, match="errors"):
+            session.command("print v(nowhere)")
+
+
+def test_session_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.Session("* broken\nr1 a 0\n.end\n", tmp_path)
+
+
+def figures_of(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def run_module(arguments, folder):
+    result = subprocess.run([sys.executable, "-m", "epidom.noise", *arguments, "--dir", str(folder)],
+                            capture_output=True, text=True, timeout=600, cwd=REPO)
+    assert result.returncode == 0, result.stderr[-2000:]
+    return figures_of(result.stdout), result.stderr
+
+
+@pytest.fixture(scope="module")
+def two_samples(tmp_path_factory):
+    netlist = extracted()
+    folder = tmp_path_factory.mktemp("mismatch")
+    arguments = [["noise", "--reduced", "--cell", CELL, "--netlist", str(netlist),
+                  "--header", str(write_header(folder, seed=seed)), "--vdd", "1.2"] for seed in (1, 2)]
+    with ThreadPoolExecutor(2) as pool:
+        runs = list(pool.map(lambda pair: run_module(pair[0], folder / f"sample{pair[1]}"), zip(arguments, (1, 2))))
+    tables = [(folder / f"sample{seed}" / "ung_table.txt").read_text() for seed in (1, 2)]
+    return [figures["ung"] for figures, _ in runs], tables
+
+
+# listed miss: the printed UNG sits on the bisection grid (1.6 mV), and seeds 1 and 2
+# both give 0.5477 V on the extracted OR8 at tt, though their devices differ
+@pytest.mark.xfail(strict=True, reason="seeds 1 and 2 print the same UNG, 0.5477 V, on the bisection grid")
+def test_two_mismatch_samples_differ(two_samples):
+    (first, second), _ = two_samples
+    assert 0.3 < first < 1.2 and 0.3 < second < 1.2
+    assert first != second
+
+
+def test_two_mismatch_samples_draw_different_devices(two_samples):
+    # the full-supply X peaks are not quantised, so one device draw for both samples would show here
+    (first, second), tables = two_samples
+    assert 0.3 < first < 1.2 and 0.3 < second < 1.2
+    assert tables[0] != tables[1]
+
+
+def single_pulse_peak(folder, netlist, amplitude, width=10e-9):
+    """X peak of one evaluation with one pulse on every input, in a plain transient of its own."""
+    rise = 1e-9
+    start = rise + noise.CLOCK_RAMP / 2
+    fall = start + width + 10e-12 + 0.4e-9
+    inputs = " ".join(["in"] * 8)
+    deck = f"""* single pulse
+.lib cornerMOSlv.lib mos_tt
+.include "{netlist}"
+.temp 25
+.option klu method=gear reltol=1e-4 trtol=0.15
+vvdd vdd 0 1.2
+vvss vss 0 0
+vclk clk 0 pwl(0 0 {rise} 0 {rise + noise.CLOCK_RAMP} 1.2 {fall} 1.2 {fall + noise.CLOCK_RAMP} 0)
+vin in 0 pwl(0 0 {start} 0 {start + 10e-12} {amplitude} {start + width} {amplitude} {start + width + 10e-12} 0)
+xdut x clk {inputs} vdd vss {CELL}
+cload x 0 1f
+.control
+tran 10p {fall + 0.2e-9} 0 100p
+meas tran xpeak max v(x) from={start} to={fall}
+.endc
+.end
+"""
+    return spice.run(deck, folder, ["xpeak"])["xpeak"]
+
+
+def test_ung_point_against_plain_transients(tmp_path):
+    netlist = extracted()
+    figures, log = run_module(["noise", "--reduced", "--cell", CELL, "--netlist", str(netlist),
+                               "--header", str(write_header(tmp_path)), "--vdd", "1.2"], tmp_path / "bench")
+    table = (tmp_path / "bench" / "ung_table.txt").read_text().splitlines()
+    row = next(line.split() for line in table if line.startswith("10000 0 1 "))
+    ung = float(row[3])
+    assert figures["ung"] == pytest.approx(min(float(line.split()[3]) for line in table[1:] if "above" not in line), abs=1e-4)
+    below = single_pulse_peak(tmp_path / "below", netlist, ung - noise.RESOLUTION)
+    above = single_pulse_peak(tmp_path / "above", netlist, ung + noise.RESOLUTION)
+    assert below < ung - noise.RESOLUTION
+    assert above >= ung + noise.RESOLUTION
+
+
+def test_lift_against_waveform_reading(tmp_path):
+    netlist = extracted()
+    figures, _ = run_module(["lift", "--cell", CELL, "--netlist", str(netlist),
+                             "--header", str(write_header(tmp_path)), "--vdd", "1.2"], tmp_path / "bench")
+    # a plain transient of its own, read with linear interpolation here
+    rise = 1e-9
+    ramp = noise.CLOCK_RAMP
+    low = " ".join(["vss"] * 7)
+    deck = f"""* keeper lift reading
+.lib cornerMOSlv.lib mos_tt
+.include "{netlist}"
+.temp 25
+.option klu method=gear reltol=1e-4 trtol=0.15
+vvdd vdd 0 1.2
+vvss vss 0 0
+vclk clk 0 pwl(0 0 {rise} 0 {rise + ramp} 1.2)
+va a 0 pwl(0 0 {rise} 0 {rise + ramp} 1.2)
+xr xr clk a {low} vdd vss {CELL}
+xl xl clk vss {low} vdd vss {CELL}
+cr xr 0 23.4f
+cl xl 0 23.4f
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 3n 0 100p
+wrdata waves.txt v(xr.dyn) v(xr.kg) v(xl.kg)
+.endc
+.end
+"""
+    spice.run(deck, tmp_path / "plain")
+    rows = [list(map(float, line.split())) for line in (tmp_path / "plain" / "waves.txt").read_text().splitlines()[1:]]
+    for before, after in zip(rows, rows[1:]):
+        if before[0] >= rise and before[1] > 1.08 >= after[1]:
+            share = (before[1] - 1.08) / (before[1] - after[1])
+            kg_rise = before[2] + share * (after[2] - before[2])
+            kg_low = before[3] + share * (after[3] - before[3])
+            break
+    else:
+        pytest.fail("DYN never falls to 90% of VDD")
+    assert figures["keeper_lift"] == pytest.approx(kg_rise - kg_low, abs=0.003)
+    assert kg_rise - kg_low > 0.03
+
+
+def keeperless(folder, probe=False):
+    text = SCHEMATIC.read_text()
+    changed = re.sub(r"^(XMK DYN) KG (VDD VDD)", r"\1 VDD \2", text, flags=re.M)
+    assert changed != text
+    if probe:
+        # DYN brought out as a port for the hand decks
+        changed = re.sub(r"^(\.subckt .* VDD VSS)$", r"\1 DYN", changed, flags=re.M)
+    path = Path(folder) / ("probe.spice" if probe else "keeperless.spice")
+    path.write_text(changed)
+    return path
+
+
+def test_droop_against_leakage_and_capacitance(tmp_path):
+    temperature = DROOP_TEMPERATURE
+    # with the keeper off DYN floats, so over 1 us it falls by I * t / C; at 75 C the leakage
+    # outweighs the dip that the CLK edge couples onto DYN through M1
+    figures, _ = run_module(["droop", "--cell", CELL, "--netlist", str(keeperless(tmp_path)),
+                             "--header", str(write_header(tmp_path, temperature=temperature)), "--vdd", "1.2"],
+                            tmp_path / "bench")
+    inputs = " ".join(["vss"] * 8)
+    common = f"""
+.lib cornerMOSlv.lib mos_tt
+.include "{keeperless(tmp_path, probe=True)}"
+.temp {temperature:g}
+.option klu method=gear reltol=1e-4 trtol=0.15
+vvdd vdd 0 1.2
+vvss vss 0 0
+vclk clk 0 1.2
+xdut x clk {inputs} vdd vss dyn {CELL}
+cload x 0 1f
+"""
+    leakage = spice.run(f"* DYN leakage{common}vhold dyn 0 1.2\n.control\nop\nprint i(vhold)\n.endc\n.end\n",
+                        tmp_path / "leakage", ["i(vhold)"])["i(vhold)"]
+    # 1 uA into DYN for 1 ns from 1.1 V gives the capacitance near the operating point
+    capacitance = spice.run(
+        f"* DYN capacitance{common}ipush 0 dyn pwl(0 0 1n 0 1.001n 1e-6 2.001n 1e-6 2.002n 0)\n"
+        ".ic v(dyn)=1.1\n.control\ntran 10p 3n 0 100p\n"
+        "meas tran v1 find v(dyn) at=1n\nmeas tran v2 find v(dyn) at=2.002n\n"
+        ".endc\n.end\n", tmp_path / "capacitance", ["v1", "v2"])
+    farads = 1e-6 * 1e-9 / (capacitance["v2"] - capacitance["v1"])
+    # the source holds DYN at VDD, so its current is what leaks out of the node
+    hand = 100 * abs(leakage) * noise.DROOP_TIME / farads / VDD
+    print(f"\nleakage {abs(leakage) * 1e9:.3f} nA, DYN {farads * 1e15:.2f} fF, hand {hand:.2f} %, bench {figures['droop_pct']:.2f} %")
+    assert 1e-15 < farads < 50e-15
+    assert hand > 5
+    assert figures["droop_pct"] == pytest.approx(hand, rel=0.3)

@@ -37,9 +37,11 @@ check to fail. The product itself has no switch that plants a fault.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| feedback_gate_cut_layout | the poly link from the DYN comb to the M1 gate is removed from the layout macro | lvs |
+| feedback_gate_cut_layout | the poly link from the DYN comb to the M1 gate is removed from the layout macro, so the M1 gate floats | lvs |
 | clock_data_swap_layout | the CLK and A0 labels are exchanged in the layout macro | lvs |
 | clock_data_swap_design | CLK and A0 are exchanged in the OR8 schematic and, for fan-in 8 only, in the layout macro | logic |
+| keeper_removed | the OR8 keeper's gate is tied to VDD in the schematic and, for fan-in 8 only, in the layout macro | spec:ung_or8_fb |
+| feedback_gate_cut_design | the OR8's M1 gate is tied to VSS in the schematic and, for fan-in 8 only, in the layout macro | spec:lift_or8_fb |
 
 ## Simulation runs
 
@@ -51,6 +53,13 @@ and takes its accuracy from the tolerances (`reltol=1e-4 trtol=0.15`).
 `tests/test_decks.py` reads every transient of the benches and of the decks
 that the tests and the characteriser write, and a new bench must be listed
 there.
+
+The noise, lift and droop benches (`epidom/noise.py`) are command benches of
+`signoff/epidom.toml`. A noise search keeps one ngspice process in pipe mode
+for all its transients (`spice.Session`) and changes the pulse amplitudes with
+`alterparam` and `reset`, so that a mismatch sample draws its devices once.
+Their transients are sent as commands, and `tests/test_noise.py` checks their
+largest step.
 
 ## Tests
 

@@ -39,9 +39,9 @@ high, and the fall with every data pin held high through precharge.
 
 | Cell | CLK to X rise, tt (ps) | A0 to X rise, tt (ps) | CLK to X fall, tt (ps) | CLK to X rise, ss (ps) | A0 to X rise, ss (ps) | CLK to X fall, ss (ps) |
 |---|---|---|---|---|---|---|
-| epidom_or4_fb_1 | 251.2 | 194.1 | 308.4 | 384.1 | 283.6 | 472.8 |
-| epidom_or8_fb_1 | 275.6 | 209.5 | 354.8 | 425.6 | 310.3 | 545.7 |
-| epidom_or16_fb_1 | 323.3 | 239.8 | 446.3 | 507.4 | 363.2 | 690.2 |
+| epidom_or4_fb_1 | 258.4 | 201.0 | 297.0 | 395.3 | 295.0 | 456.6 |
+| epidom_or8_fb_1 | 287.1 | 216.6 | 343.6 | 446.2 | 322.2 | 529.6 |
+| epidom_or16_fb_1 | 338.3 | 247.4 | 435.6 | 534.1 | 376.0 | 674.5 |
 
 How the tables, setup, hold and CLK pulse widths are measured is in
 doc/characterisation.rst.
@@ -72,5 +72,5 @@ listed with their reasons in `signoff/pending`.
 | doc/layout.rst | cell frame, floorplan, tracks and the OR8 stick diagram |
 | doc/design_review.rst | the cases raised in the plan's reviews and what covers each |
 | doc/characterisation.rst | how the Liberty files are made, the constraints and the checks of the figures |
-| doc/requirements.rst | rules that the noise benches still to come must follow |
+| doc/noise.rst | the noise, keeper-lift and droop benches, their search and their figures |
 | DEVELOPERS.md | locked files, pending rows, faults and committed views |

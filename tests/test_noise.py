@@ -261,20 +261,24 @@ def test_two_mismatch_samples_draw_different_devices(two_samples):
     assert tables[0] != tables[1]
 
 
+def plain_head(title, netlist, temperature=25):
+    return f"""* {title}
+.lib cornerMOSlv.lib mos_tt
+.include "{netlist}"
+.temp {temperature:g}
+.option klu method=gear reltol=1e-4 trtol=0.15
+vvdd vdd 0 1.2
+vvss vss 0 0
+"""
+
+
 def single_pulse_peak(folder, netlist, amplitude, width=10e-9):
     """X peak of one evaluation with one pulse on every input, in a plain transient of its own."""
     rise = 1e-9
     start = rise + noise.CLOCK_RAMP / 2
     fall = start + width + 10e-12 + 0.4e-9
     inputs = " ".join(["in"] * 8)
-    deck = f"""* single pulse
-.lib cornerMOSlv.lib mos_tt
-.include "{netlist}"
-.temp 25
-.option klu method=gear reltol=1e-4 trtol=0.15
-vvdd vdd 0 1.2
-vvss vss 0 0
-vclk clk 0 pwl(0 0 {rise} 0 {rise + noise.CLOCK_RAMP} 1.2 {fall} 1.2 {fall + noise.CLOCK_RAMP} 0)
+    deck = plain_head("single pulse", netlist) + f"""vclk clk 0 pwl(0 0 {rise} 0 {rise + noise.CLOCK_RAMP} 1.2 {fall} 1.2 {fall + noise.CLOCK_RAMP} 0)
 vin in 0 pwl(0 0 {start} 0 {start + 10e-12} {amplitude} {start + width} {amplitude} {start + width + 10e-12} 0)
 xdut x clk {inputs} vdd vss {CELL}
 cload x 0 1f
@@ -309,14 +313,7 @@ def test_lift_against_waveform_reading(tmp_path):
     rise = 1e-9
     ramp = noise.CLOCK_RAMP
     low = " ".join(["vss"] * 7)
-    deck = f"""* keeper lift reading
-.lib cornerMOSlv.lib mos_tt
-.include "{netlist}"
-.temp 25
-.option klu method=gear reltol=1e-4 trtol=0.15
-vvdd vdd 0 1.2
-vvss vss 0 0
-vclk clk 0 pwl(0 0 {rise} 0 {rise + ramp} 1.2)
+    deck = plain_head("keeper lift reading", netlist) + f"""vclk clk 0 pwl(0 0 {rise} 0 {rise + ramp} 1.2)
 va a 0 pwl(0 0 {rise} 0 {rise + ramp} 1.2)
 xr xr clk a {low} vdd vss {CELL}
 xl xl clk vss {low} vdd vss {CELL}
@@ -364,22 +361,15 @@ def test_droop_against_leakage_and_capacitance(tmp_path):
                              "--header", str(write_header(tmp_path, temperature=temperature)), "--vdd", "1.2"],
                             tmp_path / "bench")
     inputs = " ".join(["vss"] * 8)
-    common = f"""
-.lib cornerMOSlv.lib mos_tt
-.include "{keeperless(tmp_path, probe=True)}"
-.temp {temperature:g}
-.option klu method=gear reltol=1e-4 trtol=0.15
-vvdd vdd 0 1.2
-vvss vss 0 0
-vclk clk 0 1.2
+    common = plain_head("droop reading", keeperless(tmp_path, probe=True), temperature) + f"""vclk clk 0 1.2
 xdut x clk {inputs} vdd vss dyn {CELL}
 cload x 0 1f
 """
-    leakage = spice.run(f"* DYN leakage{common}vhold dyn 0 1.2\n.control\nop\nprint i(vhold)\n.endc\n.end\n",
+    leakage = spice.run(f"{common}vhold dyn 0 1.2\n.control\nop\nprint i(vhold)\n.endc\n.end\n",
                         tmp_path / "leakage", ["i(vhold)"])["i(vhold)"]
     # 1 uA into DYN for 1 ns from 1.1 V gives the capacitance near the operating point
     capacitance = spice.run(
-        f"* DYN capacitance{common}ipush 0 dyn pwl(0 0 1n 0 1.001n 1e-6 2.001n 1e-6 2.002n 0)\n"
+        f"{common}ipush 0 dyn pwl(0 0 1n 0 1.001n 1e-6 2.001n 1e-6 2.002n 0)\n"
         ".ic v(dyn)=1.1\n.control\ntran 10p 3n 0 100p\n"
         "meas tran v1 find v(dyn) at=1n\nmeas tran v2 find v(dyn) at=2.002n\n"
         ".endc\n.end\n", tmp_path / "capacitance", ["v1", "v2"])

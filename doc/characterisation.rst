@@ -138,10 +138,10 @@ one point (OR4 A0 to X, tt, 0.3294 ns, 1 fF) the delay and transition lie
 within 0.4 ps and 0.6 ps of a run with ``reltol=1e-5``, ``trtol=0.1`` and a
 2 ps step (``tests/test_characterise.py``, which allows 1 ps).
 
-The three cells at two corners take 732 ngspice runs. In a run of
-``.ci/run`` on a clean clone on the 8-core machine, the characterisation step
-took 217 s of wall time, with other work sharing the cores, and the whole run
-335 s.
+The three cells at two corners take 732 ngspice runs. In the ``.ci/run`` of
+2026-12-22 on a clean clone on the 8-core machine, after the noise benches
+landed, the characterisation step took 239 s of wall time and the whole run
+502 s.
 
 Checks of the figures
 ---------------------

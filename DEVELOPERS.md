@@ -41,6 +41,7 @@ check to fail. The product itself has no switch that plants a fault.
 | clock_data_swap_layout | the CLK and A0 labels are exchanged in the layout macro | lvs |
 | clock_data_swap_design | CLK and A0 are exchanged in the OR8 schematic and, for fan-in 8 only, in the layout macro | logic |
 | keeper_removed | the OR8 keeper's gate is tied to VDD in the schematic and, for fan-in 8 only, in the layout macro | spec:ung_or8_fb |
+| keeper_removed_hold | the same patch as keeper_removed | spec:hold_or8_fb |
 | feedback_gate_cut_design | the OR8's M1 gate is tied to VSS in the schematic and, for fan-in 8 only, in the layout macro | spec:lift_or8_fb |
 
 ## Simulation runs

@@ -114,8 +114,7 @@ In the all-low run KG is 0.03 to 0.14 V at the moment of the reading, since in
 a settled precharge KG floats with FOOT and M4 takes it low only once CLK has
 risen. In the faults item of the same run, the OR8 with its keeper's gate on
 VDD (keeper_removed) gives a UNG of 0.318 V at tt and 0.292 V at ss and a
-droop of 47% at tt and 125 C (7.9% at ss, where the slow devices leak less
-than the typical ones at the same temperature), and with
+droop of 47% at tt and 7.9% at ss, both at 125 C, and with
 M1's gate on VSS (feedback_gate_cut_design) a keeper_lift of -0.053 V at tt
 and -0.046 V at ss, so both fail their rows.
 

@@ -193,6 +193,18 @@ def voltages(folder, name, nodes):
     return {node: waves[f"v({node})"] for node in nodes}
 
 
+def transient(stop, largest_step, name, nodes):
+    """Commands for one transient whose node voltages go to the file name."""
+    return [*WRITE_SETTINGS, f"tran {TIME_STEP:g} {stop:.6e} 0 {largest_step:g}",
+            f"wrdata {name} {' '.join(f'v({node})' for node in nodes)}"]
+
+
+def single_run(setting, text, stop, largest_step, name, nodes):
+    with spice.Session(text, setting.folder) as session:
+        session.command(*transient(stop, largest_step, name, nodes))
+    return voltages(setting.folder, name, nodes)
+
+
 def pwl(name, node, points):
     values = " ".join(f"{time:.6e} {level}" for time, level in points)
     return f"{name} {node} 0 pwl({values})"
@@ -264,14 +276,10 @@ class NoiseDeck:
 
     def run(self, session, amplitudes, name):
         """One transient with the given amplitude per condition (zero for the rest); X peak per condition."""
-        commands = [f"alterparam {self.parameters[condition]}={amplitude:.6g}" for condition, amplitude in amplitudes.items()]
-        commands += [*WRITE_SETTINGS, "reset", f"tran {TIME_STEP:g} {self.stop:.6e} 0 {MAX_STEP:g}",
-                     f"wrdata {name} {' '.join(f'v({column})' for column in self.columns)}", "destroy all"]
         # reset keeps parameters altered earlier, so every condition is set each time
-        for condition in self.parameters:
-            if condition not in amplitudes:
-                commands.insert(0, f"alterparam {self.parameters[condition]}=0")
-        session.command(*commands)
+        commands = [f"alterparam {parameter}={amplitudes.get(condition, 0.0):.6g}"
+                    for condition, parameter in self.parameters.items()]
+        session.command(*commands, "reset", *transient(self.stop, MAX_STEP, name, self.columns), "destroy all")
         waves = voltages(self.folder, name, self.columns)
         return self.peaks(waves, amplitudes), waves
 
@@ -405,10 +413,7 @@ def lift(setting, log):
     lines += [f"cloadr xr 0 {LIFT_LOAD:.4g}", f"cloadl xl 0 {LIFT_LOAD:.4g}"]
     columns = ["xrise.dyn", "xrise.kg", "xlow.kg", "xlow.dyn"]
     text = "\n".join(lines) + "\n.end\n"
-    with spice.Session(text, setting.folder) as session:
-        session.command(*WRITE_SETTINGS, f"tran {TIME_STEP:g} {stop + MAX_STEP:.6e} 0 {MAX_STEP:g}",
-                        f"wrdata lift.txt {' '.join(f'v({column})' for column in columns)}")
-    waves = voltages(setting.folder, "lift.txt", columns)
+    waves = single_run(setting, text, stop + MAX_STEP, MAX_STEP, "lift.txt", columns)
     return lift_figure(waves, vdd, rise, stop, log)
 
 
@@ -434,9 +439,7 @@ def droop(setting, log):
              instance(setting, "xdut", "x", "clk", ["vss"] * len(setting.pins)),
              f"cload x 0 {LOADS[0]:.4g}"]
     text = "\n".join(lines) + "\n.end\n"
-    with spice.Session(text, setting.folder) as session:
-        session.command(*WRITE_SETTINGS, f"tran {TIME_STEP:g} {stop + MAX_STEP:.6e} 0 {10 * MAX_STEP:g}", "wrdata droop.txt v(xdut.dyn)")
-    waves = voltages(setting.folder, "droop.txt", ["xdut.dyn"])
+    waves = single_run(setting, text, stop + MAX_STEP, 10 * MAX_STEP, "droop.txt", ["xdut.dyn"])
     return droop_figure(waves["xdut.dyn"], vdd, rise, stop, log)
 
 

@@ -124,16 +124,22 @@ def tail(log, count=15):
     return "\n".join(log.splitlines()[-count:])
 
 
-def run(deck_text, folder, figures=(), *, timeout=600.0, ngspice="ngspice", kit=None):
-    """Run one deck in its own folder and return the figures it printed as name = value."""
+def prepare(deck_text, folder, ngspice, kit):
+    """Run folder with the kit's set-up and the deck; the ngspice executable."""
     executable = shutil.which(ngspice)
     if executable is None:
         raise SpiceError(f"ngspice not found: {ngspice}")
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text(kit))
     (folder / DECK).write_text(deck_text)
+    return executable
+
+
+def run(deck_text, folder, figures=(), *, timeout=600.0, ngspice="ngspice", kit=None):
+    """Run one deck in its own folder and return the figures it printed as name = value."""
+    folder = Path(folder)
+    executable = prepare(deck_text, folder, ngspice, kit)
 
     process = subprocess.Popen(
         [executable, "-b", DECK],
@@ -175,13 +181,8 @@ class Session:
     """One ngspice process in pipe mode, so that a mismatch draw holds over every run of a bench."""
 
     def __init__(self, deck_text, folder, *, timeout=600.0, ngspice="ngspice", kit=None):
-        executable = shutil.which(ngspice)
-        if executable is None:
-            raise SpiceError(f"ngspice not found: {ngspice}")
         self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(spiceinit_text(kit))
-        (self.folder / DECK).write_text(deck_text)
+        executable = prepare(deck_text, self.folder, ngspice, kit)
         self.timeout = timeout
         self.log = []
         self.count = 0

@@ -11,7 +11,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 WORKERS ?= $(shell nproc)
 
-.PHONY: all gds lef extract qa lib verilog signoff test update clean
+.PHONY: all gds lef extract qa lib verilog block twin block-cells signoff test update clean
 
 all: qa signoff
 
@@ -50,7 +50,37 @@ verilog: $(VERILOG)
 $(VERILOG) &: lib/epidom_tt_1p20V_25C.lib epidom/verilog.py
 	$(PYTHON) -m epidom.verilog lib/epidom_tt_1p20V_25C.lib --out build/verilog
 
-signoff: extract lib verilog
+# placed and routed with OpenROAD-flow-scripts; one seed, every core
+FLOW_HOME ?= /opt/orfs/flow
+OR_SEED ?= 42
+BLOCK_VIEWS := 6_final.odb 6_final.gds 6_final.v 6_final.spef 6_final.sdc
+BLOCK_SOURCES := block/block.sdc block/config.mk block/dont_touch.tcl block/cts.tcl
+BLOCK := build/epidom_block/6_final.odb
+TWIN := build/kit_block/6_final.odb
+
+# flow DESIGN CONFIG
+define flow
+	rm -rf build/$(1)/flow && mkdir -p build/$(1)/flow
+	$(MAKE) -C build/$(1)/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/$(2) \
+		OR_SEED=$(OR_SEED) NUM_CORES=$(WORKERS)
+	cp $(addprefix build/$(1)/flow/results/ihp-sg13g2/$(1)/base/,$(BLOCK_VIEWS)) build/$(1)/
+endef
+
+block: $(BLOCK)
+
+$(BLOCK): block/epidom_block.v $(BLOCK_SOURCES) $(GDS) $(CELLS:%=lef/%.lef) lib/epidom_tt_1p20V_25C.lib lib/epidom_ss_1p08V_125C.lib
+	$(call flow,epidom_block,config.mk)
+
+# every library cell must survive synthesis and the flow's buffer removal
+block-cells: $(BLOCK)
+	$(PYTHON) -m epidom.block_cells build/epidom_block/6_final.v
+
+twin: $(TWIN)
+
+$(TWIN): block/kit_block.v block/block.sdc block/twin.mk
+	$(call flow,kit_block,twin.mk)
+
+signoff: extract lib verilog block-cells
 	signoff run signoff/epidom.toml
 
 test:

@@ -1,0 +1,89 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from epidom import block_cells
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "block_cells"
+CONFIG = CASES / "three.toml"
+LIBRARY = ["epidom_or16_fb_1", "epidom_or4_fb_1", "epidom_or8_fb_1"]
+
+
+def test_all_cells_placed():
+    counts, missing = block_cells.check(CASES / "full.v", CONFIG)
+    assert counts == {"epidom_or16_fb_1": 1, "epidom_or4_fb_1": 1, "epidom_or8_fb_1": 1}
+    assert missing == []
+
+
+def test_cell_written_as_static_logic_is_missing():
+    counts, missing = block_cells.check(CASES / "no_or16.v", CONFIG)
+    assert missing == ["epidom_or16_fb_1"]
+    assert counts["epidom_or4_fb_1"] == 1
+
+
+def test_comment_does_not_count(tmp_path):
+    text = (CASES / "no_or16.v").read_text().replace("endmodule", "// epidom_or16_fb_1 spare (\nendmodule")
+    netlist = tmp_path / "commented.v"
+    netlist.write_text(text)
+    _, missing = block_cells.check(netlist, CONFIG)
+    assert missing == ["epidom_or16_fb_1"]
+
+
+def test_command_fails_and_names_the_cell():
+    run = subprocess.run(
+        [sys.executable, "-m", "epidom.block_cells", str(CASES / "no_or16.v"), "--config", str(CONFIG)],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert run.returncode == 1
+    assert "has no epidom_or16_fb_1" in run.stderr
+
+
+def test_command_passes_on_full_block():
+    run = subprocess.run(
+        [sys.executable, "-m", "epidom.block_cells", str(CASES / "full.v"), "--config", str(CONFIG)],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert run.returncode == 0, run.stderr
+    assert "all 3 library cells are placed" in run.stdout
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.v", "cannot read"),
+    ("no_endmodule.v", "no endmodule"),
+    ("two_modules.v", "found 2"),
+    ("no_instances.v", "no cell instances"),
+])
+def test_bad_netlist_fails(name, message):
+    with pytest.raises(block_cells.BlockError, match=message):
+        block_cells.check(CASES / name, CONFIG)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.toml", "cannot read"),
+    ("garbled.toml", "garbled.toml"),
+    ("no_cells.toml", "no library.cells"),
+])
+def test_bad_config_fails(name, message):
+    with pytest.raises(block_cells.BlockError, match=message):
+        block_cells.check(CASES / "full.v", CASES / name)
+
+
+def test_project_library_matches_cases():
+    assert sorted(block_cells.library_cells(ROOT / "signoff" / "epidom.toml")) == LIBRARY
+
+
+def test_routed_block_places_every_cell():
+    netlist = ROOT / "build" / "epidom_block" / "6_final.v"
+    assert netlist.exists(), "build/epidom_block/6_final.v is missing: run `make block` first"
+    _, missing = block_cells.check(netlist, ROOT / "signoff" / "epidom.toml")
+    assert missing == []
+
+
+def test_kit_twin_places_none():
+    netlist = ROOT / "build" / "kit_block" / "6_final.v"
+    assert netlist.exists(), "build/kit_block/6_final.v is missing: run `make twin` first"
+    _, missing = block_cells.check(netlist, ROOT / "signoff" / "epidom.toml")
+    assert sorted(missing) == LIBRARY

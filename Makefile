@@ -11,7 +11,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 WORKERS ?= $(shell nproc)
 
-.PHONY: all gds lef extract qa lib verilog block twin block-cells signoff test update clean
+.PHONY: all gds lef extract qa lib verilog block twin block-cells block-sim block-timing signoff test update clean
 
 all: qa signoff
 
@@ -58,7 +58,7 @@ BLOCK_SOURCES := block/block.sdc block/config.mk block/dont_touch.tcl block/cts.
 BLOCK := build/epidom_block/6_final.odb
 TWIN := build/kit_block/6_final.odb
 
-# flow DESIGN CONFIG
+# $(call flow,DESIGN,CONFIG)
 define flow
 	rm -rf build/$(1)/flow && mkdir -p build/$(1)/flow
 	$(MAKE) -C build/$(1)/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/$(2) \
@@ -79,6 +79,26 @@ twin: $(TWIN)
 
 $(TWIN): block/kit_block.v block/block.sdc block/twin.mk
 	$(call flow,kit_block,twin.mk)
+
+# gate-level runs of both routed blocks with OpenSTA delays, one folder per
+# design and corner; the activity feeds the power estimate of block-timing
+BLOCK_SIMS := $(foreach design,epidom_block kit_block,$(foreach corner,tt ss,block-sim/$(design)/$(corner)))
+
+block-sim: $(BLOCK_SIMS)
+
+$(BLOCK_SIMS): block-sim/%: $(BLOCK) $(TWIN) block/testbench.v epidom/block_sim.py
+	$(PYTHON) -m epidom.block_sim --design $(*D) --corner $(*F) --vcd build/$(*D)/sim_$(*F)/activity.vcd
+
+# OpenSTA on both routed blocks at both corners, then the side-by-side table
+BLOCK_TIMINGS := $(foreach design,epidom_block kit_block,$(foreach corner,tt ss,block-timing/$(design)/$(corner)))
+
+block-timing: $(BLOCK_TIMINGS)
+	$(PYTHON) -m epidom.block_timing compare --out build/block_comparison.rst
+
+.PHONY: $(BLOCK_SIMS) $(BLOCK_TIMINGS)
+
+$(BLOCK_TIMINGS): block-timing/%: block-sim block/timing.tcl epidom/block_timing.py
+	$(PYTHON) -m epidom.block_timing --design $(*D) --corner $(*F)
 
 signoff: extract lib verilog block-cells
 	signoff run signoff/epidom.toml

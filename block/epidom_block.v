@@ -24,33 +24,74 @@ module epidom_block (
   // epidom_clkbuf_4 until that cell is drawn
   sg13g2_buf_8 domino_clock (.A(clk), .X(domino_clk));
 
-  genvar i;
-  generate
-    for (i = 0; i < 8; i = i + 1) begin : nibble
-      epidom_or4_fb_1 gate (
-        .X(nibble_x[i]), .CLK(domino_clk),
-        .A0(launch[4*i]), .A1(launch[4*i+1]), .A2(launch[4*i+2]), .A3(launch[4*i+3])
-      );
-    end
+  epidom_or4_fb_1 nibble0 (
+    .X(nibble_x[0]), .CLK(domino_clk),
+    .A0(launch[0]), .A1(launch[1]), .A2(launch[2]), .A3(launch[3])
+  );
+  epidom_or4_fb_1 nibble1 (
+    .X(nibble_x[1]), .CLK(domino_clk),
+    .A0(launch[4]), .A1(launch[5]), .A2(launch[6]), .A3(launch[7])
+  );
+  epidom_or4_fb_1 nibble2 (
+    .X(nibble_x[2]), .CLK(domino_clk),
+    .A0(launch[8]), .A1(launch[9]), .A2(launch[10]), .A3(launch[11])
+  );
+  epidom_or4_fb_1 nibble3 (
+    .X(nibble_x[3]), .CLK(domino_clk),
+    .A0(launch[12]), .A1(launch[13]), .A2(launch[14]), .A3(launch[15])
+  );
+  epidom_or4_fb_1 nibble4 (
+    .X(nibble_x[4]), .CLK(domino_clk),
+    .A0(launch[16]), .A1(launch[17]), .A2(launch[18]), .A3(launch[19])
+  );
+  epidom_or4_fb_1 nibble5 (
+    .X(nibble_x[5]), .CLK(domino_clk),
+    .A0(launch[20]), .A1(launch[21]), .A2(launch[22]), .A3(launch[23])
+  );
+  epidom_or4_fb_1 nibble6 (
+    .X(nibble_x[6]), .CLK(domino_clk),
+    .A0(launch[24]), .A1(launch[25]), .A2(launch[26]), .A3(launch[27])
+  );
+  epidom_or4_fb_1 nibble7 (
+    .X(nibble_x[7]), .CLK(domino_clk),
+    .A0(launch[28]), .A1(launch[29]), .A2(launch[30]), .A3(launch[31])
+  );
 
-    for (i = 0; i < 4; i = i + 1) begin : bytes
-      epidom_or8_fb_1 gate (
-        .X(byte_x[i]), .CLK(domino_clk),
-        .A0(launch[8*i]),   .A1(launch[8*i+1]), .A2(launch[8*i+2]), .A3(launch[8*i+3]),
-        .A4(launch[8*i+4]), .A5(launch[8*i+5]), .A6(launch[8*i+6]), .A7(launch[8*i+7])
-      );
-    end
+  epidom_or8_fb_1 byte0 (
+    .X(byte_x[0]), .CLK(domino_clk),
+    .A0(launch[0]), .A1(launch[1]), .A2(launch[2]), .A3(launch[3]),
+    .A4(launch[4]), .A5(launch[5]), .A6(launch[6]), .A7(launch[7])
+  );
+  epidom_or8_fb_1 byte1 (
+    .X(byte_x[1]), .CLK(domino_clk),
+    .A0(launch[8]), .A1(launch[9]), .A2(launch[10]), .A3(launch[11]),
+    .A4(launch[12]), .A5(launch[13]), .A6(launch[14]), .A7(launch[15])
+  );
+  epidom_or8_fb_1 byte2 (
+    .X(byte_x[2]), .CLK(domino_clk),
+    .A0(launch[16]), .A1(launch[17]), .A2(launch[18]), .A3(launch[19]),
+    .A4(launch[20]), .A5(launch[21]), .A6(launch[22]), .A7(launch[23])
+  );
+  epidom_or8_fb_1 byte3 (
+    .X(byte_x[3]), .CLK(domino_clk),
+    .A0(launch[24]), .A1(launch[25]), .A2(launch[26]), .A3(launch[27]),
+    .A4(launch[28]), .A5(launch[29]), .A6(launch[30]), .A7(launch[31])
+  );
 
-    for (i = 0; i < 2; i = i + 1) begin : half
-      epidom_or16_fb_1 gate (
-        .X(half_x[i]), .CLK(domino_clk),
-        .A0(launch[16*i]),    .A1(launch[16*i+1]),  .A2(launch[16*i+2]),  .A3(launch[16*i+3]),
-        .A4(launch[16*i+4]),  .A5(launch[16*i+5]),  .A6(launch[16*i+6]),  .A7(launch[16*i+7]),
-        .A8(launch[16*i+8]),  .A9(launch[16*i+9]),  .A10(launch[16*i+10]), .A11(launch[16*i+11]),
-        .A12(launch[16*i+12]), .A13(launch[16*i+13]), .A14(launch[16*i+14]), .A15(launch[16*i+15])
-      );
-    end
-  endgenerate
+  epidom_or16_fb_1 half0 (
+    .X(half_x[0]), .CLK(domino_clk),
+    .A0(launch[0]), .A1(launch[1]), .A2(launch[2]), .A3(launch[3]),
+    .A4(launch[4]), .A5(launch[5]), .A6(launch[6]), .A7(launch[7]),
+    .A8(launch[8]), .A9(launch[9]), .A10(launch[10]), .A11(launch[11]),
+    .A12(launch[12]), .A13(launch[13]), .A14(launch[14]), .A15(launch[15])
+  );
+  epidom_or16_fb_1 half1 (
+    .X(half_x[1]), .CLK(domino_clk),
+    .A0(launch[16]), .A1(launch[17]), .A2(launch[18]), .A3(launch[19]),
+    .A4(launch[20]), .A5(launch[21]), .A6(launch[22]), .A7(launch[23]),
+    .A8(launch[24]), .A9(launch[25]), .A10(launch[26]), .A11(launch[27]),
+    .A12(launch[28]), .A13(launch[29]), .A14(launch[30]), .A15(launch[31])
+  );
 
   // second domino stage in the same evaluation
   epidom_or4_fb_1 word_gate (

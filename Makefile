@@ -58,10 +58,10 @@ BLOCK_SOURCES := block/block.sdc block/config.mk block/dont_touch.tcl block/cts.
 BLOCK := build/epidom_block/6_final.odb
 TWIN := build/kit_block/6_final.odb
 
-# $(call flow,DESIGN,CONFIG)
+# $(call flow,DESIGN,CONFIG); yosys-abc can hang on a long TMPDIR
 define flow
 	rm -rf build/$(1)/flow && mkdir -p build/$(1)/flow
-	$(MAKE) -C build/$(1)/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/$(2) \
+	TMPDIR=/tmp $(MAKE) -C build/$(1)/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/$(2) \
 		OR_SEED=$(OR_SEED) NUM_CORES=$(WORKERS)
 	cp $(addprefix build/$(1)/flow/results/ihp-sg13g2/$(1)/base/,$(BLOCK_VIEWS)) build/$(1)/
 endef

@@ -22,10 +22,10 @@ L5 a locked pending reason stays 'not written' after a miss         medium   rea
 B1 the 2-core CI column does not close                              high     no forced time step, 20% margin, one transient for many arcs            .ci/run prints the wall time of each step; tests/test_decks.py reads every transient
 B2 widths estimated on a 0.50 um pitch, MFB too wide for one finger medium   fingers at most 0.74 um, OR8 stick diagram first, misses kept with area doc/layout.rst; goals item (OR16 met, OR4 and OR8 one site over, pending)
 B3 keeper lift 0.099 V at ss with wide inputs                       medium   M1 widened from the start                                               M1 drawn at 0.74 um; lift_or4_fb, lift_or8_fb, lift_or16_fb (missed, pending)
-B4 UNG ceiling reported as a measured value                         medium   as L1; every width, position and load in ung_table.txt of each run, each position printed                                            as L1; every width, position and load in ung_table.txt of each run
+B4 UNG ceiling reported as a measured value                         medium   as L1, and every condition in ung_table.txt of each run                 as L1; every width, position and load in ung_table.txt of each run
 B5 AND-OR keeper ratio 0.60 with 0.5 um series devices              low      series devices at least 0.74 um                                         tests/test_qa.py gives 0.60 on a 0.5 um AND-OR case; epidom_ao22_fb_1 (not built, pending)
-O1 rising-edge launch and capture passes STA, captures wrong data   high     launch at precharge, capture before CLK falls, setup and hold arcs      setup and hold in lib/, tests/test_constraints.py; block STA and gate-level run (not built, pending)
-O2 the flow deletes an instantiated clock buffer                    high     set_dont_touch on every epidom instance                                 block presence test (not built, pending)
+O1 rising-edge launch and capture passes STA, captures wrong data   high     launch at precharge, capture before CLK falls, setup and hold arcs      setup and hold in lib/, tests/test_constraints.py; make block-timing, make block-sim, tests/test_block_sim.py (rising-edge copy fails)
+O2 the flow deletes an instantiated clock buffer                    high     set_dont_touch on every epidom instance in a floorplan hook             make block-cells, tests/test_block_cells.py, fault block_cell_dropped
 O3 HS keeper off during the reference edge                          medium   equalise with footer and evaluation widths first                        isodelay_match row (not built, pending)
 O4 precharge with an input high is slower and costlier              medium   fall arc, low width and energy with inputs high                         doc/characterisation.rst; tests/test_characterise.py picks the slower, costlier case
 O5 clock feedthrough counted as keeper lift                         low      lift taken against the all-inputs-low run                               lift benches take KG against a second instance with every input low; tests/test_noise.py reads the same from a plain transient
@@ -65,7 +65,7 @@ cases through the changed plan.
 == ===================================================================== ============ ========================================================================================================
 #  Case                                                                  Outcome      Test or run
 == ===================================================================== ============ ========================================================================================================
-R1 no 30 ps pulse up to VDD reaches unity gain, so it cannot see a keeper held, fixed  widths 30 ps to 10 ns in every noise bench; tests/test_noise.py (saturating X peak); fault keeper_removed
+R1 no 30 ps pulse reaches unity gain, so it cannot show the keeper       held, fixed  widths 30 ps to 10 ns in every noise bench; tests/test_noise.py (saturating X peak); fault keeper_removed
 R2 a late keeper at the old QA ceiling stops a late input at ss          not built    the peers are not drawn; tests/test_qa.py counts the footers of a late keeper (late_footer_counted)
 R3 UNG still falls between 1 ns and 3 ns on the OR16 at ss               held, fixed  the 10 ns width must cross; on the OR16 at ss the 10 ns UNG is the lowest (doc/noise.rst)
 R4 the searches alone take 13 to 23 minutes on 8 cores                   held, fixed  lift and droop are benches of their own; every open search moves one step per transient; reduced_gap_mv

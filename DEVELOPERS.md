@@ -43,6 +43,7 @@ check to fail. The product itself has no switch that plants a fault.
 | keeper_removed | the OR8 keeper's gate is tied to VDD in the schematic and, for fan-in 8 only, in the layout macro | spec:ung_or8_fb |
 | keeper_removed_hold | the same patch as keeper_removed | spec:hold_or8_fb |
 | feedback_gate_cut_design | the OR8's M1 gate is tied to VSS in the schematic and, for fan-in 8 only, in the layout macro | spec:lift_or8_fb |
+| block_cell_dropped | the two OR16 gates of the routed block are written as static ORs, so synthesis maps them onto kit gates; built with `make block` | routed |
 
 ## Simulation runs
 

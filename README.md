@@ -50,8 +50,17 @@ doc/characterisation.rst.
 
 Two commands build and check the library from a clean checkout:
 
-    make          # layouts, LEF, extraction, QA deck, characterisation, then signoff run signoff/epidom.toml
+    make          # layouts, LEF, extraction, QA deck, characterisation, routed block, then signoff run signoff/epidom.toml
     make test     # pytest
+
+The routed block and its checks have commands of their own, which `make`
+and CI also run:
+
+    make block          # epidom_block placed and routed with OpenROAD-flow-scripts
+    make twin           # kit_block, the same function from kit cells only
+    make block-cells    # fails unless the routed block places every library cell
+    make block-sim      # gate-level runs of both routed netlists with their routed delays
+    make block-timing   # OpenSTA at tt and ss, area and power, and the comparison table
 
 `make lib` characterises the extracted netlists into `build/lib` on one worker
 per core (`WORKERS=N` sets the count), and `make update` copies the fresh LEF
@@ -59,7 +68,9 @@ and Liberty files into `lef/` and `lib/` and writes the Verilog models. The
 build needs the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout,
 ngspice, Python 3.11 with the `klayout` module, and the sign-off command
 `signoff`, which runs the kit's DRC deck, Magic, Netgen, OpenSTA and Yosys.
-The tests also need Icarus Verilog and OpenSTA (`sta`). Only a run whose
+The routed block needs OpenROAD-flow-scripts with its ihp-sg13g2 platform
+under `$FLOW_HOME` (default `/opt/orfs/flow`) and OpenROAD. The tests and
+the block's checks also need Icarus Verilog and OpenSTA (`sta`). Only a run whose
 last line is `SIGNOFF PASS` is signed off. Until every part of the plan is
 built, the run ends in `SIGNOFF OPEN` and prints the open items, which are
 listed with their reasons in `signoff/pending`.
@@ -73,4 +84,5 @@ listed with their reasons in `signoff/pending`.
 | doc/design_review.rst | the cases raised in the plan's reviews and what covers each |
 | doc/characterisation.rst | how the Liberty files are made, the constraints and the checks of the figures |
 | doc/noise.rst | the noise, keeper-lift and droop benches, their search and their figures |
+| doc/block.rst | the routed block, its flow settings, timing and the comparison with its kit twin |
 | DEVELOPERS.md | locked files, pending rows, faults and committed views |

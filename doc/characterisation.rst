@@ -120,6 +120,16 @@ epidom_or8_fb_1  191       251      315       387
 epidom_or16_fb_1 241       396      402       618
 ================ ========= ======== ========= ========
 
+Verilog models
+--------------
+
+The models in ``verilog/`` take their path delays from the typical tables at
+the reference point, and their setup and hold checks from the largest entry of
+each table. Their CLK widths are interpolated at the reference slew, as STA
+does, which gives 0.27 to 0.48 ns. The largest width entries (up to 4.18 ns)
+belong to a 2.5 ns CLK edge, and a simulator that checks timing would flag
+every phase of the 2 ns clock of the routed block (doc/block.rst) with them.
+
 Runs
 ----
 

@@ -13,6 +13,7 @@ REFERENCE_LOAD = 0.0234
 
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
+WIDTH_VARIABLE = "constrained_pin_transition"
 TEMPLATES = ("lu_table_template", "power_lut_template")
 
 TOKEN = re.compile(r"""
@@ -173,6 +174,17 @@ class Table:
 
     def largest(self):
         return max(max(row) for row in self.rows)
+
+    def interpolated(self, variable, point, what):
+        if self.variables != [variable]:
+            raise VerilogError(f"{what}: table variables are {', '.join(self.variables)}, not {variable} alone")
+        index, values = self.indexes[0], self.rows[0]
+        for place in range(len(index) - 1):
+            low, high = index[place], index[place + 1]
+            if low <= point <= high:
+                share = (point - low) / (high - low)
+                return values[place] + share * (values[place + 1] - values[place])
+        raise VerilogError(f"{what}: {point} lies outside the {variable} index {index}")
 
     def at(self, points, what):
         positions = []
@@ -388,8 +400,16 @@ def figures(library, name):
         group = child(arc(found[pin], related, kind, where), table, where)
         return library.table(group, f"cell {name} pin {pin} {kind} {table}").largest()
 
-    high = largest(clock, clock, "min_pulse_width", "rise_constraint")
-    low = largest(clock, clock, "min_pulse_width", "fall_constraint")
+    # widths at the reference slew, as STA interpolates them; the largest
+    # entry belongs to a 2.5 ns CLK edge and would fail any real clock
+    def width(table):
+        where = f"{what} pin {clock} min_pulse_width arc from {clock}"
+        group = child(arc(found[clock], clock, "min_pulse_width", where), table, where)
+        return library.table(group, f"cell {name} pin {clock} min_pulse_width {table}").interpolated(
+            WIDTH_VARIABLE, REFERENCE_SLEW, f"{where} {table}")
+
+    high = width("rise_constraint")
+    low = width("fall_constraint")
     for side, value in (("high", high), ("low", low)):
         if value < 0:
             raise VerilogError(f"{what}: negative {clock} {side} width {value} ns")
@@ -424,7 +444,7 @@ def model(cell, source):
     paths += [f"    ({pin} => {cell.output}) = {number(cell.data_rise[pin])};" for pin in cell.data]
     checks = [f"    $setup(negedge {pin}, posedge {cell.clock}, {number(cell.setup[pin])});" for pin in cell.data]
     checks += [f"    $hold(negedge {cell.clock}, negedge {pin}, {number(cell.hold[pin])});" for pin in cell.data]
-    checks += [
+    widths = [
         f"    $width(posedge {cell.clock}, {number(cell.high)});",
         f"    $width(negedge {cell.clock}, {number(cell.low)});",
     ]
@@ -453,8 +473,11 @@ def model(cell, source):
         f"    // delays at {REFERENCE_SLEW} ns input slew and {REFERENCE_LOAD} pF load",
         *paths,
         "",
-        "    // largest entry of each constraint table",
+        "    // largest entry of each setup and hold table",
         *checks,
+        "",
+        f"    // widths at {REFERENCE_SLEW} ns {cell.clock} transition, interpolated",
+        *widths,
         "  endspecify",
         "endmodule",
         "`endcelldefine",

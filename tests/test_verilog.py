@@ -14,14 +14,19 @@ LIBRARY = CASES / "epidom_or2_test.lib"
 BENCH = CASES / "verilog_or2_bench.v"
 CELL = "epidom_or2_test"
 
-# entries of the test library at 0.0966 ns and 0.0234 pF, and its largest constraints
+# entries of the test library at 0.0966 ns and 0.0234 pF, its largest setup and
+# hold, and its CLK widths interpolated at 0.0966 ns between the index points
+# 0.0186 and 0.51636 ns: 0.241 - 0.029 * 0.078 / 0.49776 and 0.176 + 0.005 * 0.078 / 0.49776
 CLOCK_RISE = 0.123
 CLOCK_FALL = 0.087
 DATA_RISE = {"A0": 0.145, "A1": 0.161}
 SETUP = {"A0": 0.058, "A1": 0.067}
 HOLD = {"A0": 0.027, "A1": 0.024}
-HIGH = 0.241
-LOW = 0.263
+HIGH = 0.236456
+LOW = 0.176784
+
+WIDTH_TEMPLATE = "lu_table_template (mpw_CONSTRAINT_4x4) {\n    variable_1 : constrained_pin_transition;\n    index_1 (\"0.0186, 0.51636, 1.263, 2.5074\");"
+HIGH_TABLE = "        rise_constraint (mpw_CONSTRAINT_4x4) {\n          values ( \\\n            \"0.241, 0.212, 0.198, 0.205\" \\\n          );\n        }\n"
 
 
 def generate(folder, text=None, cells=None):
@@ -77,6 +82,14 @@ def test_specify_equals_table_entries(tmp_path):
     assert len(figures) == 9
 
 
+def test_comments_name_the_entries(tmp_path):
+    lines = (generate(tmp_path) / f"{CELL}.v").read_text().splitlines()
+    assert "    // delays at 0.0966 ns input slew and 0.0234 pF load" in lines
+    assert "    // largest entry of each setup and hold table" in lines
+    start = lines.index("    // widths at 0.0966 ns CLK transition, interpolated")
+    assert lines[start + 1].startswith("    $width(posedge CLK")
+
+
 def test_command_line(tmp_path):
     result = subprocess.run([sys.executable, "-m", "epidom.verilog", str(LIBRARY), "--out", str(tmp_path)],
                             cwd=REPO, capture_output=True, text=True)
@@ -119,8 +132,9 @@ def test_reads_the_liberty_writer(tmp_path):
     assert figures[("setup", "A0")] == 0.055
     assert figures[("setup", "A1")] == 0.065
     assert figures[("hold", "A0")] == -0.005
-    assert figures[("width", "posedge")] == 0.25
-    assert figures[("width", "negedge")] == 0.19
+    # 0.25 - 0.02 * 0.078 / 0.49776 and 0.15 + 0.02 * 0.078 / 0.49776
+    assert figures[("width", "posedge")] == 0.246866
+    assert figures[("width", "negedge")] == 0.153134
 
 
 # failures
@@ -153,6 +167,61 @@ def test_reads_the_liberty_writer(tmp_path):
     ("area : 9.072;", "area : 9.072;\n    area : 9.1;", "area is set twice"),
 ])
 def test_bad_liberty_fails(tmp_path, old, new, message):
+    text = mutated(old, new)
+    with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+        generate(tmp_path, text)
+    assert not (tmp_path / "verilog" / f"{CELL}.v").exists()
+
+
+# widths
+
+# the high table falls from 0.0186 to 0.51636 ns and the low table rises
+@pytest.mark.parametrize("values, entry", [
+    ([0.241, 0.212, 0.198, 0.205], 0.236456),
+    ([0.176, 0.181, 0.169, 0.263], 0.176784),
+])
+def test_width_in_both_orders(values, entry):
+    table = verilog.Table(["constrained_pin_transition"], [list(liberty.CONSTRAINT_INDEX)], [values])
+    assert table.interpolated("constrained_pin_transition", 0.0966, "CLK width") == pytest.approx(entry, abs=5e-7)
+
+
+# a point at the reference slew is taken as it is; one just below it puts the
+# reference slew 0.0001 ns into a 2.4109 ns interval
+@pytest.mark.parametrize("index, high, low", [
+    ("0.0186, 0.05, 0.0966, 2.5074", 0.198, 0.169),
+    ("0.0186, 0.05, 0.0965, 2.5074", 0.198, 0.169004),
+])
+def test_width_index_at_the_limit(tmp_path, index, high, low):
+    text = mutated(WIDTH_TEMPLATE, WIDTH_TEMPLATE.replace("0.0186, 0.51636, 1.263, 2.5074", index))
+    model = (generate(tmp_path, text) / f"{CELL}.v").read_text()
+    figures = specify(model)
+    assert figures[("width", "posedge")] == high
+    assert figures[("width", "negedge")] == low
+    assert figures[("setup", "A1")] == SETUP["A1"]
+    assert figures[("hold", "A0")] == HOLD["A0"]
+
+
+def test_width_tables_on_two_indexes(tmp_path):
+    old = "        fall_constraint (mpw_CONSTRAINT_4x4) {\n"
+    text = mutated(old, old + "          index_1 (\"0.0186, 0.3, 1.263, 2.5074\");\n")
+    model = (generate(tmp_path, text) / f"{CELL}.v").read_text()
+    # 0.176 + 0.005 * 0.078 / 0.2814 on the low table's own index
+    assert specify(model)[("width", "negedge")] == 0.177386
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (WIDTH_TEMPLATE, WIDTH_TEMPLATE.replace("0.0186, 0.51636, 1.263, 2.5074", "0.0186, 0.05, 0.08, 0.0965"),
+     "min_pulse_width arc from CLK rise_constraint: 0.0966 lies outside the constrained_pin_transition index "
+     "[0.0186, 0.05, 0.08, 0.0965]"),
+    (WIDTH_TEMPLATE, WIDTH_TEMPLATE.replace("0.0186, 0.51636, 1.263, 2.5074", "0.0967, 0.51636, 1.263, 2.5074"),
+     "0.0966 lies outside the constrained_pin_transition index [0.0967, 0.51636, 1.263, 2.5074]"),
+    (WIDTH_TEMPLATE, WIDTH_TEMPLATE.replace("constrained_pin_transition", "related_pin_transition"),
+     "table variables are related_pin_transition, not constrained_pin_transition alone"),
+    (HIGH_TABLE, "", "pin CLK min_pulse_width arc from CLK: no rise_constraint table"),
+    ("timing_type : min_pulse_width;", "timing_type : min_period;", "no min_pulse_width arc from CLK"),
+    ("\"0.241, 0.212, 0.198, 0.205\"", "\"-0.241, -0.212, 0.198, 0.205\"", "negative CLK high width -0.2364"),
+])
+def test_bad_width_table_fails(tmp_path, old, new, message):
     text = mutated(old, new)
     with pytest.raises(verilog.VerilogError, match=re.escape(message)):
         generate(tmp_path, text)

@@ -38,7 +38,7 @@ module epidom_or16_fb_1 (X, CLK, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A1
     (A14 => X) = 0.247149;
     (A15 => X) = 0.24713;
 
-    // largest entry of each constraint table
+    // largest entry of each setup and hold table
     $setup(negedge A0, posedge CLK, -0.0414974);
     $setup(negedge A1, posedge CLK, -0.0414974);
     $setup(negedge A2, posedge CLK, -0.0414974);
@@ -71,8 +71,10 @@ module epidom_or16_fb_1 (X, CLK, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A1
     $hold(negedge CLK, negedge A13, 0);
     $hold(negedge CLK, negedge A14, 0);
     $hold(negedge CLK, negedge A15, 0);
-    $width(posedge CLK, 4.1792);
-    $width(negedge CLK, 4.1792);
+
+    // widths at 0.0966 ns CLK transition, interpolated
+    $width(posedge CLK, 0.337997);
+    $width(negedge CLK, 0.484272);
   endspecify
 endmodule
 `endcelldefine

@@ -30,7 +30,7 @@ module epidom_or8_fb_1 (X, CLK, A0, A1, A2, A3, A4, A5, A6, A7);
     (A6 => X) = 0.216483;
     (A7 => X) = 0.216463;
 
-    // largest entry of each constraint table
+    // largest entry of each setup and hold table
     $setup(negedge A0, posedge CLK, -0.098763);
     $setup(negedge A1, posedge CLK, -0.098763);
     $setup(negedge A2, posedge CLK, -0.098763);
@@ -47,8 +47,10 @@ module epidom_or8_fb_1 (X, CLK, A0, A1, A2, A3, A4, A5, A6, A7);
     $hold(negedge CLK, negedge A5, 0);
     $hold(negedge CLK, negedge A6, 0);
     $hold(negedge CLK, negedge A7, 0);
-    $width(posedge CLK, 4.1792);
-    $width(negedge CLK, 4.1792);
+
+    // widths at 0.0966 ns CLK transition, interpolated
+    $width(posedge CLK, 0.296057);
+    $width(negedge CLK, 0.347061);
   endspecify
 endmodule
 `endcelldefine

@@ -86,6 +86,16 @@ proc launch_edge {end} {
   return [list $time $clock $edge]
 }
 
+proc report_worst {title end} {
+  puts "worst $title"
+  sta::set_report_path_format full_clock_expanded
+  sta::set_report_path_digits 6
+  sta::set_report_path_fields 1 0 0 1 1 0 0 0
+  sta::set_report_path_no_split 1
+  sta::report_path_end $end
+  puts ""
+}
+
 # The path ends of find_timing_paths are freed by the next search, so the
 # rows and the worst path are taken from them at once.
 proc checks {title delay args} {
@@ -102,14 +112,7 @@ proc checks {title delay args} {
     return [list {} {}]
   }
 
-  puts "worst $title"
-  sta::set_report_path_format full_clock_expanded
-  sta::set_report_path_digits 6
-  sta::set_report_path_fields 1 0 0 1 1 0 0 0
-  sta::set_report_path_no_split 1
-  sta::report_path_end $least
-  puts ""
-
+  report_worst $title $least
   lassign [launch_edge $least] time clock edge
   set arrival [sta::time_sta_ui [$least data_arrival_time]]
   set path [list \
@@ -120,6 +123,32 @@ proc checks {title delay args} {
     [format "arrival %.6f" $arrival] \
     [format "delay %.6f" [expr {$arrival - $time}]]]
   return [list $rows $path]
+}
+
+# One row per data pin of the result flops, with the launch edge and the
+# delay from it. find_timing_paths fails on an empty -to list, so no pins
+# give no rows and the caller reports the cause.
+proc result_paths {pins} {
+  if {![llength $pins]} {
+    return {}
+  }
+  set ends [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1 -to $pins]
+  set rows {}
+  set least {}
+  foreach end $ends {
+    lassign [launch_edge $end] time clock edge
+    set arrival [sta::time_sta_ui [$end data_arrival_time]]
+    lappend rows [format "%s %.6f %s %.6f %s %s %.6f %.6f" \
+      [get_full_name [get_property $end endpoint]] [slack $end] [get_full_name [get_property $end startpoint]] \
+      $time $clock $edge $arrival [expr {$arrival - $time}]]
+    if {$least eq "" || [slack $end] < [slack $least]} {
+      set least $end
+    }
+  }
+  if {$least ne ""} {
+    report_worst "result setup" $least
+  }
+  return $rows
 }
 
 # parasitics, where the CTS dummy load drives no net and is not counted
@@ -169,6 +198,31 @@ set capture_path {}
 if {[llength $output_pins]} {
   lassign [checks "domino capture setup" max -through $output_pins -to $capture_pins] capture_setup capture_path
   set capture_hold [lindex [checks "domino capture hold" min -through $output_pins -to $capture_pins] 0]
+}
+
+# result flops, whose Q reaches an output port; their data pins are those
+# outside the fanout of the non-clock inputs
+set register_clocks [all_registers -clock_pins]
+set result_flops {}
+foreach pin [get_fanin -to [all_outputs] -startpoints_only -flat] {
+  if {$pin in $register_clocks} {
+    lappend result_flops [get_full_name [get_cells -of_objects $pin]]
+  }
+}
+set result_flops [lsort -unique $result_flops]
+if {![llength $result_flops]} {
+  error "timing.tcl: no register of $design drives an output port"
+}
+set input_fanout [get_fanout -from [all_inputs -no_clocks] -endpoints_only -flat]
+set result_pins {}
+foreach pin $capture_pins {
+  if {[get_full_name [get_cells -of_objects $pin]] in $result_flops && $pin ni $input_fanout} {
+    lappend result_pins $pin
+  }
+}
+set result_setup [result_paths $result_pins]
+if {![llength $result_setup]} {
+  error "timing.tcl: no setup path into the result flops of $design from inside the block"
 }
 
 # whole design
@@ -229,6 +283,7 @@ section "design" [list \
   "domino_cells [llength $domino]" \
   "data_pins [llength $data_pins]" \
   "clock_pins [llength $clock_pins]" \
+  "result_flops [llength $result_flops]" \
   "unannotated_nets $unannotated" \
   "setup_warnings $warnings"]
 section "domino data setup" $data_setup
@@ -236,6 +291,7 @@ section "domino data hold" $data_hold
 section "domino capture setup" $capture_setup
 section "domino capture hold" $capture_hold
 section "domino capture worst path" $capture_path
+section "result setup" $result_setup
 section "design setup" $design_setup
 section "design hold" $design_hold
 section "domino clock pulse width" $widths

@@ -18,13 +18,15 @@ CORNERS = ("tt", "ss")
 SLACK_SECTIONS = ("domino data setup", "domino data hold", "domino capture setup", "domino capture hold")
 PATH_SECTIONS = ("domino capture worst path", "design setup", "design hold")
 WIDTH_SECTION = "domino clock pulse width"
+RESULT_SECTION = "result setup"
 DOMINO_SECTIONS = SLACK_SECTIONS + ("domino capture worst path", WIDTH_SECTION)
-SECTIONS = ("design",) + SLACK_SECTIONS + PATH_SECTIONS + (WIDTH_SECTION, "area", "power", "end")
-SETUP_SECTIONS = ("domino data setup", "domino capture setup")
+SECTIONS = (("design",) + SLACK_SECTIONS + ("domino capture worst path", RESULT_SECTION, "design setup", "design hold")
+            + (WIDTH_SECTION, "area", "power", "end"))
+SETUP_SECTIONS = ("domino data setup", "domino capture setup", RESULT_SECTION)
 HOLD_SECTIONS = ("domino data hold", "domino capture hold")
 
 DESIGN_KEYS = {"name": str, "corner": str, "libraries": str, "domino_cells": int, "data_pins": int,
-               "clock_pins": int, "unannotated_nets": int, "setup_warnings": int}
+               "clock_pins": int, "result_flops": int, "unannotated_nets": int, "setup_warnings": int}
 PATH_KEYS = ("startpoint", "endpoint", "slack", "launch_edge", "arrival", "delay")
 AREA_KEYS = {"cells": int, "fill_cells": int, "area": float}
 POWER_KEYS = {"vcd": str, "annotated_pins": int, "unannotated_pins": int,
@@ -136,6 +138,34 @@ def width_rows(lines, source):
     return rows
 
 
+def launched(found, where):
+    if abs(found["arrival"] - found["launch_edge"] - found["delay"]) > TOLERANCE:
+        raise TimingError(f"{where}: delay {found['delay']} is not the arrival less the launch edge")
+    return found
+
+
+def result_rows(lines, source):
+    rows = []
+    for count, line in lines:
+        where = f"{source}, line {count}"
+        fields = line.split()
+        if len(fields) != 8 or fields[5] not in ("rise", "fall"):
+            raise TimingError(f"{where}: expected endpoint, slack, startpoint, launch time, clock, rise or fall, "
+                              f"arrival and delay, found {line!r}")
+        found = launched({
+            "startpoint": fields[2],
+            "endpoint": fields[0],
+            "slack": number(fields[1], where),
+            "launch_edge": number(fields[3], where),
+            "clock": fields[4],
+            "edge": fields[5],
+            "arrival": number(fields[6], where),
+            "delay": number(fields[7], where),
+        }, where)
+        rows.append((found["endpoint"], found["slack"], found))
+    return rows
+
+
 def path(lines, source, section):
     if not lines:
         return None
@@ -155,9 +185,7 @@ def path(lines, source, section):
         "arrival": number(values["arrival"], where),
         "delay": number(values["delay"], where),
     }
-    if abs(found["arrival"] - found["launch_edge"] - found["delay"]) > TOLERANCE:
-        raise TimingError(f"{where}: delay {found['delay']} is not the arrival less the launch edge")
-    return found
+    return launched(found, where)
 
 
 def parse(text, source="log"):
@@ -167,12 +195,15 @@ def parse(text, source="log"):
         parsed[name] = slack_rows(sections[name], source)
     for name in PATH_SECTIONS:
         parsed[name] = path(sections[name], source, name)
+    parsed[RESULT_SECTION] = result_rows(sections[RESULT_SECTION], source)
     parsed[WIDTH_SECTION] = width_rows(sections[WIDTH_SECTION], source)
     parsed["area"] = pairs(sections["area"], AREA_KEYS, source, "area")
     parsed["power"] = pairs(sections["power"], POWER_KEYS, source, "power")
     for name in ("design setup", "design hold"):
         if parsed[name] is None:
             raise TimingError(f"{source}: section {name!r} is empty")
+    if not parsed[RESULT_SECTION]:
+        raise TimingError(f"{source}: section {RESULT_SECTION!r} is empty, so no setup path reaches a result flop")
     return parsed
 
 
@@ -203,11 +234,13 @@ def check(parsed, domino_cells, design, corner):
     for name in ("domino data setup", "domino data hold"):
         if len(parsed[name]) != found["data_pins"]:
             problems.append(f"{name}: {len(parsed[name])} checks on {found['data_pins']} data pins")
+    if len(parsed[RESULT_SECTION]) != found["result_flops"]:
+        problems.append(f"{RESULT_SECTION}: {len(parsed[RESULT_SECTION])} paths into {found['result_flops']} result flops")
     if len(parsed[WIDTH_SECTION]) != 2 * found["clock_pins"]:
         problems.append(f"{WIDTH_SECTION}: {len(parsed[WIDTH_SECTION])} checks on {found['clock_pins']} CLK pins, "
                         "two expected on each")
 
-    for name in SLACK_SECTIONS + (WIDTH_SECTION,):
+    for name in SLACK_SECTIONS + (RESULT_SECTION, WIDTH_SECTION):
         rows = parsed[name]
         least = worst(rows)
         summary["checks"][name] = None if least is None else {"slack": least[1], "at": least[0], "count": len(rows)}
@@ -254,10 +287,13 @@ def check(parsed, domino_cells, design, corner):
         problems.append(f"total power {power['total']:.6e} W is not the sum of its parts {parts:.6e} W")
 
     setup = parsed["design setup"]
+    result = worst(parsed[RESULT_SECTION])[2]
     summary.update({
         "domino_cells": domino_cells,
         "worst_path": setup,
         "worst_path_delay": setup["delay"],
+        "result_path": result,
+        "result_path_delay": result["delay"],
         "worst_setup_slack": setup["slack"],
         "worst_hold_slack": parsed["design hold"]["slack"],
         "domino_capture_path": capture,
@@ -396,6 +432,9 @@ def text_table(record):
     setup = record["worst_path"]
     lines.append(f"{'worst path delay':28} {setup['delay']:.6f} ns from the {setup['clock']} {setup['edge']} edge at "
                  f"{setup['launch_edge']:.6f} ns, {setup['startpoint']} to {setup['endpoint']}")
+    result = record["result_path"]
+    lines.append(f"{'result path delay':28} {result['delay']:.6f} ns from the {result['clock']} {result['edge']} edge at "
+                 f"{result['launch_edge']:.6f} ns, {result['startpoint']} to {result['endpoint']}")
     capture = record["domino_capture_path"]
     if capture is None:
         lines.append(f"{'domino capture arrival':28} none")
@@ -430,6 +469,10 @@ def load(build, design, corner):
             "area": float(record["area"]["liberty"]),
             "delay": float(record["worst_path_delay"]),
             "endpoint": str(record["worst_path"]["endpoint"]),
+            "result_delay": float(record["result_path_delay"]),
+            "result_start": str(record["result_path"]["startpoint"]),
+            "result_edge": f"{record['result_path']['clock']} {record['result_path']['edge']}",
+            "result_end": str(record["result_path"]["endpoint"]),
             "setup": float(record["worst_setup_slack"]),
             "hold": float(record["worst_hold_slack"]),
             "power": float(record["power"]["total"]),
@@ -458,18 +501,27 @@ def compare(build):
 
     rows = [["Figure", *DESIGNS]]
     rows.append(["Cell area (µm²)", *(f"{figures[(design, 'tt')]['area']:.1f}" for design in DESIGNS)])
-    for label, key, scale, digits in (("Worst path delay", "delay", 1, 3), ("Worst setup slack", "setup", 1, 3),
-                                      ("Worst hold slack", "hold", 1, 3), ("Total power", "power", 1e3, 3)):
+    for label, key, scale in (("Worst path delay", "delay", 1), ("Result path delay", "result_delay", 1),
+                              ("Worst setup slack", "setup", 1), ("Worst hold slack", "hold", 1),
+                              ("Total power", "power", 1e3)):
         unit = "mW" if key == "power" else "ns"
         for corner in CORNERS:
             rows.append([f"{label} at {corner} ({unit})",
-                         *(f"{figures[(design, corner)][key] * scale:.{digits}f}" for design in DESIGNS)])
+                         *(f"{figures[(design, corner)][key] * scale:.3f}" for design in DESIGNS)])
     for corner in CORNERS:
         rows.append([f"Worst setup endpoint at {corner}",
                      *(f"``{figures[(design, corner)]['endpoint']}``" for design in DESIGNS)])
+    for corner in CORNERS:
+        rows.append([f"Result path start at {corner}",
+                     *(f"``{figures[(design, corner)]['result_start']}`` on the {figures[(design, corner)]['result_edge']}"
+                       for design in DESIGNS)])
+        rows.append([f"Result path end at {corner}",
+                     *(f"``{figures[(design, corner)]['result_end']}``" for design in DESIGNS)])
 
     activity = sorted({shown(figures[key]["vcd"]) for key in figures})
-    note = ("The power of both corners is computed from the switching activity in "
+    note = ("The result path is the worst setup path into the flip-flops that drive the output ports, and its delay "
+            "is counted from the clock edge that launches it. "
+            "The power of both corners is computed from the switching activity in "
             + " and ".join(f"``{path}``" for path in activity) + ".")
     return rst_table(rows) + "\n\n" + note + "\n"
 

@@ -1,4 +1,5 @@
 import bisect
+import json
 import re
 import shutil
 from pathlib import Path
@@ -12,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block_timing"
 ROUTED = ROOT / "build" / "epidom_block"
 ACTIVITY = ROUTED / "sim_tt" / "activity.vcd"
+KIT_ACTIVITY = ROOT / "build" / "kit_block" / "sim_tt" / "activity.vcd"
 KIT_LEF = Path("/opt/orfs/flow/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef")
 
 
@@ -29,6 +31,9 @@ def test_passing_log():
     assert summary["worst_path_delay"] == pytest.approx(0.605873)
     assert summary["domino_capture_path"]["launch_edge"] == 0.0
     assert summary["domino_capture_path"]["edge"] == "rise"
+    assert summary["result_path"]["endpoint"] == "word_any$_DFF_N_/D"
+    assert summary["result_path_delay"] == pytest.approx(0.605873)
+    assert summary["checks"]["result setup"]["count"] == 2
     assert summary["area"]["liberty"] == 4066.0704
     assert summary["power"]["total"] == pytest.approx(2.396666e-3)
 
@@ -46,6 +51,11 @@ def test_slack_limit(name, passes):
         assert any("-0.000001" in problem for problem in problems)
 
 
+def test_result_slack_below_zero_fails():
+    _, problems = evaluate("setup_below_zero.txt")
+    assert "result setup: slack -0.000001 ns at word_any$_DFF_N_/D" in problems
+
+
 def test_rounded_negative_zero_fails():
     text = (CASES / "setup_zero.txt").read_text().replace(" 0.000000\n", " -0.000000\n")
     _, problems = block_timing.evaluate(text, 2, "epidom_block", "tt")
@@ -60,6 +70,9 @@ def test_worst_slack_in_either_order(name):
     assert summary["checks"]["domino capture setup"]["at"] == "half_any[0]$_DFF_N_/D"
     assert summary["checks"]["domino capture hold"]["slack"] == 0.1
     assert summary["checks"]["domino capture hold"]["at"] == "word_any$_DFF_N_/D"
+    assert summary["result_path"]["endpoint"] == "half_any[0]$_DFF_N_/D"
+    assert summary["result_path"]["slack"] == 0.2
+    assert summary["result_path_delay"] == 0.925276
 
 
 @pytest.mark.parametrize("rows, least", [
@@ -75,10 +88,25 @@ def test_worst(rows, least):
     ("missing_power.txt", "missing section 'power'"),
     ("garbled.txt", "'0.51x9403' is not a number"),
     ("empty.txt", "no sections"),
+    ("missing_result.txt", "missing section 'result setup'"),
+    ("garbled_result.txt", "'0.6O5873' is not a number"),
+    ("no_result.txt", "section 'result setup' is empty"),
 ])
 def test_bad_log_fails(name, message):
     with pytest.raises(TimingError, match=re.escape(message)):
         evaluate(name)
+
+
+def test_result_delay_must_follow_arrival():
+    text = (CASES / "epidom.txt").read_text().replace("rise 0.531956 0.531956", "rise 0.531956 0.631956")
+    with pytest.raises(TimingError, match="not the arrival less the launch edge"):
+        block_timing.evaluate(text, 2, "epidom_block", "tt")
+
+
+def test_result_rows_must_match_flops():
+    text = (CASES / "epidom.txt").read_text().replace("result_flops 2\n", "result_flops 3\n")
+    _, problems = block_timing.evaluate(text, 2, "epidom_block", "tt")
+    assert "result setup: 2 paths into 3 result flops" in problems
 
 
 def test_empty_domino_section_fails_with_epidom_cells():
@@ -93,6 +121,8 @@ def test_kit_twin_prints_none():
         assert summary["checks"][name] is None
     table = block_timing.text_table({"design": "kit_block", "corner": "tt", "passed": True, "problems": [], **summary})
     assert re.search(r"^domino capture setup\s+none$", table, re.MULTILINE)
+    assert (summary["result_path"]["clock"], summary["result_path"]["edge"]) == ("clk", "fall")
+    assert re.search(r"^result path delay\s+1\.392508 ns from the clk fall edge at 1\.000000 ns", table, re.MULTILINE)
 
 
 def test_netlist_count_must_match_sta():
@@ -111,6 +141,29 @@ def test_missing_sta_fails(tmp_path):
     assert status == 1
 
 
+@pytest.mark.parametrize("netlist, message", [
+    ("no_result.v", "no register of bare_block drives an output port"),
+    ("single_stage.v", "no setup path into the result flops of bare_block"),
+])
+def test_design_without_result_flops_fails(tmp_path, netlist, message):
+    project = tmp_path / "project"
+    (project / "block").mkdir(parents=True)
+    for name in ("timing.tcl", "block.sdc"):
+        shutil.copyfile(ROOT / "block" / name, project / "block" / name)
+    (project / "lib").symlink_to(ROOT / "lib")
+    results = project / "build" / "bare_block"
+    results.mkdir(parents=True)
+    shutil.copyfile(CASES / "bare" / netlist, results / "6_final.v")
+    shutil.copyfile(CASES / "bare" / "parasitics.txt", results / "6_final.spef")
+    # sta stops before the odb and the activity are read
+    (results / "6_final.odb").write_text("")
+    out = tmp_path / "out"
+    with pytest.raises(TimingError, match="sta exited with status 1"):
+        block_timing.run("bare_block", "tt", results / "6_final.v", out, project=project)
+    assert message in (out / "timing_tt" / "timing.log").read_text()
+    assert not (out / "timing_tt.json").exists()
+
+
 def test_failing_sta_fails(tmp_path):
     # any file stands in for the activity, since sta stops at once
     with pytest.raises(TimingError, match="sta exited with status 1"):
@@ -123,6 +176,10 @@ def test_failing_sta_fails(tmp_path):
 def test_compare_table():
     table = block_timing.compare(CASES / "results")
     assert re.search(r"^Worst path delay at tt \(ns\)\s+0\.606\s+0\.483$", table, re.MULTILINE)
+    assert re.search(r"^Result path delay at tt \(ns\)\s+0\.606\s+0\.879$", table, re.MULTILINE)
+    assert re.search(r"^Result path start at ss\s+``clk`` on the clk rise\s+``launch\[10\]\$_DFF_N_/Q`` on the clk fall$",
+                     table, re.MULTILINE)
+    assert re.search(r"^Result path end at tt\s+``word_any\$_DFF_N_/D``\s+``word_any\$_DFF_N_/D``$", table, re.MULTILINE)
     assert re.search(r"^Total power at ss \(mW\)\s+1\.903\s+1\.480$", table, re.MULTILINE)
     assert "``build/epidom_block/sim_tt/activity.vcd``" in table
 
@@ -133,6 +190,16 @@ def test_compare_missing_json_fails(tmp_path):
     with pytest.raises(TimingError, match="timing_ss.json"):
         block_timing.compare(tmp_path / "results")
     assert block_timing.main(["compare", "--build", str(tmp_path / "results")]) == 1
+
+
+def test_compare_without_result_path_fails(tmp_path):
+    shutil.copytree(CASES / "results", tmp_path / "results")
+    path = tmp_path / "results" / "kit_block" / "timing_tt.json"
+    record = json.loads(path.read_text())
+    del record["result_path"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(TimingError, match="no figure 'result_path'"):
+        block_timing.compare(tmp_path / "results")
 
 
 def test_compare_failed_run_fails(tmp_path):
@@ -163,6 +230,28 @@ def test_routed_block_passes(routed):
     assert checks["domino clock pulse width"]["count"] == 30
     assert record["domino_capture_path"]["clock"] == "clk"
     assert record["domino_capture_path"]["edge"] == "rise"
+
+
+@pytest.fixture(scope="module")
+def routed_kit(tmp_path_factory):
+    assert KIT_ACTIVITY.exists(), f"{KIT_ACTIVITY} is missing: the gate-level testbench of the block writes it"
+    out = tmp_path_factory.mktemp("kit_block")
+    record, _ = block_timing.run("kit_block", "tt", KIT_ACTIVITY, out)
+    return record, (out / "timing_tt" / "timing.log").read_text()
+
+
+def test_result_path_launch_edges(routed, routed_kit):
+    (epidom, log), (kit, _) = routed, routed_kit
+    assert kit["passed"], kit["problems"]
+    for record in (epidom, kit):
+        assert record["checks"]["result setup"]["count"] == 15
+    assert (epidom["result_path"]["clock"], epidom["result_path"]["edge"]) == ("clk", "rise")
+    assert (kit["result_path"]["clock"], kit["result_path"]["edge"]) == ("clk", "fall")
+
+    # the epidom path is the evaluation through a domino gate
+    report = log.split("worst result setup\n", 1)[1].split("data arrival time", 1)[0]
+    assert re.search(r"\^ \S+/CLK \(epidom_\w+\)$", report, re.MULTILINE)
+    assert re.search(r"\^ \S+/X \(epidom_\w+\)$", report, re.MULTILINE)
 
 
 def interpolate(table, slew, load):

@@ -85,8 +85,9 @@ block/cts.tcl (PRE_CTS_TCL)
     TritonCTS takes a domino gate for a clock gate, since its CLK pin is not a
     register clock. Left alone it builds trees on the domino outputs and adds
     delay buffers ahead of the domino clock to balance them against the
-    capture flip-flops, which broke the data-pin hold checks by 0.24 ns in a
-    trial run. The script passes the domino clock net and every domino output
+    capture flip-flops. In a trial run with an inverter as the domino clock
+    driver, CTS put four delay buffers ahead of it and the data-pin hold
+    checks failed by 0.24 ns. The script passes the domino clock net and every domino output
     net to ``set_cts_config -skip_nets``, and lifts dont_touch from
     domino_clock so that the tree can reach its input.
 
@@ -103,6 +104,128 @@ Sign-off
 
 The ``[routed]`` entry of signoff/epidom.toml names build/epidom_block/6_final.odb
 and 6_final.gds. ``signoff run`` checks that the block uses every row cell as
-now drawn and runs the kit's DRC and LVS on the routed GDS. The fault
-block_cell_dropped writes the two OR16 gates as static ORs, and the routed
-check then fails.
+now drawn and runs the kit's DRC and LVS on the routed GDS. In the
+``.ci/run`` named below, the routed block of 710 instances passed with no DRC
+violation and 2353 devices matched in LVS. The fault block_cell_dropped
+writes the two OR16 gates as static ORs, and the routed check then fails.
+The sign-off does not check the block's timing, antennas or density, which
+the sections below and the flow's own checks cover.
+
+Timing
+------
+
+``make block-timing`` runs OpenSTA (block/timing.tcl, epidom/block_timing.py)
+on each routed netlist with its SPEF from the flow's extraction, block.sdc and
+propagated clocks, at tt (kit sg13g2_stdcell_typ_1p20V_25C with
+epidom_tt_1p20V_25C) and ss (sg13g2_stdcell_slow_1p08V_125C with
+epidom_ss_1p08V_125C). Both corners use the one SPEF. A negative slack, a
+missing report section or an empty domino section fails the command.
+
+The figures below come from ``make block-timing`` in the ``.ci/run`` of
+2026-12-23 on a clean clone of commit 2d6e2ac. Slacks are in ns.
+
+============================== ====== ======= ======= ==========================
+Check of epidom_block          Count  tt      ss      Worst at (tt and ss)
+============================== ====== ======= ======= ==========================
+domino data setup              100    0.819   0.764   word_gate/A2
+domino data hold               100    0.173   0.308   byte2/A6
+domino capture setup           15     0.529   0.252   word_any flip-flop
+domino capture hold            15     0.127   0.228   nibble_any[0] flip-flop
+domino CLK pulse width         30     0.562   0.318   half1/CLK low
+design setup                          0.529   0.252   word_any flip-flop
+design hold                           0.127   0.033   nibble_any[0] (tt), launch[2] (ss)
+============================== ====== ======= ======= ==========================
+
+The data-pin checks are the Liberty setup of a falling data pin before CLK
+rises and its hold after CLK falls. Their hold slack is the margin by which the
+next word, launched on the falling edge, arrives after the buffered domino
+clock has fallen. The capture hold is the race between a capture flip-flop
+and the precharge that pulls the domino output low on the same edge. The worst
+setup path starts at the rise of clk, passes domino_clock, the CLK-to-X arc
+of byte2 and the data arc of word_gate, and ends at the word_any flip-flop
+0.593 ns later at tt and 0.950 ns later at ss, against the half period of
+1.0 ns in which the gates evaluate.
+
+At one point the tests compare STA with the Liberty tables: the CLK-to-X rise
+of byte2 on that path is 0.2264 ns at the slew (75.6 ps) and load (10.7 fF)
+that STA reports, and the Liberty table interpolated by the test at the same
+point gives 0.2269 ns. The cell area of
+the routed block equals the sum of the LEF sizes (tests/test_block_timing.py).
+
+Gate-level simulation
+---------------------
+
+``make block-sim`` runs block/testbench.v on each routed netlist in Icarus
+Verilog, with an SDF that OpenSTA writes from the netlist and SPEF at tt and at
+ss, the kit's Verilog models and the epidom models from ``verilog/``
+(epidom/block_sim.py). The testbench drives 400 words 0.4 ns after each
+falling edge: zero, all ones, each single bit set, each single bit clear, and
+random words from a fixed seed. It compares all 15 outputs with a reference
+model 0.4 ns before each falling edge, and an X counts as a mismatch. All four
+runs print ``RESULT PASS 400 cycles``.
+
+Icarus applies the IOPATH and INTERCONNECT delays of the SDF but none of its
+timing checks, so setup, hold and pulse width rest on STA. An epidom model
+does turn X to x when a data pin falls while CLK is high. The same testbench
+fails on a copy of the RTL that launches and captures on the rising edge
+(5452 mismatched output bits) and on one with a data pin on the wrong bit
+(tests/test_block_sim.py).
+
+Comparison with the kit twin
+----------------------------
+
+Both designs are routed with the same settings and seed. The figures come
+from the run named above. The result path is the worst setup path into the
+flip-flops that drive the outputs, counted from the clock edge that starts
+it. The power is OpenSTA's, from the switching of the tt gate-level run at
+a 2.0 ns period, and the ss power uses the same activity.
+
+=============================== ============== ==============
+Figure                          epidom_block   kit_block
+=============================== ============== ==============
+Cell area, fill excluded (um2)  4066.1         3654.2
+Cells                           217            221
+Result path delay, tt (ns)      0.593          0.879
+Result path delay, ss (ns)      0.950          1.393
+Worst path delay, tt (ns)       0.593          0.483
+Worst setup slack, tt (ns)      0.529          1.067
+Worst setup slack, ss (ns)      0.252          0.714
+Worst hold slack, tt (ns)       0.127          0.218
+Worst hold slack, ss (ns)       0.033          0.142
+Total power, tt (mW)            3.292          2.305
+Total power, ss (mW)            2.648          1.882
+=============================== ============== ==============
+
+The domino result path is about 32% shorter than the static one at both corners,
+but it starts at the rise of clk and must end within the evaluation half
+period, while the static path has the whole period. At 2.0 ns the domino block
+therefore has the smaller setup slack. The kit block's worst path at tt is a
+flip-flop to an output port, not the OR tree. The domino block takes 11% more
+cell area and 43% more power at tt, most of it internal power (2.667 against
+1.948 mW). The two designs share the 47
+flip-flops, which hold 2302 um2 of either area.
+
+Flow time
+---------
+
+In the ``.ci/run`` named above, on the 8-core machine, the flow's own step
+times add up to 55 s for epidom_block and 44 s for kit_block, and the
+``block`` step, which ran both flows and the cell check, took 170 s of wall
+time. ``make block-sim`` and ``make block-timing`` took 4 s together. Routing
+finished with no violation and the flow's antenna check found none.
+
+Limits
+------
+
+- domino_clock is a kit buffer (sg13g2_buf_8) until epidom_clkbuf_4 is drawn.
+  That cell stays in ``signoff/pending``.
+- The domino clock net and the domino outputs are kept out of clock tree
+  synthesis. The input of domino_clock is a leaf of the tree, so the domino
+  CLK pins lag it by the buffer and its net (0.11 ns on the worst path at tt),
+  which the tree does not balance. STA covers the skew, and the data-pin hold
+  slack at tt is 0.173 ns.
+- dont_touch on an epidom instance also stops the resizer from buffering the
+  nets at its pins, so a hold or slew fault at a domino pin cannot be repaired
+  by the flow and must be met by the floorplan.
+- Both corners use one SPEF, extracted with the platform's rules.
+- Icarus checks no setup, hold or width, as stated above.

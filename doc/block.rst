@@ -108,8 +108,9 @@ now drawn and runs the kit's DRC and LVS on the routed GDS. In the
 ``.ci/run`` named below, the routed block of 710 instances passed with no DRC
 violation and 2353 devices matched in LVS. The fault block_cell_dropped
 writes the two OR16 gates as static ORs, and the routed check then fails.
-The sign-off does not check the block's timing, antennas or density, which
-the sections below and the flow's own checks cover.
+The sign-off does not check the block's timing, antennas or density. Timing
+is covered below and antennas by the flow's own check. The metal density is
+not checked, and the flow runs no density fill (USE_FILL is not set).
 
 Timing
 ------

@@ -52,13 +52,22 @@ def test_command_passes_on_full_block():
 
 @pytest.mark.parametrize("name, message", [
     ("missing.v", "cannot read"),
-    ("no_endmodule.v", "no endmodule"),
-    ("two_modules.v", "found 2"),
     ("no_instances.v", "no cell instances"),
 ])
 def test_bad_netlist_fails(name, message):
     with pytest.raises(block_cells.BlockError, match=message):
         block_cells.check(CASES / name, CONFIG)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("endmodule", ""), "no endmodule"),
+    (lambda text: text + "\nmodule spare (a);\n input a;\nendmodule\n", "found 2"),
+])
+def test_cut_netlist_fails(tmp_path, edit, message):
+    netlist = tmp_path / "cut.v"
+    netlist.write_text(edit((CASES / "full.v").read_text()))
+    with pytest.raises(block_cells.BlockError, match=message):
+        block_cells.check(netlist, CONFIG)
 
 
 @pytest.mark.parametrize("name, message", [

@@ -43,9 +43,19 @@ def test_rtl_passes(tmp_path, design):
     assert result.line == f"RESULT PASS {block_sim.CYCLES} cycles"
 
 
+def edited_rtl(folder, old, new, count):
+    text = RTL["epidom_block"].read_text()
+    assert text.count(old) == count, f"block/epidom_block.v no longer holds {old!r} {count} times"
+    path = folder / "edited.v"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# design review O1: launch and capture on the rising edge of clk
 def test_wrong_edge_fails(tmp_path):
+    design = edited_rtl(tmp_path, "always @(negedge clk)", "always @(posedge clk)", 2)
     with pytest.raises(block_sim.BlockSimError) as failure:
-        run(tmp_path, CASES / "wrong_edge.v")
+        run(tmp_path, design)
     message = str(failure.value)
     assert re.match(r"RESULT FAIL \d+ mismatches\n", message)
     assert "MISMATCH at 8.600 ns, word 1 ffffffff: expected 11111111_1111_11_1, seen 00000000_0000_00_0" in message
@@ -54,7 +64,7 @@ def test_wrong_edge_fails(tmp_path):
 def test_wrong_bit_fails(tmp_path):
     # only the eight words with a single bit set in byte 3 leave bytes 0 to 2 empty
     with pytest.raises(block_sim.BlockSimError, match=r"^RESULT FAIL 8 mismatches\n") as failure:
-        run(tmp_path, CASES / "wrong_bit.v")
+        run(tmp_path, edited_rtl(tmp_path, ".A3(byte_x[3])", ".A3(byte_x[2])", 1))
     assert str(failure.value).count("MISMATCH at") == 5
     assert "word 26 01000000: expected 01000000_1000_10_1, seen 01000000_1000_10_0" in str(failure.value)
 

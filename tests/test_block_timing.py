@@ -212,12 +212,16 @@ def test_compare_failed_run_fails(tmp_path):
 
 # routed epidom_block at tt
 
+def routed_run(factory, design, activity):
+    assert activity.exists(), f"{activity} is missing: the gate-level testbench of the block writes it"
+    out = factory.mktemp(design)
+    record, _ = block_timing.run(design, "tt", activity, out)
+    return record, (out / "timing_tt" / "timing.log").read_text()
+
+
 @pytest.fixture(scope="module")
 def routed(tmp_path_factory):
-    assert ACTIVITY.exists(), f"{ACTIVITY} is missing: the gate-level testbench of the block writes it"
-    out = tmp_path_factory.mktemp("epidom_block")
-    record, _ = block_timing.run("epidom_block", "tt", ACTIVITY, out)
-    return record, (out / "timing_tt" / "timing.log").read_text()
+    return routed_run(tmp_path_factory, "epidom_block", ACTIVITY)
 
 
 def test_routed_block_passes(routed):
@@ -234,10 +238,7 @@ def test_routed_block_passes(routed):
 
 @pytest.fixture(scope="module")
 def routed_kit(tmp_path_factory):
-    assert KIT_ACTIVITY.exists(), f"{KIT_ACTIVITY} is missing: the gate-level testbench of the block writes it"
-    out = tmp_path_factory.mktemp("kit_block")
-    record, _ = block_timing.run("kit_block", "tt", KIT_ACTIVITY, out)
-    return record, (out / "timing_tt" / "timing.log").read_text()
+    return routed_run(tmp_path_factory, "kit_block", KIT_ACTIVITY)
 
 
 def test_result_path_launch_edges(routed, routed_kit):

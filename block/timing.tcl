@@ -14,21 +14,9 @@ set design [setting BLOCK_DESIGN]
 set corner [setting BLOCK_CORNER]
 set results [setting BLOCK_RESULTS [file join $project build $design]]
 set vcd [setting BLOCK_VCD]
-set flow_home [setting FLOW_HOME /opt/orfs/flow]
-set kit_lib [file join $flow_home platforms ihp-sg13g2 lib]
 
-# corner libraries
-switch -- $corner {
-  tt {
-    set libraries [list $kit_lib/sg13g2_stdcell_typ_1p20V_25C.lib $project/lib/epidom_tt_1p20V_25C.lib]
-  }
-  ss {
-    set libraries [list $kit_lib/sg13g2_stdcell_slow_1p08V_125C.lib $project/lib/epidom_ss_1p08V_125C.lib]
-  }
-  default {
-    error "timing.tcl: unknown corner $corner, expected tt or ss"
-  }
-}
+# kit and epidom Liberty files of the corner, from epidom/block_timing.py
+set libraries [setting BLOCK_LIBRARIES]
 foreach file [concat $libraries [list $results/6_final.v $results/6_final.spef $project/block/block.sdc $vcd]] {
   if {![file readable $file]} {
     error "timing.tcl: cannot read $file"

@@ -11,9 +11,12 @@ import sys
 import time
 from pathlib import Path
 
+from epidom import block_sim
+from epidom.block_sim import BlockSimError
+
 ROOT = Path(__file__).resolve().parent.parent
-DESIGNS = ("epidom_block", "kit_block")
-CORNERS = ("tt", "ss")
+DESIGNS = block_sim.DESIGNS
+CORNERS = tuple(block_sim.CORNERS)
 
 SLACK_SECTIONS = ("domino data setup", "domino data hold", "domino capture setup", "domino capture hold")
 PATH_SECTIONS = ("domino capture worst path", "design setup", "design hold")
@@ -373,10 +376,16 @@ def run(design, corner, vcd, out, sta="sta", openroad="openroad", project=ROOT):
         if not (results / view).is_file():
             raise TimingError(f"{results / view} is missing; run make block and make twin first")
 
+    try:
+        libraries = block_sim.liberty_files(project, corner)
+    except BlockSimError as error:
+        raise TimingError(str(error)) from None
+
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(project / "block" / "timing.tcl", folder / "timing.tcl")
     settings = {"BLOCK_PROJECT": str(project), "BLOCK_DESIGN": design, "BLOCK_CORNER": corner,
-                "BLOCK_RESULTS": str(results), "BLOCK_VCD": str(vcd)}
+                "BLOCK_RESULTS": str(results), "BLOCK_VCD": str(vcd),
+                "BLOCK_LIBRARIES": " ".join(str(library) for library in libraries)}
     command = [sta_path, "-no_init", "-no_splash", "-exit", "timing.tcl"]
     line = " ".join([f"cd {shlex.quote(str(folder))} &&"] + [f"{key}={shlex.quote(value)}" for key, value in settings.items()]
                     + [shlex.quote(part) for part in command])

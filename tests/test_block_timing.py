@@ -308,3 +308,13 @@ def test_cell_area_matches_lef_and_odb(routed):
     total = sum(sizes[master] for master in kept)
     assert record["area"]["liberty"] == pytest.approx(total, abs=0.01)
     assert record["area"]["odb"] == pytest.approx(total, abs=0.01)
+
+
+def test_missing_liberty_fails(tmp_path):
+    project = tmp_path / "project"
+    results = project / "build" / "epidom_block"
+    results.mkdir(parents=True)
+    for view in ("6_final.v", "6_final.spef", "6_final.odb"):
+        (results / view).write_text("")
+    with pytest.raises(TimingError, match="missing epidom Liberty file"):
+        block_timing.run("epidom_block", "tt", CASES / "epidom.txt", tmp_path / "out", project=project)

@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from epidom import block_sim
+from epidom import block_cells, block_sim
 from epidom.block_sim import BlockSimError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,7 +37,6 @@ POWER_KEYS = {"vcd": str, "annotated_pins": int, "unannotated_pins": int,
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 INTEGER = re.compile(r"\d+")
-INSTANCE = re.compile(r"^\s*(epidom_\w+)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(", re.MULTILINE)
 
 # rounding of the six-digit figures in the log
 TOLERANCE = 2e-6
@@ -315,10 +314,10 @@ def evaluate(text, domino_cells, design, corner, source="log"):
 
 def netlist_domino_cells(netlist):
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise TimingError(f"cannot read {netlist}: {error.strerror}") from error
-    return len(INSTANCE.findall(text))
+        counts = block_cells.instance_counts(netlist)
+    except block_cells.BlockError as error:
+        raise TimingError(str(error)) from None
+    return sum(count for master, count in counts.items() if master.startswith("epidom_"))
 
 
 def tool(name):

@@ -1,5 +1,10 @@
-FANINS := 4 8 16
-CELLS := $(foreach n,$(FANINS),epidom_or$(n)_fb_1)
+PYTHON ?= python3
+KLAYOUT ?= klayout
+WORKERS ?= $(shell nproc)
+
+# CELLS and each cell's macro, fan-in and drive, from the cell table
+include build/cells.mk
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
@@ -7,19 +12,20 @@ LIBRARIES := epidom_tt_1p20V_25C epidom_ss_1p08V_125C
 LIB := $(LIBRARIES:%=build/lib/%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 QA := $(CELLS:%=build/qa/%.pass)
-PYTHON ?= python3
-KLAYOUT ?= klayout
-WORKERS ?= $(shell nproc)
 
 .PHONY: all gds lef extract qa lib verilog block twin block-cells block-sim block-timing signoff test update clean
 
-all: qa signoff
+all: qa block-timing signoff
+
+build/cells.mk: cells/cells.txt epidom/cells.py
+	$(PYTHON) -m epidom.cells make --out $@
 
 gds: $(GDS)
 
-build/gds/epidom_or%_fb_1.gds: layout/or_fb.rb layout/frame.rb
+.SECONDEXPANSION:
+build/gds/%.gds: $$(MACRO_$$*) layout/frame.rb
 	@mkdir -p $(@D)
-	$(KLAYOUT) -zz -rd fanin=$* -rd out=$@ -r layout/or_fb.rb
+	$(KLAYOUT) -zz -rd cell=$* -rd fanin=$(FANIN_$*) -rd drive=$(DRIVE_$*) -rd out=$@ -r $(MACRO_$*)
 
 lef: $(LEF)
 
@@ -54,7 +60,7 @@ $(VERILOG) &: lib/epidom_tt_1p20V_25C.lib epidom/verilog.py
 FLOW_HOME ?= /opt/orfs/flow
 OR_SEED ?= 42
 BLOCK_VIEWS := 6_final.odb 6_final.gds 6_final.v 6_final.spef 6_final.sdc
-BLOCK_SOURCES := block/block.sdc block/config.mk block/dont_touch.tcl block/cts.tcl
+BLOCK_SOURCES := block/block.sdc block/config.mk block/dont_touch.tcl block/cts.tcl cells/cells.txt
 BLOCK := build/epidom_block/6_final.odb
 TWIN := build/kit_block/6_final.odb
 

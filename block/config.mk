@@ -1,6 +1,9 @@
 BLOCK_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
 PROJECT_DIR := $(abspath $(BLOCK_DIR)/..)
-EPIDOM_CELLS := $(sort $(notdir $(basename $(wildcard $(PROJECT_DIR)/lef/*.lef))))
+EPIDOM_CELLS := $(sort $(shell cd $(PROJECT_DIR) && python3 -m epidom.cells names))
+ifeq ($(EPIDOM_CELLS),)
+$(error no cells read from $(PROJECT_DIR)/cells/cells.txt)
+endif
 
 export DESIGN_NAME = epidom_block
 export DESIGN_NICKNAME = $(DESIGN_NAME)

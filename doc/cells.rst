@@ -55,8 +55,9 @@ on the OR16 at ss). At the moment DYN has fallen by 10% of VDD (26 ps after CLK
 at tt), M5 is still turning on with the CLK ramp, so KG lags FOOT, and the CLK
 edge couples through M5 onto KG in the all-low reference run. MFB turns on
 after that moment, so a later CLKD does not help. A probe on the schematics,
-with the lift bench's definition and its settled precharge before the measured
-edge, gave the figures below. UNG is the 10 ns figure at the first position and
+run beside the project before commit 23500e3 drew the change (its scripts are
+not committed), with the lift bench's definition and its settled precharge
+before the measured edge, gave the figures below. UNG is the 10 ns figure at the first position and
 1 fF, and the delay is A0 to X at the reference point.
 
 ========================================= ============= ============= ============= =============
@@ -135,3 +136,42 @@ With CLK held low the supply current is leakage only, whatever the inputs.
 ``tests/test_schematic.py`` holds the current with A0 high, and with every
 input high, below twice the all-low current of the same cell and corner and
 below 10 nA, at tt and ss on the schematics.
+
+Cell table
+----------
+
+``cells/cells.txt`` lists every cell of the library, one row each, and the
+Makefile, the block's flow configuration, the block's cell check and the tests
+read it through ``epidom/cells.py``. The columns are:
+
+======== ===========================================================================
+Column   Contents
+======== ===========================================================================
+cell     the cell name, epidom_FUNCTION_TOPOLOGY_DRIVE (epidom_FUNCTION_DRIVE for the clock buffer)
+topology footer_feedback, conditional_keeper, hs_domino or clock_buffer
+fanin    data inputs (1 for the clock buffer)
+drive    drive of the output inverter: 1, 2 or 4, which the name ends in
+macro    the KLayout macro that draws the cell
+kit      the nearest sg13g2_stdcell gates, one name per instance, comma-separated
+======== ===========================================================================
+
+The Makefile writes ``build/cells.mk`` from the table and runs each cell's macro
+as ``klayout -zz -rd cell=NAME -rd fanin=N -rd drive=D -rd out=GDS -r MACRO``.
+A macro refuses a name that does not match its fan-in and drive, and a drive
+that it cannot draw. A fault patch of a layout macro branches on the cell name,
+never on the fan-in, so that it fires on exactly the cell whose schematic it
+changes (``tests/test_faults.py`` builds every cell with each patch).
+
+A new cell is one row of the table and its own sources:
+
+1. the row in ``cells/cells.txt``;
+2. the schematic ``cells/NAME.spice``, with the ports in the order X, CLK, the
+   data pins from A0, VDD, VSS (X, A, VDD, VSS for the clock buffer);
+3. the layout macro, if no existing macro draws the topology;
+4. the name in ``library.cells`` of ``signoff/epidom.toml``, in the order of the
+   table, and its benches there;
+5. an instance in ``block/epidom_block.v`` and its twin in ``block/kit_block.v``;
+6. ``make update``, which writes its LEF, Liberty and Verilog views.
+
+``tests/test_cells.py`` fails while the sign-off configuration or the block
+leaves out a cell of the table, or names one that the table does not hold.

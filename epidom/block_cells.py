@@ -1,8 +1,9 @@
 import argparse
 import re
 import sys
-import tomllib
 from collections import Counter
+
+from epidom import cells as table
 
 # one cell instance of a flat netlist from write_verilog: master, name, "("
 INSTANCE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_$]*)\s+(\\\S+|[A-Za-z_][A-Za-z0-9_$]*)\s*\(")
@@ -13,18 +14,11 @@ class BlockError(Exception):
     pass
 
 
-def library_cells(config):
+def library_cells(path=table.TABLE):
     try:
-        with open(config, "rb") as handle:
-            settings = tomllib.load(handle)
-    except OSError as error:
-        raise BlockError(f"cannot read {config}: {error.strerror}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise BlockError(f"{config}: {error}") from error
-    cells = settings.get("library", {}).get("cells")
-    if not cells or not all(isinstance(cell, str) for cell in cells):
-        raise BlockError(f"{config} has no library.cells list")
-    return cells
+        return [cell.name for cell in table.load(path)]
+    except table.CellTableError as error:
+        raise BlockError(str(error)) from error
 
 
 def instance_counts(netlist):
@@ -50,8 +44,8 @@ def instance_counts(netlist):
     return counts
 
 
-def check(netlist, config):
-    cells = library_cells(config)
+def check(netlist, path=table.TABLE):
+    cells = library_cells(path)
     counts = instance_counts(netlist)
     missing = [cell for cell in cells if counts[cell] == 0]
     return {cell: counts[cell] for cell in cells}, missing
@@ -60,11 +54,11 @@ def check(netlist, config):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="every library cell must be placed in the block")
     parser.add_argument("netlist", help="netlist written from the final odb (6_final.v)")
-    parser.add_argument("--config", default="signoff/epidom.toml")
+    parser.add_argument("--table", default=str(table.TABLE), help="the cell table")
     args = parser.parse_args(argv)
 
     try:
-        counts, missing = check(args.netlist, args.config)
+        counts, missing = check(args.netlist, args.table)
     except BlockError as error:
         print(f"block_cells: {error}", file=sys.stderr)
         return 1

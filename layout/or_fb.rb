@@ -1,9 +1,13 @@
-# klayout -zz -rd fanin=8 -rd out=build/gds/epidom_or8_fb_1.gds -r layout/or_fb.rb
+# klayout -zz -rd cell=epidom_or8_fb_1 -rd fanin=8 -rd drive=1 -rd out=build/gds/epidom_or8_fb_1.gds -r layout/or_fb.rb
 
 load File.join(File.dirname(__FILE__), "frame.rb")
 
 fanin = Integer($fanin.to_s, 10, exception: false)
 raise "fan-in must be even and at least 2, got #{$fanin.inspect}" if fanin.nil? || fanin < 2 || fanin.odd?
+drive = Integer($drive.to_s, 10, exception: false)
+raise "only drive 1 is drawn, got #{$drive.inspect}" unless drive == 1
+name = $cell.to_s
+raise "cell #{name.inspect} is not epidom_or#{fanin}_fb_#{drive}" unless name == "epidom_or#{fanin}_fb_#{drive}"
 raise "no output file given (-rd out=PATH)" if $out.to_s.empty?
 
 # contact and track heights
@@ -41,7 +45,6 @@ x_foot = x_lvss + 0.57
 
 pitch = Epidom::SITE
 width = ((x_foot + 0.255) / pitch).ceil * pitch
-name = "epidom_or#{fanin}_fb_1"
 
 layout = Epidom.new_layout
 c = Epidom::Cell.new(layout, name, width)

@@ -3,12 +3,12 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from epidom import cells as table
 from epidom import spice
 
 import netlists
 
 REPO = Path(__file__).resolve().parents[1]
-FAN_IN = {"epidom_or8_fb_1": 8, "epidom_or16_fb_1": 16}
 
 EDGE = 96.6e-12
 RAMP = EDGE / 0.6
@@ -22,7 +22,6 @@ CLKD_RISE = 0.5e-9
 # tolerances set the accuracy (the characteriser's, within 1 ps of reltol=1e-5 with a 2 ps step)
 PRINT_STEP = "10p"
 MAX_STEP = "100p"
-SIMULATOR_OPTIONS = ".option klu method=gear reltol=1e-4 trtol=0.15"
 
 # search values are in ps, and the brackets span 1024 ps so that halving stays exact
 SETUP_BOUNDS = (-300.0, 724.0)
@@ -106,7 +105,7 @@ def pwl(*points):
 
 
 def check_ports(netlist, cell):
-    netlists.check_ports(netlist, cell, FAN_IN[cell])
+    netlists.check_ports(netlist, cell, table.find(cell).fanin)
 
 
 def header(title, cell, corner, netlist=None):
@@ -118,7 +117,7 @@ def header(title, cell, corner, netlist=None):
 .lib cornerMOSlv.lib {setting.models}
 .include "{netlist}"
 .temp {setting.temperature:g}
-{SIMULATOR_OPTIONS}
+{spice.OPTIONS}
 .param vdd={setting.vdd:g}
 .param half={{vdd/2}}
 

@@ -1,10 +1,12 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from epidom import cells as table
 from netlists import subckt_ports
 
 REPO = Path(__file__).resolve().parent.parent
@@ -15,9 +17,16 @@ KIT_GDS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.r
 KIT_CELL = "sg13g2_inv_1"
 TIMEOUT = 120
 
-FANINS = (4, 8, 16)
-BAD_FANINS = ("3", "0", "x")
-SITES = {4: 17, 8: 21, 16: 29}
+CELLS = [cell for cell in table.load() if cell.macro == "layout/or_fb.rb"]
+# cell, fan-in, drive, and what the macro must say
+BAD_RUNS = {
+    "fanin_3": ("epidom_or3_fb_1", "3", "1", "fan-in must be even"),
+    "fanin_0": ("epidom_or0_fb_1", "0", "1", "fan-in must be even"),
+    "fanin_x": ("epidom_orx_fb_1", "x", "1", "fan-in must be even"),
+    "drive_2": ("epidom_or8_fb_2", "8", "2", "only drive 1 is drawn"),
+    "name_other_fanin": ("epidom_or4_fb_1", "8", "1", "is not epidom_or8_fb_1"),
+    "no_name": ("", "8", "1", "is not epidom_or8_fb_1"),
+}
 HEIGHT = 3.78
 SITE = 0.48
 
@@ -46,10 +55,6 @@ FRAME = (
     ("PMOS pSD", PSD, 0.0, 1.76, 3.60),
 )
 WELL_TAP = (3.63, 3.93)
-
-
-def cell_name(fanin):
-    return f"epidom_or{fanin}_fb_1"
 
 
 def units(layout, value):
@@ -237,9 +242,10 @@ def layer_problems(layout, cell):
 
 # macro runs
 
-def start_macro(fanin, out):
+def start_macro(name, fanin, drive, out):
     return subprocess.Popen(
-        [KLAYOUT, "-zz", "-rd", f"fanin={fanin}", "-rd", f"out={out}", "-r", str(MACRO)],
+        [KLAYOUT, "-zz", "-rd", f"cell={name}", "-rd", f"fanin={fanin}", "-rd", f"drive={drive}",
+         "-rd", f"out={out}", "-r", str(MACRO)],
         cwd=Path(out).parent, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
@@ -253,6 +259,12 @@ def finish(process):
     return process.returncode, output
 
 
+def lef_size(path):
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.MULTILINE)
+    assert match, f"{path} has no SIZE line"
+    return float(match.group(1)), float(match.group(2))
+
+
 def load(path):
     layout = db.Layout()
     layout.read(str(path))
@@ -263,11 +275,12 @@ def load(path):
 def runs(tmp_path_factory):
     # klayout takes about 3 s to start, so every run of the session is started at once
     folder = tmp_path_factory.mktemp("gds")
-    fanins = [str(fanin) for fanin in FANINS] + list(BAD_FANINS)
-    paths = {fanin: folder / f"epidom_or{fanin}_fb_1.gds" for fanin in fanins}
-    processes = {fanin: start_macro(fanin, path) for fanin, path in paths.items()}
+    arguments = {cell.name: (cell.name, cell.fanin, cell.drive) for cell in CELLS}
+    arguments.update({key: run[:3] for key, run in BAD_RUNS.items()})
+    paths = {key: folder / f"{key}.gds" for key in arguments}
+    processes = {key: start_macro(*arguments[key], paths[key]) for key in arguments}
     try:
-        return {fanin: (paths[fanin], *finish(process)) for fanin, process in processes.items()}
+        return {key: (paths[key], *finish(process)) for key, process in processes.items()}
     finally:
         for process in processes.values():
             if process.poll() is None:
@@ -275,16 +288,16 @@ def runs(tmp_path_factory):
                 process.communicate()
 
 
-@pytest.fixture(params=FANINS, ids=lambda fanin: f"or{fanin}")
+@pytest.fixture(params=CELLS, ids=lambda cell: cell.name)
 def built(request, runs):
-    fanin = request.param
-    path, returncode, output = runs[str(fanin)]
-    assert returncode == 0, f"klayout failed for fan-in {fanin}:\n{output}"
+    name = request.param.name
+    path, returncode, output = runs[name]
+    assert returncode == 0, f"klayout failed for {name}:\n{output}"
     assert path.is_file(), f"klayout exited 0 but wrote no {path.name}:\n{output}"
     layout = load(path)
-    cell = layout.cell(cell_name(fanin))
-    assert cell is not None, f"{path.name} has no cell {cell_name(fanin)}"
-    return fanin, layout, cell
+    cell = layout.cell(name)
+    assert cell is not None, f"{path.name} has no cell {name}"
+    return name, layout, cell
 
 
 @pytest.fixture(scope="session")
@@ -299,8 +312,8 @@ def kit():
 # built cells
 
 def test_top_cell(built):
-    fanin, layout, _ = built
-    assert top_cell_problems(layout, cell_name(fanin)) == []
+    name, layout, _ = built
+    assert top_cell_problems(layout, name) == []
 
 
 def test_boundary(built):
@@ -309,10 +322,12 @@ def test_boundary(built):
 
 
 def test_width_in_sites(built):
-    fanin, layout, cell = built
+    name, layout, cell = built
     box = outline(layout, cell)
     assert box is not None
-    assert box.width() == SITES[fanin] * units(layout, SITE)
+    assert box.width() % units(layout, SITE) == 0
+    width, height = lef_size(REPO / "lef" / f"{name}.lef")
+    assert (microns(layout, box.width()), microns(layout, box.height())) == (f"{width:.3f}", f"{height:.3f}")
 
 
 def test_frame(built):
@@ -326,8 +341,9 @@ def test_frame_matches_kit(built, kit):
 
 
 def test_labels(built):
-    fanin, layout, cell = built
-    ports = subckt_ports(REPO / "cells" / f"{cell_name(fanin)}.spice", cell_name(fanin))
+    name, layout, cell = built
+    ports = subckt_ports(REPO / "cells" / f"{name}.spice", name)
+    assert ports == table.find(name).ports
     assert label_problems(layout, cell, ports) == []
 
 
@@ -341,16 +357,16 @@ def test_kit_frame(kit):
     assert frame_problems(*kit) == []
 
 
-@pytest.mark.parametrize("fanin", BAD_FANINS)
-def test_bad_fanin(runs, fanin):
-    path, returncode, output = runs[fanin]
+@pytest.mark.parametrize("key", BAD_RUNS)
+def test_bad_arguments(runs, key):
+    path, returncode, output = runs[key]
     assert returncode != 0, output
     assert not path.exists()
-    assert "fan-in must be even" in output
+    assert BAD_RUNS[key][3] in output
 
 
 def test_subckt_ports():
-    name = cell_name(4)
+    name = "epidom_or4_fb_1"
     ports = subckt_ports(REPO / "cells" / f"{name}.spice", name)
     assert ports == ["X", "CLK", "A0", "A1", "A2", "A3", "VDD", "VSS"]
 

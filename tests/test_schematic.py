@@ -7,11 +7,12 @@ from string import Template
 
 import pytest
 
+from epidom import cells as table
 from epidom import spice
 from netlists import check_ports
 
 REPO = Path(__file__).resolve().parents[1]
-CELLS = {"epidom_or4_fb_1": 4, "epidom_or8_fb_1": 8, "epidom_or16_fb_1": 16}
+CELLS = {cell.name: cell.fanin for cell in table.load() if cell.topology == "footer_feedback"}
 
 X_LOW = ("x_pre2", "x_pre3", "x_pre4", "x_max_hold1", "x_max_hold4")
 X_HIGH = ("x_eval_a0", "x_eval_last")
@@ -41,6 +42,7 @@ def fill(bench, cell, corner, netlist, **pins):
         models=setting.models,
         vdd=f"{setting.vdd:g}",
         temperature=f"{setting.temperature:g}",
+        options=spice.OPTIONS,
         **pins,
     )
 

@@ -1,2 +1,0 @@
-[library]
-layout = "build/gds/{cell}.gds"

@@ -50,7 +50,7 @@ doc/characterisation.rst.
 
 Two commands build and check the library from a clean checkout:
 
-    make          # layouts, LEF, extraction, QA deck, characterisation, routed block, then signoff run signoff/epidom.toml
+    make          # views, QA deck, characterisation, both routed blocks and their checks, then signoff run signoff/epidom.toml
     make test     # pytest
 
 The routed block and its checks have commands of their own, which `make`
@@ -66,7 +66,7 @@ and CI also run:
 per core (`WORKERS=N` sets the count), and `make update` copies the fresh LEF
 and Liberty files into `lef/` and `lib/` and writes the Verilog models. The
 build needs the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), KLayout,
-ngspice, Python 3.11 with the `klayout` module, and the sign-off command
+ngspice, Python 3.11 or newer with the `klayout` module, and the sign-off command
 `signoff`, which runs the kit's DRC deck, Magic, Netgen, OpenSTA and Yosys.
 The routed block needs OpenROAD-flow-scripts with its ihp-sg13g2 platform
 under `$FLOW_HOME` (default `/opt/orfs/flow`) and OpenROAD. The tests and

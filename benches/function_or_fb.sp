@@ -4,7 +4,7 @@ footer-feedback domino OR function
 .lib cornerMOSlv.lib ${models}
 .include "${netlist}"
 .temp ${temperature}
-.option klu method=gear reltol=1e-4 trtol=0.15
+${options}
 .param vdd=${vdd}
 .param ramp={96.6p/0.6}
 .param half={vdd/2}

@@ -3,6 +3,7 @@ footer-feedback domino OR standby current
 .lib cornerMOSlv.lib ${models}
 .include "${netlist}"
 .temp ${temperature}
+${options}
 
 * one copy of the cell per input state, each on its own supply
 vlow vdd_low 0 ${vdd}

@@ -9,10 +9,10 @@ from pathlib import Path
 
 from epidom import liberty, measure, spice
 
-SLEWS = (0.0186e-9, 0.0966e-9, 0.174e-9, 0.3294e-9, 0.6408e-9, 1.263e-9, 2.5074e-9)
-LOADS = (1e-15, 23.4e-15, 39e-15, 64.8e-15, 108e-15, 180e-15, 300e-15)
-CONSTRAINT_SLEWS = (0.0186e-9, 0.51636e-9, 1.263e-9, 2.5074e-9)
-REFERENCE = (1, 1)
+# the Liberty indices in s and F
+SLEWS = tuple(slew / liberty.TIME for slew in liberty.SLEW_INDEX)
+LOADS = tuple(load / liberty.CAPACITANCE for load in liberty.LOAD_INDEX)
+CONSTRAINT_SLEWS = tuple(slew / liberty.TIME for slew in liberty.CONSTRAINT_INDEX)
 
 # the kit's thresholds: 50% delay, 20% to 80% transition, so a full ramp is the index over 0.6
 RAMP_SHARE = 0.6
@@ -28,7 +28,6 @@ SCAN_STEPS = (24, 12, 8)
 EVALUATION = 1.0e-9
 GLITCH_SHARE = 0.1
 
-SIMULATOR_OPTIONS = ".option klu method=gear reltol=1e-4 trtol=0.15"
 TIME_STEP = 10e-12
 MAX_STEP = 100e-12
 
@@ -62,35 +61,22 @@ class Job:
 
 # netlist and views
 
-def subckt_ports(path, name):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"cannot read the netlist of {name}: {error}") from error
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word.lower() == "params:":
-                    break
-                ports.append(word)
-            return ports
-    raise CharacteriseError(f"{path} holds no .subckt {name}")
-
-
 def data_pins(ports, name):
     pins = ports[2:-2]
     expected = [f"A{index}" for index in range(len(pins))]
     if ports[:2] != ["X", "CLK"] or ports[-2:] != ["VDD", "VSS"] or pins != expected or not pins:
         raise CharacteriseError(f"{name} ports are {' '.join(ports)}, expected X CLK A0.. VDD VSS")
     return tuple(pins)
+
+
+def netlist_pins(path, name):
+    try:
+        ports = spice.subckt_ports(path, name)
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the netlist of {name}: {error}") from error
+    except spice.NetlistError as error:
+        raise CharacteriseError(str(error)) from error
+    return data_pins(ports, name)
 
 
 def lef_area(path):
@@ -108,7 +94,7 @@ def load_cell(name, netlists, lefs):
     netlist = Path(netlists) / f"{name}.spice"
     if not netlist.is_file():
         raise CharacteriseError(f"missing netlist {netlist}: run signoff extract first")
-    pins = data_pins(subckt_ports(netlist, name), name)
+    pins = netlist_pins(netlist, name)
     return Cell(name, pins, netlist.resolve(), lef_area(Path(lefs) / f"{name}.lef"))
 
 
@@ -120,7 +106,7 @@ def header(title, cell, corner):
 .lib cornerMOSlv.lib {setting.models}
 .include "{cell.netlist}"
 .temp {setting.temperature:g}
-{SIMULATOR_OPTIONS}
+{spice.OPTIONS}
 
 vvdd vdd 0 {setting.vdd:g}
 vvss vss 0 0
@@ -568,7 +554,7 @@ def run_job(job, cells, work, results):
     vdd = spice.CORNERS[job.corner].vdd
     if job.kind == "arcs":
         slew, load = SLEWS[job.point[0]], LOADS[job.point[1]]
-        passive = job.point[1] == 0 or job.point == REFERENCE
+        passive = job.point[1] == 0 or job.point == liberty.REFERENCE
         deck, timeline, names = arcs_deck(cell, job.corner, slew, load, passive)
         spice.run(deck, folder)
         waves = measure.read_columns(folder / WAVES, names)
@@ -589,7 +575,7 @@ def run_job(job, cells, work, results):
 
 
 def slowest_pin(results, cell, corner):
-    arcs = result(results, Job(cell, corner, "arcs", REFERENCE))
+    arcs = result(results, Job(cell, corner, "arcs", liberty.REFERENCE))
     singles = {pin: value for pin, value in arcs["rise"].items() if pin != "all"}
     return measure.slowest(singles)[0]
 
@@ -663,7 +649,7 @@ def cell_tables(cell, corner, results):
             "rise_power": grid(results, name, corner, lambda arcs: arcs["data"][key][2]),
         }
 
-    reference = result(results, Job(name, corner, "arcs", REFERENCE))["pin"]
+    reference = result(results, Job(name, corner, "arcs", liberty.REFERENCE))["pin"]
     passive = [result(results, Job(name, corner, "arcs", (slew, 0)))["pin"] for slew in range(len(SLEWS))]
     widths = range(len(CONSTRAINT_SLEWS))
     clock_pin = {
@@ -709,7 +695,7 @@ def cell_tables(cell, corner, results):
 
 
 def reference_delays(tables):
-    slew, load = REFERENCE
+    slew, load = liberty.REFERENCE
     return {
         "clk_rise": tables["clock"]["cell_rise"][slew][load],
         "clk_fall": tables["clock"]["cell_fall"][slew][load],

@@ -1,11 +1,16 @@
 import math
-from dataclasses import dataclass
+import os
+import re
+from dataclasses import dataclass, field
 
 GENERATOR = "epidom/characterise.py"
 
 SLEW_INDEX = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOAD_INDEX = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 CONSTRAINT_INDEX = (0.0186, 0.51636, 1.263, 2.5074)
+
+# grid point of the reference delays, at which the Verilog models are timed
+REFERENCE = (1, 1)
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
@@ -27,6 +32,18 @@ CAPACITANCE = 1e12
 ENERGY = 1e12
 LEAKAGE = 1e12
 
+TEMPLATES = ("lu_table_template", "power_lut_template")
+
+TOKEN = re.compile(r"""
+    (?P<space>(?:[ \t\r\n]|\\[ \t]*\r?\n)+)
+  | (?P<comment>/\*.*?\*/)
+  | (?P<string>"[^"\n]*")
+  | (?P<mark>[{}():;,])
+  | (?P<word>[A-Za-z0-9_.+\-!&|^*'\[\]]+)
+""", re.S | re.X)
+
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+
 
 class LibertyError(ValueError):
     pass
@@ -38,6 +55,8 @@ class Corner:
     voltage: float
     temperature: float
 
+
+# writer
 
 def number(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -85,7 +104,7 @@ library ({corner.library}) {{
   default_fanout_load : 1;
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
-  default_max_transition : 2.5074;
+  default_max_transition : {number(SLEW_INDEX[-1], "slew")};
   default_output_pin_cap : 0;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
@@ -284,3 +303,308 @@ def library(corner, cells):
     if not cells:
         raise LibertyError(f"{corner.library}: no cells")
     return header(corner) + "\n".join(cell(tables) for tables in cells) + "\n}\n"
+
+
+# reader
+
+@dataclass
+class Group:
+    kind: str
+    names: list
+    line: int
+    attributes: dict = field(default_factory=dict)
+    complex: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
+
+    def attribute(self, name):
+        entry = self.attributes.get(name)
+        return None if entry is None else entry[0]
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+
+def tokens(text, source):
+    position, line = 0, 1
+    found = []
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            excerpt = text[position:].split("\n", 1)[0][:40]
+            raise LibertyError(f"{source}, line {line}: unreadable text {excerpt!r}")
+        kind = match.lastgroup
+        if kind in ("string", "mark", "word"):
+            found.append((kind, match.group(), line))
+        line += match.group().count("\n")
+        position = match.end()
+    return found
+
+
+class Parser:
+    def __init__(self, text, source):
+        self.source = source
+        self.tokens = tokens(text, source)
+        self.position = 0
+
+    def fail(self, message, line=None):
+        if line is None:
+            line = self.tokens[min(self.position, len(self.tokens) - 1)][2] if self.tokens else 1
+        raise LibertyError(f"{self.source}, line {line}: {message}")
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else (None, None, None)
+
+    def take(self, expected=None):
+        kind, text, line = self.peek()
+        if kind is None:
+            self.fail(f"file ends where {expected or 'more'} is expected")
+        if expected is not None and text != expected:
+            self.fail(f"{text!r} where {expected!r} is expected", line)
+        self.position += 1
+        return kind, text, line
+
+    def value(self):
+        kind, text, line = self.take()
+        if kind == "string":
+            return text[1:-1]
+        if kind != "word":
+            self.fail(f"{text!r} where a value is expected", line)
+        return text
+
+    def arguments(self):
+        self.take("(")
+        values = []
+        if self.peek()[1] == ")":
+            self.take()
+            return values
+        while True:
+            values.append(self.value())
+            kind, text, line = self.take()
+            if text == ")":
+                return values
+            if text != ",":
+                self.fail(f"{text!r} where ',' or ')' is expected", line)
+
+    def statement(self, parent):
+        kind, name, line = self.take()
+        if kind != "word":
+            self.fail(f"{name!r} where an attribute or group name is expected", line)
+        mark = self.peek()[1]
+        if mark == ":":
+            self.take()
+            value = self.value()
+            self.take(";")
+            if name in parent.attributes:
+                self.fail(f"{name} is set twice in {parent.kind} ({', '.join(parent.names)})", line)
+            parent.attributes[name] = (value, line)
+        elif mark == "(":
+            values = self.arguments()
+            if self.peek()[1] == "{":
+                parent.groups.append(self.group(name, values, line))
+            else:
+                self.take(";")
+                parent.complex.append((name, values, line))
+        else:
+            self.fail(f"{name} is followed by {mark!r}, not ':' or '('", line)
+
+    def group(self, kind, names, line):
+        group = Group(kind, names, line)
+        self.take("{")
+        while self.peek()[1] != "}":
+            if self.peek()[0] is None:
+                self.fail(f"{kind} ({', '.join(names)}) from line {line} is not closed")
+            self.statement(group)
+        self.take("}")
+        return group
+
+    def library(self):
+        kind, text, line = self.take()
+        if text != "library":
+            self.fail(f"{text!r} where 'library' is expected", line)
+        group = self.group("library", self.arguments(), line)
+        if self.peek()[0] is not None:
+            self.fail(f"{self.peek()[1]!r} after the end of the library")
+        return group
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise LibertyError(f"{path}: no such file")
+    with open(path, encoding="utf-8", errors="strict") as stream:
+        try:
+            text = stream.read()
+        except UnicodeDecodeError as error:
+            raise LibertyError(f"{path}: not UTF-8 text ({error.reason})") from None
+    return Parser(text, path).library()
+
+
+# tables and the library
+
+@dataclass
+class Table:
+    variables: list
+    indexes: list
+    rows: list
+
+    def largest(self):
+        return max(max(row) for row in self.rows)
+
+    def interpolated(self, variable, point, what):
+        if self.variables != [variable]:
+            raise LibertyError(f"{what}: table variables are {', '.join(self.variables)}, not {variable} alone")
+        index, values = self.indexes[0], self.rows[0]
+        for place in range(len(index) - 1):
+            low, high = index[place], index[place + 1]
+            if low <= point <= high:
+                share = (point - low) / (high - low)
+                return values[place] + share * (values[place + 1] - values[place])
+        raise LibertyError(f"{what}: {point} lies outside the {variable} index {index}")
+
+    def at(self, points, what):
+        positions = []
+        for variable, index in zip(self.variables, self.indexes):
+            if variable not in points:
+                raise LibertyError(f"{what}: table variable {variable} is not one of {', '.join(points)}")
+            point = points[variable]
+            hits = [place for place, value in enumerate(index) if value == point]
+            if not hits:
+                raise LibertyError(f"{what}: {point} is not a point of the {variable} index {list(index)}")
+            positions.append(hits[0])
+        if len(positions) != len(points):
+            raise LibertyError(f"{what}: table has {len(positions)} variables, {len(points)} expected")
+        if len(positions) == 1:
+            return self.rows[0][positions[0]]
+        return self.rows[positions[0]][positions[1]]
+
+
+def numbers(text, what, line):
+    values = []
+    for part in text.split(","):
+        part = part.strip()
+        if part.lower() in ("nan", "+nan", "-nan"):
+            raise LibertyError(f"{what}, line {line}: NaN in {text!r}")
+        if not NUMBER.fullmatch(part):
+            raise LibertyError(f"{what}, line {line}: {part!r} is not a number")
+        value = float(part)
+        if not math.isfinite(value):
+            raise LibertyError(f"{what}, line {line}: {part!r} is not finite")
+        values.append(value)
+    return values
+
+
+def index(group, name, what):
+    entry = [(args, line) for key, args, line in group.complex if key == name]
+    if not entry:
+        return None
+    if len(entry) > 1:
+        raise LibertyError(f"{what}: {name} is given {len(entry)} times")
+    args, line = entry[0]
+    if len(args) != 1:
+        raise LibertyError(f"{what}, line {line}: {name} has {len(args)} strings, not one")
+    values = numbers(args[0], f"{what} {name}", line)
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise LibertyError(f"{what}, line {line}: {name} {values} does not rise")
+    return values
+
+
+class Library:
+    def __init__(self, path):
+        self.path = path
+        self.group = read(path)
+        self.check_units()
+        self.templates = {}
+        for kind in TEMPLATES:
+            for template in self.group.children(kind):
+                if len(template.names) != 1:
+                    raise LibertyError(f"{path}, line {template.line}: {kind} needs one name")
+                if template.names[0] in self.templates:
+                    raise LibertyError(f"{path}, line {template.line}: template {template.names[0]} is given twice")
+                self.templates[template.names[0]] = template
+        self.cells = {}
+        for cell in self.group.children("cell"):
+            if len(cell.names) != 1:
+                raise LibertyError(f"{path}, line {cell.line}: cell needs one name")
+            if cell.names[0] in self.cells:
+                raise LibertyError(f"{path}, line {cell.line}: cell {cell.names[0]} is given twice")
+            self.cells[cell.names[0]] = cell
+
+    def check_units(self):
+        time = self.group.attribute("time_unit")
+        if time != "1ns":
+            raise LibertyError(f"{self.path}: time_unit is {time!r}, not 1ns")
+        loads = [args for key, args, _ in self.group.complex if key == "capacitive_load_unit"]
+        load = loads[0] if len(loads) == 1 else loads
+        if [text.strip().lower() for text in load] != ["1", "pf"]:
+            raise LibertyError(f"{self.path}: capacitive_load_unit is {load!r}, not (1,pf)")
+
+    def table(self, group, what):
+        if len(group.names) != 1:
+            raise LibertyError(f"{self.path}, line {group.line}: {what} needs one template name")
+        name = group.names[0]
+        template = self.templates.get(name)
+        if template is None:
+            raise LibertyError(f"{self.path}, line {group.line}: {what} uses template {name}, which the library lacks")
+        where = f"{self.path}: {what}"
+
+        variables, indexes = [], []
+        for order in (1, 2, 3):
+            variable = template.attribute(f"variable_{order}")
+            if variable is None:
+                break
+            values = index(group, f"index_{order}", where) or index(template, f"index_{order}", f"{self.path}: template {name}")
+            if values is None:
+                raise LibertyError(f"{where}: template {name} has no index_{order}")
+            variables.append(variable)
+            indexes.append(values)
+        if len(variables) not in (1, 2):
+            raise LibertyError(f"{where}: template {name} has {len(variables)} variables, 1 or 2 expected")
+
+        entry = [(args, line) for key, args, line in group.complex if key == "values"]
+        if len(entry) != 1:
+            raise LibertyError(f"{where}, line {group.line}: {len(entry)} values attributes, one expected")
+        args, line = entry[0]
+        rows = [numbers(text, f"{where} values", line) for text in args]
+        shape = [len(values) for values in indexes]
+        expected = shape if len(shape) == 2 else [1, shape[0]]
+        if len(rows) != expected[0] or any(len(row) != expected[1] for row in rows):
+            found = f"{len(rows)}x{'/'.join(sorted({str(len(row)) for row in rows}))}"
+            raise LibertyError(f"{where}, line {line}: values are {found}, index is {'x'.join(map(str, expected))}")
+        return Table(variables, indexes, rows)
+
+    def check_tables(self, group, what):
+        for child in group.groups:
+            if any(key == "values" for key, _, _ in child.complex):
+                self.table(child, f"{what} {child.kind}")
+            else:
+                self.check_tables(child, f"{what} {child.kind}")
+
+
+# pins and arcs
+
+def pins(cell):
+    found = {}
+    for pin in cell.children("pin"):
+        for name in pin.names:
+            if name in found:
+                raise LibertyError(f"cell {cell.names[0]}: pin {name} is given twice")
+            found[name] = pin
+    return found
+
+
+def arc(pin, related, kind, what):
+    found = [timing for timing in pin.children("timing")
+             if timing.attribute("related_pin") == related and timing.attribute("timing_type") == kind]
+    if not found:
+        raise LibertyError(f"{what}: no {kind} arc from {related}")
+    if len(found) > 1:
+        raise LibertyError(f"{what}: {len(found)} {kind} arcs from {related}")
+    return found[0]
+
+
+def child(group, kind, what):
+    found = group.children(kind)
+    if not found:
+        raise LibertyError(f"{what}: no {kind} table")
+    if len(found) > 1:
+        raise LibertyError(f"{what}: {len(found)} {kind} tables")
+    return found[0]

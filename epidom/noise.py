@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from epidom import measure, spice
-from epidom.characterise import CharacteriseError, data_pins, subckt_ports
+from epidom.characterise import CharacteriseError, netlist_pins
 
 WIDTHS = (30e-12, 300e-12, 1e-9, 10e-9)
 POSITIONS = (0.0, 20e-12, 40e-12, 100e-12, 200e-12)
@@ -30,7 +30,6 @@ LIFT_FALL = 0.1
 DROOP_TIME = 1e-6
 KICK_SETTLE = 1e-9
 
-SIMULATOR_OPTIONS = ".option klu method=gear reltol=1e-4 trtol=0.15"
 TIME_STEP = 10e-12
 MAX_STEP = 100e-12
 WRITE_SETTINGS = ("set wr_singlescale", "set wr_vecnames")
@@ -166,7 +165,7 @@ def setting_from(arguments):
     if not 0.5 < vdd < 2.0:
         raise BenchError(f"supply {vdd} V is outside the sg13_lv range")
     try:
-        pins = data_pins(subckt_ports(netlist, arguments.cell), arguments.cell)
+        pins = netlist_pins(netlist, arguments.cell)
     except CharacteriseError as error:
         raise BenchError(str(error)) from error
     return Setting(arguments.cell, pins, netlist.resolve(), header.resolve(), folder.resolve(), vdd)
@@ -176,7 +175,7 @@ def deck_head(setting, title):
     return f"""* {title} {setting.cell}
 .include "{setting.header}"
 .include "{setting.netlist}"
-{SIMULATOR_OPTIONS}
+{spice.OPTIONS}
 
 vvdd vdd 0 {setting.vdd:g}
 vvss vss 0 0

@@ -34,6 +34,9 @@ set rndseed=1
 option itl1=100 itl2=50 itl4=10
 """
 
+# the tolerances, not the print step, set a transient's accuracy, so every deck carries this line
+OPTIONS = ".option klu method=gear reltol=1e-4 trtol=0.15"
+
 FIGURE = re.compile(
     r"^\s*([A-Za-z_][\w.\[\]()#:]*)\s*=\s*(\S+)((?:\s+[A-Za-z]+=\s*\S+)*)\s*$"
 )
@@ -49,6 +52,32 @@ PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 class SpiceError(RuntimeError):
     pass
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def subckt_ports(path, name):
+    """Ports of subcircuit name, from its first .subckt line that lists any."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    break
+                ports.append(word)
+            if ports:
+                return ports
+    raise NetlistError(f"{path} holds no .subckt {name} with ports")
 
 
 def kit_folder(kit=None):

@@ -98,20 +98,20 @@ def test_search_ignores_passing_band_below_edge():
 
 # netlist and LEF
 
-def test_subckt_ports_with_continuation():
-    ports = characterise.subckt_ports(CASES / f"{TEST_CELL}.spice", TEST_CELL)
-    assert ports == ["X", "CLK", "A0", "A1", "VDD", "VSS"]
-    assert characterise.data_pins(ports, TEST_CELL) == ("A0", "A1")
+def test_netlist_pins_with_continuation():
+    netlist = CASES / f"{TEST_CELL}.spice"
+    assert spice.subckt_ports(netlist, TEST_CELL) == ["X", "CLK", "A0", "A1", "VDD", "VSS"]
+    assert characterise.netlist_pins(netlist, TEST_CELL) == ("A0", "A1")
 
 
-def test_subckt_ports_missing_netlist_raises(tmp_path):
+def test_netlist_pins_missing_netlist_raises(tmp_path):
     with pytest.raises(CharacteriseError, match="cannot read the netlist"):
-        characterise.subckt_ports(tmp_path / f"{TEST_CELL}.spice", TEST_CELL)
+        characterise.netlist_pins(tmp_path / f"{TEST_CELL}.spice", TEST_CELL)
 
 
-def test_subckt_ports_missing_subckt_raises():
+def test_netlist_pins_missing_subckt_raises():
     with pytest.raises(CharacteriseError, match="holds no .subckt characterise_or4"):
-        characterise.subckt_ports(CASES / f"{TEST_CELL}.spice", "characterise_or4")
+        characterise.netlist_pins(CASES / f"{TEST_CELL}.spice", "characterise_or4")
 
 
 @pytest.mark.parametrize("ports", [
@@ -248,7 +248,7 @@ COSTLIEST_ENERGY = 40e-15
 def pin_figures(pins, slew, load):
     # the data pins are measured only at the smallest load and at the reference point
     step = (10 * slew + load) * 1e-18
-    passive = load == 0 or (slew, load) == characterise.REFERENCE
+    passive = load == 0 or (slew, load) == liberty.REFERENCE
     return {pin: {edge: (charge + step, energy + step) for edge, (charge, energy) in edges.items()}
             for pin, edges in pins.items() if passive or pin == "clk"}
 
@@ -516,12 +516,13 @@ def test_settings_match_a_fine_step_reference(tmp_path, monkeypatch):
 
     def data_arc(folder):
         deck, timeline, names = characterise.arcs_deck(cell, "tt", slew, load, passive=False)
+        assert deck.splitlines().count(spice.OPTIONS) == 1
         spice.run(deck, folder)
         waves = measure.read_columns(folder / characterise.WAVES, names)
         return characterise.measure_arcs(waves, timeline, cell, VDD, load, leakage)["data"]["a0"]
 
     chosen = data_arc(tmp_path / "chosen")
-    monkeypatch.setattr(characterise, "SIMULATOR_OPTIONS", ".option klu method=gear reltol=1e-5 trtol=0.1")
+    monkeypatch.setattr(spice, "OPTIONS", ".option klu method=gear reltol=1e-5 trtol=0.1")
     monkeypatch.setattr(characterise, "MAX_STEP", 2e-12)
     reference = data_arc(tmp_path / "reference")
     print(f"A0 to X at 0.3294 ns, 1 fF: delay {chosen[0] * 1e12:.2f} against {reference[0] * 1e12:.2f} ps,"

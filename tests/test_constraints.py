@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from epidom import measure, spice, verilog
+from epidom import liberty, measure, spice
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
@@ -15,8 +15,8 @@ PINS = tuple(f"A{index}" for index in range(8))
 
 # grid points of the constraint tables in ns: the fastest, where the CLK widths are the cell's own, and
 # one where they are the full CLK ramp
-SLEWS = (0.0186, 0.51636)
-FLOOR_SLEW = 0.51636
+SLEWS = liberty.CONSTRAINT_INDEX[:2]
+FLOOR_SLEW = SLEWS[1]
 POINTS = [(corner, slew) for corner in ("tt", "ss") for slew in SLEWS]
 LOAD = 1e-15
 GLITCH = 0.1
@@ -28,8 +28,7 @@ PRECHARGE = 2e-9
 HIGH_TIME = 2.5e-9
 DATA_IN_EVALUATION = 1.2e-9
 
-# the project's settings, where the tolerances and not the step bound set the accuracy
-SIMULATOR_OPTIONS = ".option klu method=gear reltol=1e-4 trtol=0.15"
+# the characteriser's steps, whose wide largest step leaves the accuracy to the tolerances
 PRINT_STEP = 10e-12
 MAX_STEP = 100e-12
 
@@ -38,16 +37,16 @@ MAX_STEP = 100e-12
 
 def published(path, slew, cell=CELL, pins=PINS):
     """Setup, hold and CLK widths of one cell at one constraint slew, in seconds."""
-    library = verilog.Library(str(path))
+    library = liberty.Library(str(path))
     if cell not in library.cells:
-        raise verilog.VerilogError(f"{path}: no cell {cell}")
-    found = verilog.pins(library.cells[cell])
+        raise liberty.LibertyError(f"{path}: no cell {cell}")
+    found = liberty.pins(library.cells[cell])
 
     def value(pin, kind, table, points):
         where = f"{path}: {cell} pin {pin} {kind} {table}"
         if pin not in found:
-            raise verilog.VerilogError(f"{path}: {cell} has no pin {pin}")
-        group = verilog.child(verilog.arc(found[pin], "CLK", kind, where), table, where)
+            raise liberty.LibertyError(f"{path}: {cell} has no pin {pin}")
+        group = liberty.child(liberty.arc(found[pin], "CLK", kind, where), table, where)
         return library.table(group, where).at(points, where) * 1e-9
 
     figures = {}
@@ -56,7 +55,7 @@ def published(path, slew, cell=CELL, pins=PINS):
         values = {pin: value(pin, kind, "fall_constraint", both) for pin in pins}
         # every pin falls at once in the setup runs, so the tables must agree
         if len(set(values.values())) != 1:
-            raise verilog.VerilogError(f"{path}: {cell} {kind} differs between pins: {values}")
+            raise liberty.LibertyError(f"{path}: {cell} {kind} differs between pins: {values}")
         figures[key] = values[pins[0]]
     width = {"constrained_pin_transition": slew}
     figures["high"] = value("CLK", "min_pulse_width", "rise_constraint", width)
@@ -158,7 +157,7 @@ def deck(corner, made, stop):
         f".lib cornerMOSlv.lib {setting.models}",
         f'.include "{NETLIST}"',
         f".temp {setting.temperature:g}",
-        SIMULATOR_OPTIONS,
+        spice.OPTIONS,
         f"vvdd vdd 0 {setting.vdd:g}",
     ]
     columns = []
@@ -191,14 +190,19 @@ class Run:
     measured: dict
 
 
+def bench(corner, slew):
+    """Published figures, cases, deck and columns of one corner and slew."""
+    figures = published(LIBRARIES[corner], slew)
+    made = cases(figures, spice.CORNERS[corner].vdd, slew / 0.6 * 1e-9)
+    stop = max(case.window[1] for case in made) + 0.2e-9
+    return (figures, made, *deck(corner, made, stop))
+
+
 def simulate(corner, slew, folder):
     if not NETLIST.is_file():
         raise FileNotFoundError(f"missing netlist {NETLIST}: run signoff extract first")
-    figures = published(LIBRARIES[corner], slew)
+    figures, made, text, columns = bench(corner, slew)
     vdd = spice.CORNERS[corner].vdd
-    made = cases(figures, vdd, slew / 0.6 * 1e-9)
-    stop = max(case.window[1] for case in made) + 0.2e-9
-    text, columns = deck(corner, made, stop)
     spice.run(text, folder)
     waves = measure.read_columns(Path(folder) / "waves.txt", columns)
 
@@ -347,7 +351,7 @@ def test_data_fall_in_evaluation_leaves_x_high(runs, corner, slew):
 # missing views
 
 def test_missing_library_fails(tmp_path):
-    with pytest.raises(verilog.VerilogError, match="no such file"):
+    with pytest.raises(liberty.LibertyError, match="no such file"):
         published(tmp_path / "epidom_tt_1p20V_25C.lib", FLOOR_SLEW)
 
 
@@ -358,12 +362,12 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
 
 
 def test_missing_cell_fails():
-    with pytest.raises(verilog.VerilogError, match=f"no cell {CELL}"):
+    with pytest.raises(liberty.LibertyError, match=f"no cell {CELL}"):
         published(CASES / "figures_or2.lib", FLOOR_SLEW)
 
 
 def test_garbled_library_fails():
-    with pytest.raises(verilog.VerilogError, match="file ends"):
+    with pytest.raises(liberty.LibertyError, match="file ends"):
         published(CASES / "figures_or2_garbled.lib", FLOOR_SLEW, cell="figures_or2", pins=("A0", "A1"))
 
 
@@ -381,7 +385,7 @@ def test_published_unequal_pins_fail(tmp_path, changed):
     assert len(parts) == 3
     path = tmp_path / "unequal.lib"
     path.write_text(row.join(parts[:changed + 1]) + other + row.join(parts[changed + 1:]))
-    with pytest.raises(verilog.VerilogError, match="setup_rising differs between pins"):
+    with pytest.raises(liberty.LibertyError, match="setup_rising differs between pins"):
         published(path, FLOOR_SLEW, cell="figures_or2", pins=("A0", "A1"))
 
 
@@ -389,12 +393,12 @@ def test_published_off_grid_fails(tmp_path):
     text = (CASES / "figures_or2.lib").read_text()
     path = tmp_path / "off_grid.lib"
     path.write_text(text.replace('index_1 ("0.0186, 0.51636, 1.263, 2.5074");', 'index_1 ("0.0186, 0.5, 1.263, 2.5074");'))
-    with pytest.raises(verilog.VerilogError, match="0.51636 is not a point of the constrained_pin_transition index"):
+    with pytest.raises(liberty.LibertyError, match="0.51636 is not a point of the constrained_pin_transition index"):
         published(path, FLOOR_SLEW, cell="figures_or2", pins=("A0", "A1"))
 
 
 def test_published_missing_pin_fails():
-    with pytest.raises(verilog.VerilogError, match="figures_or2 has no pin A2"):
+    with pytest.raises(liberty.LibertyError, match="figures_or2 has no pin A2"):
         published(CASES / "figures_or2.lib", FLOOR_SLEW, cell="figures_or2", pins=("A0", "A1", "A2"))
 
 

@@ -1,11 +1,16 @@
 import re
 from decimal import Decimal
 from pathlib import Path
+from string import Template
 
 import pytest
 
 import review_benches as benches
-from epidom import characterise, spice
+import test_constraints as constraints
+import test_energy_leakage as energy
+import test_noise as noise_tests
+import test_schematic as schematic
+from epidom import characterise, liberty, noise, spice
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
@@ -17,6 +22,8 @@ LEAST_MAX_STEP = 100e-12
 
 # a bench added to benches/ must be listed here with its number of transients
 BENCH_TRANSIENTS = {"function_or_fb.sp": 1, "standby_or_fb.sp": 0}
+
+OPTION_COMMANDS = (".option", ".options", ".opt", "option", "options")
 
 SCALE = {"t": 12, "g": 9, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", re.IGNORECASE)
@@ -107,6 +114,53 @@ def bench_decks(folder=REPO / "benches"):
     return decks
 
 
+def schematic_decks():
+    decks = {}
+    for cell in schematic.CELLS:
+        for corner in spice.CORNERS:
+            decks[f"function_deck {cell} {corner}"] = (schematic.function_deck(cell, corner), 1)
+            decks[f"standby_deck {cell} {corner}"] = (schematic.standby_deck(cell, corner), 0)
+    return decks
+
+
+def module_decks():
+    decks = {}
+    for corner in spice.CORNERS:
+        for slew in constraints.SLEWS:
+            decks[f"test_constraints deck {corner} {slew} ns"] = (constraints.bench(corner, slew)[2], 1)
+        decks[f"test_energy_leakage leakage_deck {corner}"] = (energy.leakage_deck(corner)[0], 1)
+    decks["test_energy_leakage energy_deck"] = (energy.energy_deck(spice.CORNERS["tt"]), 1)
+    decks["test_noise plain_head"] = (noise_tests.plain_head("plain", noise_tests.SCHEMATIC) + ".end\n", 0)
+    return decks
+
+
+class DeckWritten(Exception):
+    pass
+
+
+def noise_decks():
+    """The noise benches' decks; their transients are sent as commands, which tests/test_noise.py checks."""
+    cell = "epidom_or8_fb_1"
+    netlist = REPO / "cells" / f"{cell}.spice"
+    setting = noise.Setting(cell, characterise.netlist_pins(netlist, cell), netlist, Path("header.spice"), Path("run"), 1.2)
+    decks = {}
+    for reduced in (True, False):
+        chosen = noise.conditions(reduced)
+        for index, group in enumerate(noise.groups_of(chosen, reduced)):
+            decks[f"NoiseDeck reduced={reduced} group {index}"] = (noise.NoiseDeck(setting, group).text, 0)
+
+    def single_run(setting, text, *arguments):
+        raise DeckWritten(text)
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(noise, "single_run", single_run)
+        for bench in (noise.lift, noise.droop):
+            with pytest.raises(DeckWritten) as written:
+                bench(setting, print)
+            decks[f"noise.{bench.__name__}"] = (written.value.args[0], 0)
+    return decks
+
+
 def review_decks():
     decks = {}
     for corner in spice.CORNERS:
@@ -129,7 +183,7 @@ def characterise_decks(extracted=EXTRACTED):
     decks = {}
     for corner in spice.CORNERS:
         vdd = spice.CORNERS[corner].vdd
-        for slew, load in ((0, 0), characterise.REFERENCE, (-1, -1)):
+        for slew, load in ((0, 0), liberty.REFERENCE, (-1, -1)):
             for passive in (True, False):
                 deck, _, _ = characterise.arcs_deck(
                     cell, corner, characterise.SLEWS[slew], characterise.LOADS[load], passive
@@ -161,7 +215,28 @@ def deck_failures(decks):
     return failures
 
 
-@pytest.mark.parametrize("source", [bench_decks, review_decks, characterise_decks])
+def option_failures(deck):
+    found = [(number, text) for number, text in statements(deck) if text.split()[0].lower() in OPTION_COMMANDS]
+    failures = [f"line {number}: {text!r} is not {spice.OPTIONS!r}" for number, text in found if text != spice.OPTIONS]
+    if not failures and len(found) != 1:
+        failures.append(f"{len(found)} lines of {spice.OPTIONS!r}, expected one")
+    return failures
+
+
+def filled_benches():
+    # the benches take the option line as ${options}, as tests/test_schematic.py fills them
+    return {name: (Template(deck).safe_substitute(options=spice.OPTIONS), count)
+            for name, (deck, count) in bench_decks().items()}
+
+
+def options_failures(decks):
+    return [f"{name}: {failure}" for name, (deck, _) in decks.items() for failure in option_failures(deck)]
+
+
+OPTION_SOURCES = [filled_benches, schematic_decks, module_decks, noise_decks, review_decks, characterise_decks]
+
+
+@pytest.mark.parametrize("source", [bench_decks, schematic_decks, module_decks, review_decks, characterise_decks])
 def test_every_transient_has_max_step(source):
     decks = source()
     found = sum(len(transients(deck)) for deck, _ in decks.values())
@@ -178,6 +253,48 @@ def test_forced_step_in_generated_decks_is_caught(monkeypatch):
         failures = deck_failures(decks)
         assert len(failures) == sum(expected for _, expected in decks.values())
         assert all("maximum step under" in failure for failure in failures)
+
+
+@pytest.mark.parametrize("source", OPTION_SOURCES)
+def test_every_deck_carries_the_options(source):
+    decks = source()
+    print(f"\n{source.__name__}: {len(decks)} decks")
+    assert decks
+    assert options_failures(decks) == []
+
+
+# every writer reads spice.OPTIONS as it writes, so a changed line reaches every deck
+@pytest.mark.parametrize("source", OPTION_SOURCES)
+def test_changed_options_reach_every_deck(monkeypatch, source):
+    changed = spice.OPTIONS + " abstol=1e-13"
+    monkeypatch.setattr(spice, "OPTIONS", changed)
+    decks = source()
+    assert options_failures(decks) == []
+    assert all(changed in deck for deck, _ in decks.values())
+
+
+def continued(line):
+    words = line.split()
+    return " ".join(words[:2]) + "\n+ " + " ".join(words[2:])
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("title\nv1 a 0 1\n.end\n", "0 lines"),
+    (f"title\n{spice.OPTIONS}\n{spice.OPTIONS}\n", "2 lines"),
+    (f"title\n{spice.OPTIONS} abstol=1e-13\n", "line 2:"),
+    (f"title\n{spice.OPTIONS.replace('.option', '.options')}\n", "line 2:"),
+    (f"title\n{continued(spice.OPTIONS.upper())}\n", "line 2:"),
+    (f"title\n{spice.OPTIONS}\n.control\noption trtol=1\ntran 10p 8n 0 100p\n.endc\n", "line 4:"),
+    (f"title\n{spice.OPTIONS}\n.opt reltol=1e-3\n", "line 3:"),
+])
+def test_other_option_line_is_caught(deck, message):
+    failures = option_failures(deck)
+    assert len(failures) == 1 and message in failures[0]
+
+
+def test_option_line_passes():
+    assert option_failures(f"title\n{spice.OPTIONS}\n.tran 10p 8n 0 100p\n.end\n") == []
+    assert option_failures(f"title\n{continued(spice.OPTIONS)}\n") == []
 
 
 def test_wrong_transient_count_is_caught():

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from epidom import measure, spice, verilog
+from epidom import liberty, measure, spice
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
@@ -20,9 +20,6 @@ PICOJOULE = 1e-12
 EPSILON_0 = 8.854e-12
 SILICON_DIOXIDE = 3.9
 
-# the project's settings, where the tolerances and not the step bound set the accuracy
-SIMULATOR_OPTIONS = ".option klu method=gear reltol=1e-4 trtol=0.15"
-
 
 def low_state(clock, pins=PINS):
     return ("" if clock else "!") + "CLK&" + "&".join(f"!{pin}" for pin in pins)
@@ -36,44 +33,44 @@ def any_state(clock, pins=PINS):
 
 def cell_of(library, cell):
     if cell not in library.cells:
-        raise verilog.VerilogError(f"{library.path}: no cell {cell}")
+        raise liberty.LibertyError(f"{library.path}: no cell {cell}")
     return library.cells[cell]
 
 
 def leakage(path, cell=CELL):
     """Leakage per when state in W."""
-    library = verilog.Library(str(path))
+    library = liberty.Library(str(path))
     unit = library.group.attribute("leakage_power_unit")
     if unit != "1pW":
-        raise verilog.VerilogError(f"{path}: leakage_power_unit is {unit!r}, not 1pW")
+        raise liberty.LibertyError(f"{path}: leakage_power_unit is {unit!r}, not 1pW")
     states = {}
     for group in cell_of(library, cell).children("leakage_power"):
         when, value = group.attribute("when"), group.attribute("value")
         if when is None or value is None:
-            raise verilog.VerilogError(f"{path}, line {group.line}: leakage_power needs a value and a when")
+            raise liberty.LibertyError(f"{path}, line {group.line}: leakage_power needs a value and a when")
         if when in states:
-            raise verilog.VerilogError(f"{path}, line {group.line}: leakage when {when} is given twice")
+            raise liberty.LibertyError(f"{path}, line {group.line}: leakage when {when} is given twice")
         try:
             states[when] = float(value) * PICOWATT
         except ValueError:
-            raise verilog.VerilogError(f"{path}, line {group.line}: leakage {value!r} is not a number") from None
+            raise liberty.LibertyError(f"{path}, line {group.line}: leakage {value!r} is not a number") from None
     return states
 
 
 def clock_energy(path, slew, load, cell=CELL, output="X"):
     """CLK-related rise_power and fall_power of the output at one grid point, in J."""
-    library = verilog.Library(str(path))
-    pins = verilog.pins(cell_of(library, cell))
+    library = liberty.Library(str(path))
+    pins = liberty.pins(cell_of(library, cell))
     if output not in pins:
-        raise verilog.VerilogError(f"{path}: {cell} has no pin {output}")
+        raise liberty.LibertyError(f"{path}: {cell} has no pin {output}")
     found = [group for group in pins[output].children("internal_power") if group.attribute("related_pin") == "CLK"]
     if len(found) != 1:
-        raise verilog.VerilogError(f"{path}: {cell} pin {output} has {len(found)} internal_power groups from CLK, one expected")
+        raise liberty.LibertyError(f"{path}: {cell} pin {output} has {len(found)} internal_power groups from CLK, one expected")
     points = {"input_transition_time": slew, "total_output_net_capacitance": load}
     energies = []
     for kind in ("rise_power", "fall_power"):
         where = f"{path}: {cell} pin {output} {kind} from CLK"
-        table = library.table(verilog.child(found[0], kind, where), where)
+        table = library.table(liberty.child(found[0], kind, where), where)
         energies.append(table.at(points, where) * PICOJOULE)
     return tuple(energies)
 
@@ -110,7 +107,7 @@ def leakage_deck(corner):
         f".lib cornerMOSlv.lib {setting.models}",
         f'.include "{NETLIST}"',
         f".temp {setting.temperature:g}",
-        SIMULATOR_OPTIONS,
+        spice.OPTIONS,
         f"vvdd vdd 0 {vdd:g}",
     ]
     lines += [f"v{name} {name} 0 {text}" for name, text in sources.items()]
@@ -230,8 +227,8 @@ def test_leakage_states_settled(leakages, corner):
 
 # energy per CLK cycle with A0 high
 
-ENERGY_SLEW = 0.0966
-ENERGY_LOAD = 0.0234
+ENERGY_SLEW = liberty.SLEW_INDEX[liberty.REFERENCE[0]]
+ENERGY_LOAD = liberty.LOAD_INDEX[liberty.REFERENCE[1]]
 PERIOD = 4e-9
 CYCLES = 10
 AVERAGED = 5
@@ -254,7 +251,7 @@ def energy_deck(setting):
         f".lib cornerMOSlv.lib {setting.models}",
         f'.include "{NETLIST}"',
         f".temp {setting.temperature:g}",
-        SIMULATOR_OPTIONS,
+        spice.OPTIONS,
         f"vvdd vdd 0 {vdd:g}",
         f"vclk clk 0 pwl({clock})",
         f"va0 a0 0 {vdd:g}",
@@ -464,9 +461,9 @@ def test_estimate_from_extracted_capacitance(energies):
 # missing views
 
 def test_missing_library_fails(tmp_path):
-    with pytest.raises(verilog.VerilogError, match="no such file"):
+    with pytest.raises(liberty.LibertyError, match="no such file"):
         leakage(tmp_path / "epidom_tt_1p20V_25C.lib")
-    with pytest.raises(verilog.VerilogError, match="no such file"):
+    with pytest.raises(liberty.LibertyError, match="no such file"):
         clock_energy(tmp_path / "epidom_tt_1p20V_25C.lib", ENERGY_SLEW, ENERGY_LOAD)
 
 
@@ -481,7 +478,7 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
 
 
 def test_garbled_library_fails():
-    with pytest.raises(verilog.VerilogError, match="file ends"):
+    with pytest.raises(liberty.LibertyError, match="file ends"):
         leakage(CASES / "figures_or2_garbled.lib", cell="figures_or2")
 
 
@@ -506,7 +503,7 @@ def test_leakage_reads_states():
 
 
 def test_leakage_missing_cell_fails():
-    with pytest.raises(verilog.VerilogError, match=f"no cell {CELL}"):
+    with pytest.raises(liberty.LibertyError, match=f"no cell {CELL}"):
         leakage(TEST_LIBRARY)
 
 
@@ -517,7 +514,7 @@ def test_leakage_missing_cell_fails():
     ("value : 110;", "", "needs a value and a when"),
 ])
 def test_leakage_bad_entries_fail(tmp_path, old, new, message):
-    with pytest.raises(verilog.VerilogError, match=message):
+    with pytest.raises(liberty.LibertyError, match=message):
         leakage(edited(tmp_path, old, new), cell="figures_or2")
 
 
@@ -527,7 +524,7 @@ def test_clock_energy_reads_grid_point():
 
 
 def test_clock_energy_off_grid_fails():
-    with pytest.raises(verilog.VerilogError, match="0.1 is not a point of the input_transition_time index"):
+    with pytest.raises(liberty.LibertyError, match="0.1 is not a point of the input_transition_time index"):
         clock_energy(TEST_LIBRARY, 0.1, 0.0234, cell="figures_or2")
 
 
@@ -536,13 +533,13 @@ def test_clock_energy_off_grid_fails():
     ('related_pin : "CLK";\n        rise_power', 'related_pin : "A1";\n        rise_power', 0),
 ], ids=["two", "none"])
 def test_clock_energy_needs_one_clock_group(tmp_path, old, new, count):
-    with pytest.raises(verilog.VerilogError, match=f"has {count} internal_power groups from CLK"):
+    with pytest.raises(liberty.LibertyError, match=f"has {count} internal_power groups from CLK"):
         clock_energy(edited(tmp_path, old, new), 0.0966, 0.0234, cell="figures_or2")
 
 
 def test_clock_energy_missing_table_fails(tmp_path):
     path = edited(tmp_path, "fall_power (POWER_7x7ds1)", "other_power (POWER_7x7ds1)")
-    with pytest.raises(verilog.VerilogError, match="no fall_power table"):
+    with pytest.raises(liberty.LibertyError, match="no fall_power table"):
         clock_energy(path, 0.0966, 0.0234, cell="figures_or2")
 
 

@@ -91,77 +91,29 @@ def write_library(folder, tables=None):
     return path
 
 
-# small Liberty reader giving (name, value or arguments, children or None) per statement
+# the written library, read back
 
-TOKEN = re.compile(r'"[^"]*"|[(){};:,]|[^\s(){};:,"]+')
-
-
-def parse(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
-    tokens = TOKEN.findall(text)
-    position = 0
-
-    def statements():
-        nonlocal position
-        body = []
-        while position < len(tokens) and tokens[position] != "}":
-            name = tokens[position]
-            if tokens[position + 1] == ":":
-                assert tokens[position + 3] == ";", f"attribute {name} is not closed"
-                body.append((name, tokens[position + 2].strip('"'), None))
-                position += 4
-                continue
-            assert tokens[position + 1] == "(", f"{name} is neither an attribute nor a group"
-            position += 2
-            arguments = []
-            while tokens[position] != ")":
-                if tokens[position] != ",":
-                    arguments.append(tokens[position].strip('"'))
-                position += 1
-            position += 1
-            if tokens[position] == "{":
-                position += 1
-                children = statements()
-                assert tokens[position] == "}"
-                body.append((name, arguments, children))
-            else:
-                assert tokens[position] == ";"
-                body.append((name, arguments, None))
-            position += 1
-        return body
-
-    body = statements()
-    assert position == len(tokens), "text left after the library group"
-    return body
-
-
-def groups(body, name, argument=None):
-    return [entry for entry in body if entry[0] == name and entry[2] is not None
-            and (argument is None or entry[1][:1] == [argument])]
-
-
-def group(body, name, argument=None):
-    found = groups(body, name, argument)
-    assert len(found) == 1, f"{len(found)} groups {name} ({argument})"
-    return found[0][2]
-
-
-def attribute(body, name):
-    found = [entry[1] for entry in body if entry[0] == name and entry[2] is None]
-    assert len(found) == 1, f"{len(found)} attributes {name}"
+def group(body, kind, name=None):
+    found = [child for child in body.children(kind) if name is None or child.names[:1] == [name]]
+    assert len(found) == 1, f"{len(found)} groups {kind} ({name})"
     return found[0]
 
 
-def related(body, name, pin, timing_type=None):
-    chosen = [children for _, _, children in groups(body, name) if attribute(children, "related_pin") == pin
-              and (timing_type is None or attribute(children, "timing_type") == timing_type)]
-    assert len(chosen) == 1, f"{len(chosen)} groups {name} related to {pin}"
+def attribute(body, name):
+    value = body.attribute(name)
+    assert value is not None, f"no attribute {name} in {body.kind}"
+    return value
+
+
+def related(body, kind, pin, timing_type=None):
+    chosen = [child for child in body.children(kind) if child.attribute("related_pin") == pin
+              and (timing_type is None or child.attribute("timing_type") == timing_type)]
+    assert len(chosen) == 1, f"{len(chosen)} groups {kind} related to {pin}"
     return chosen[0]
 
 
-def values(body, kind):
-    rows = attribute(group(body, kind), "values")
-    return [[float(number) for number in line.split(",")] for line in rows]
+def values(library, body, kind):
+    return library.table(liberty.child(body, kind, kind), kind).rows
 
 
 def close(table, expected):
@@ -184,11 +136,15 @@ def expected_square(base):
 
 
 @pytest.fixture(scope="module")
-def cell_body(tmp_path_factory):
-    path = write_library(tmp_path_factory.mktemp("liberty"))
-    (name, arguments, library), = parse(path.read_text())
-    assert (name, arguments) == ("library", [LIBRARY])
-    return group(library, "cell", CELL)
+def written(tmp_path_factory):
+    library = liberty.Library(str(write_library(tmp_path_factory.mktemp("liberty"))))
+    assert library.group.names == [LIBRARY] and list(library.cells) == [CELL]
+    return library
+
+
+@pytest.fixture(scope="module")
+def cell_body(written):
+    return written.cells[CELL]
 
 
 # values in kit units
@@ -196,60 +152,60 @@ def cell_body(tmp_path_factory):
 def test_area_and_leakage(cell_body):
     assert float(attribute(cell_body, "area")) == 9.072
     assert float(attribute(cell_body, "cell_leakage_power")) == pytest.approx(235)
-    states = {attribute(body, "when"): float(attribute(body, "value")) for _, _, body in groups(cell_body, "leakage_power")}
+    states = {attribute(body, "when"): float(attribute(body, "value")) for body in cell_body.children("leakage_power")}
     assert states == pytest.approx(LEAKAGE)
 
 
-def test_clock_arc_and_energy(cell_body):
+def test_clock_arc_and_energy(written, cell_body):
     output = group(cell_body, "pin", "X")
     assert attribute(output, "function") == "(CLK&(A0|A1))"
     timing = related(output, "timing", "CLK")
     assert attribute(timing, "timing_type") == "combinational"
     for kind, base in CLOCK_ARC.items():
-        assert close(values(timing, kind), expected_grid(base)), kind
+        assert close(values(written, timing, kind), expected_grid(base)), kind
     power = related(output, "internal_power", "CLK")
     for kind, base in CLOCK_ENERGY.items():
-        assert close(values(power, kind), expected_grid(base)), kind
+        assert close(values(written, power, kind), expected_grid(base)), kind
 
 
 @pytest.mark.parametrize("pin", ["A0", "A1"])
-def test_data_arc_and_energy(cell_body, pin):
+def test_data_arc_and_energy(written, cell_body, pin):
     output = group(cell_body, "pin", "X")
     timing = related(output, "timing", pin)
     assert attribute(timing, "timing_type") == "combinational_rise"
-    assert [entry[0] for entry in timing if entry[2] is not None] == ["cell_rise", "rise_transition"]
+    assert [table.kind for table in timing.groups] == ["cell_rise", "rise_transition"]
     for kind, base in DATA_ARC[pin].items():
-        assert close(values(timing, kind), expected_grid(base)), kind
-    assert close(values(related(output, "internal_power", pin), "rise_power"), expected_grid(DATA_ENERGY[pin]))
+        assert close(values(written, timing, kind), expected_grid(base)), kind
+    assert close(values(written, related(output, "internal_power", pin), "rise_power"), expected_grid(DATA_ENERGY[pin]))
 
 
-def test_clock_pin(cell_body):
+def test_clock_pin(written, cell_body):
     clock = group(cell_body, "pin", "CLK")
     rise, fall = CAPACITANCE["CLK"]
     assert float(attribute(clock, "rise_capacitance")) == pytest.approx(rise * 1e-3)
     assert float(attribute(clock, "fall_capacitance")) == pytest.approx(fall * 1e-3)
     assert float(attribute(clock, "capacitance")) == pytest.approx((rise + fall) / 2 * 1e-3)
     width = related(clock, "timing", "CLK", "min_pulse_width")
-    assert close(values(width, "rise_constraint"), expected_row(0.21, CONSTRAINT_COUNT))
-    assert close(values(width, "fall_constraint"), expected_row(0.31, CONSTRAINT_COUNT))
+    assert close(values(written, width, "rise_constraint"), expected_row(0.21, CONSTRAINT_COUNT))
+    assert close(values(written, width, "fall_constraint"), expected_row(0.31, CONSTRAINT_COUNT))
     power = group(clock, "internal_power")
-    assert close(values(power, "rise_power"), expected_row(0.02))
-    assert close(values(power, "fall_power"), expected_row(0.03))
+    assert close(values(written, power, "rise_power"), expected_row(0.02))
+    assert close(values(written, power, "fall_power"), expected_row(0.03))
 
 
 @pytest.mark.parametrize("pin", ["A0", "A1"])
-def test_data_pin(cell_body, pin):
+def test_data_pin(written, cell_body, pin):
     body = group(cell_body, "pin", pin)
     rise, fall = CAPACITANCE[pin]
     assert float(attribute(body, "rise_capacitance")) == pytest.approx(rise * 1e-3)
     assert float(attribute(body, "fall_capacitance")) == pytest.approx(fall * 1e-3)
     setup = related(body, "timing", "CLK", "setup_rising")
     hold = related(body, "timing", "CLK", "hold_falling")
-    assert close(values(setup, "fall_constraint"), expected_square(SETUP[pin]))
-    assert close(values(hold, "fall_constraint"), expected_square(HOLD[pin]))
+    assert close(values(written, setup, "fall_constraint"), expected_square(SETUP[pin]))
+    assert close(values(written, hold, "fall_constraint"), expected_square(HOLD[pin]))
     power = group(body, "internal_power")
-    assert close(values(power, "rise_power"), expected_row(-0.0005))
-    assert close(values(power, "fall_power"), expected_row(0.0006))
+    assert close(values(written, power, "rise_power"), expected_row(-0.0005))
+    assert close(values(written, power, "fall_power"), expected_row(0.0006))
 
 
 # OpenSTA reads the library and looks up the tables
@@ -479,3 +435,236 @@ def test_header_names_a_make_target():
     first = liberty.header(CORNER).splitlines()[0]
     target = re.search(r"rebuild with make (\w+)", first).group(1)
     assert re.search(rf"^{target}:", (REPO / "Makefile").read_text(), re.MULTILINE)
+
+
+# the committed libraries, read back and written again
+
+def rows(table, scale):
+    found = [[value / scale for value in line] for line in table.rows]
+    return found[0] if len(table.variables) == 1 else found
+
+
+def read_tables(library, name):
+    """The writer's tables of one cell, in SI units, from a library that it wrote."""
+    cell = library.cells[name]
+    pins = liberty.pins(cell)
+    what = f"{library.path}: cell {name}"
+
+    def read(group, kind, scale):
+        return rows(library.table(liberty.child(group, kind, what), f"{what} {kind}"), scale)
+
+    def capacitances(pin):
+        return {edge: float(attribute(pins[pin], f"{edge}_capacitance")) / liberty.CAPACITANCE for edge in ("rise", "fall")}
+
+    def passive(pin):
+        power = group(pins[pin], "internal_power")
+        return {kind: read(power, kind, liberty.ENERGY) for kind in ("rise_power", "fall_power")}
+
+    data = sorted((pin for pin in pins if pin not in ("X", "CLK")), key=lambda pin: int(pin[1:]))
+    output = pins["X"]
+    timing = liberty.arc(output, "CLK", "combinational", what)
+    clock = {kind: read(timing, kind, liberty.TIME) for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    power = related(output, "internal_power", "CLK")
+    clock.update({kind: read(power, kind, liberty.ENERGY) for kind in ("rise_power", "fall_power")})
+    arcs = {}
+    for pin in data:
+        timing = liberty.arc(output, pin, "combinational_rise", what)
+        arcs[pin] = {kind: read(timing, kind, liberty.TIME) for kind in ("cell_rise", "rise_transition")}
+        arcs[pin]["rise_power"] = read(related(output, "internal_power", pin), "rise_power", liberty.ENERGY)
+
+    width = liberty.arc(pins["CLK"], "CLK", "min_pulse_width", what)
+    clock_pin = {**capacitances("CLK"), **passive("CLK"),
+                 "high_width": read(width, "rise_constraint", liberty.TIME),
+                 "low_width": read(width, "fall_constraint", liberty.TIME)}
+    data_pins = {}
+    for pin in data:
+        setup = liberty.arc(pins[pin], "CLK", "setup_rising", what)
+        hold = liberty.arc(pins[pin], "CLK", "hold_falling", what)
+        data_pins[pin] = {**capacitances(pin), **passive(pin),
+                          "setup": read(setup, "fall_constraint", liberty.TIME),
+                          "hold": read(hold, "fall_constraint", liberty.TIME)}
+
+    leakage = {attribute(state, "when"): float(attribute(state, "value")) / liberty.LEAKAGE
+               for state in cell.children("leakage_power")}
+    return {"name": name, "pins": data, "area": float(attribute(cell, "area")), "leakage": leakage,
+            "clock": clock, "data": arcs, "clock_pin": clock_pin, "data_pins": data_pins}
+
+
+# a mean of figures that were rounded to six digits can round the other way, by one in the last digit
+MEAN = re.compile(r"^\s*(?:capacitance|cell_leakage_power) : (\S+);$")
+
+
+def last_digit_apart(value, original):
+    unit = 10 ** (math.floor(math.log10(abs(original))) - 5)
+    return abs(value - original) <= 1.001 * unit
+
+
+def rewritten(path):
+    library = liberty.Library(str(path))
+    conditions = group(library.group, "operating_conditions")
+    corner = liberty.Corner(library.group.names[0], float(attribute(conditions, "voltage")),
+                            float(attribute(conditions, "temperature")))
+    return liberty.library(corner, [read_tables(library, name) for name in library.cells])
+
+
+def differences(written, committed):
+    found = []
+    lines = written.splitlines()
+    originals = committed.splitlines()
+    if len(lines) != len(originals):
+        found.append(f"{len(lines)} lines written, {len(originals)} committed")
+    for number, (line, original) in enumerate(zip(lines, originals), start=1):
+        means = MEAN.match(line), MEAN.match(original)
+        if all(means) and last_digit_apart(float(means[0].group(1)), float(means[1].group(1))):
+            continue
+        if line != original:
+            found.append(f"line {number}: {line.strip()!r}, committed {original.strip()!r}")
+    return found
+
+
+@pytest.mark.parametrize("path", sorted((REPO / "lib").glob("*.lib")), ids=lambda path: path.name)
+def test_committed_library_is_written_again(path):
+    assert differences(rewritten(path), path.read_text()) == []
+
+
+def test_changed_index_is_a_difference(monkeypatch):
+    path = REPO / "lib" / "epidom_tt_1p20V_25C.lib"
+    monkeypatch.setattr(liberty, "LOAD_INDEX", liberty.LOAD_INDEX[:-1] + (0.301,))
+    found = differences(rewritten(path), path.read_text())
+    assert found and all("0.301" in line for line in found)
+
+
+def test_changed_mean_is_a_difference():
+    text = "    cell_leakage_power : 236.4;\n      capacitance : 0.00607614;\n"
+    assert differences(text, text) == []
+    assert differences(text.replace("0.00607614", "0.00607613"), text) == []
+    assert len(differences(text.replace("0.00607614", "0.0060763"), text)) == 1
+    assert len(differences(text.replace("236.4", "236.5"), text)) == 1
+    assert len(differences(text + "}\n", text)) == 1
+
+
+# reader
+
+READER_CASE = CASES / "epidom_or2_test.lib"
+READER_CELL = "epidom_or2_test"
+
+
+def case_text(old, new):
+    text = READER_CASE.read_text()
+    assert text.count(old) == 1, f"{old!r} is in the case {text.count(old)} times"
+    return text.replace(old, new)
+
+
+def read_case(folder, text):
+    path = Path(folder) / "case.lib"
+    path.write_text(text)
+    library = liberty.Library(str(path))
+    for name, cell in library.cells.items():
+        library.check_tables(cell, f"cell {name}")
+    return library
+
+
+def test_reader_reads_the_case(tmp_path):
+    library = read_case(tmp_path, READER_CASE.read_text())
+    assert list(library.cells) == [READER_CELL]
+    assert sorted(liberty.pins(library.cells[READER_CELL])) == ["A0", "A1", "CLK", "X"]
+    timing = liberty.arc(liberty.pins(library.cells[READER_CELL])["X"], "CLK", "combinational", "CLK arc")
+    table = library.table(liberty.child(timing, "cell_rise", "CLK arc"), "CLK rise")
+    points = {"input_net_transition": 0.0966, "total_output_net_capacitance": 0.0234}
+    assert table.at(points, "CLK rise") == 0.123
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("time_unit : \"1ns\";", "time_unit : \"1ps\";", "not 1ns"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);", "not (1,pf)"),
+    ("0.1207, 0.123, 0.1253", "0.1207, nan, 0.1253", "NaN"),
+    ("0.0011, 0.0012", "0.0011, NaN", "NaN"),
+    ("0.0851, 0.087, 0.0889", "0.0851, 0.08.7, 0.0889", "'0.08.7' is not a number"),
+    ("0.0851, 0.087, 0.0889", "0.0851, inf, 0.0889", "'inf' is not a number"),
+    ("\"0.031, 0.034, 0.039, 0.044\"", "\"0.031, 0.034, 0.039\"", "values are 4x3/4, index is 4x4"),
+    ("\"0.241, 0.212, 0.198, 0.205\"", "\"0.241, 0.212, 0.198, 0.205, 0.3\"", "values are 1x5, index is 1x4"),
+    ("rise_constraint (mpw_CONSTRAINT_4x4)", "rise_constraint (mpw_CONSTRAINT_5x5)", "which the library lacks"),
+    ("index_1 (\"0.0186, 0.51636, 1.263, 2.5074\");\n  }\n  power_lut_template (passive",
+     "index_1 (\"0.0186, 1.263, 0.51636, 2.5074\");\n  }\n  power_lut_template (passive", "does not rise"),
+    ("area : 9.072;", "area : 9.072;\n    area : 9.1;", "area is set twice"),
+])
+def test_bad_library_fails(tmp_path, old, new, message):
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        read_case(tmp_path, case_text(old, new))
+
+
+# the parser names the line of the first token that does not fit
+@pytest.mark.parametrize("old, new, offset, message", [
+    ("        related_pin : \"CLK\";\n        timing_sense", "        related_pin \"CLK\";\n        timing_sense", 0,
+     "related_pin is followed by"),
+    ("      direction : output;", "      direction : output", 1, "'function' where ';' is expected"),
+    ("      pg_type : primary_power;", "      pg_type : primary_power; \\x", 0, "unreadable text '\\\\x'"),
+    ("    pin (X) {", "    pin (X {", 0, "'{' where ',' or ')' is expected"),
+    ("            \"0.176, 0.181, 0.169, 0.263\" \\", "            \"0.176, 0.181, 0.169, 0.263\" \\ x", 0,
+     "unreadable text '\\\\ x'"),
+])
+def test_garbled_line_fails(tmp_path, old, new, offset, message):
+    text = case_text(old, new)
+    line = text[: text.index(new)].count("\n") + 1 + offset
+    with pytest.raises(LibertyError, match=re.escape(f"line {line}: {message}")):
+        read_case(tmp_path, text)
+
+
+def test_text_after_the_library_fails(tmp_path):
+    with pytest.raises(LibertyError, match="'cell' after the end of the library"):
+        read_case(tmp_path, READER_CASE.read_text() + "cell (extra) {\n}\n")
+
+
+def test_truncated_library_fails(tmp_path):
+    text = READER_CASE.read_text()
+    with pytest.raises(LibertyError, match="is not closed|file ends"):
+        read_case(tmp_path, text[: len(text) // 2])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(LibertyError, match="missing.lib: no such file"):
+        liberty.read(str(tmp_path / "missing.lib"))
+
+
+def test_text_that_is_not_utf8_fails(tmp_path):
+    path = tmp_path / "latin.lib"
+    path.write_bytes(READER_CASE.read_bytes().replace(b"test library", b"test library \xb5"))
+    with pytest.raises(LibertyError, match="not UTF-8"):
+        liberty.read(str(path))
+
+
+# the high table falls from 0.0186 to 0.51636 ns and the low table rises
+@pytest.mark.parametrize("entries, entry", [
+    ([0.241, 0.212, 0.198, 0.205], 0.236456),
+    ([0.176, 0.181, 0.169, 0.263], 0.176784),
+])
+def test_interpolated_in_both_orders(entries, entry):
+    table = liberty.Table(["constrained_pin_transition"], [list(liberty.CONSTRAINT_INDEX)], [entries])
+    assert table.interpolated("constrained_pin_transition", 0.0966, "CLK width") == pytest.approx(entry, abs=5e-7)
+
+
+@pytest.mark.parametrize("point", [0.0185, 2.5075])
+def test_interpolated_outside_the_index_fails(point):
+    table = liberty.Table(["constrained_pin_transition"], [list(liberty.CONSTRAINT_INDEX)], [[0.1, 0.2, 0.3, 0.4]])
+    assert table.interpolated("constrained_pin_transition", 2.5074, "CLK width") == 0.4
+    with pytest.raises(LibertyError, match=f"{point} lies outside the constrained_pin_transition index"):
+        table.interpolated("constrained_pin_transition", point, "CLK width")
+
+
+def test_lookup_off_the_grid_fails():
+    table = liberty.Table(["input_net_transition", "total_output_net_capacitance"],
+                          [[0.1, 0.2], [0.01, 0.02]], [[1.0, 2.0], [3.0, 4.0]])
+    assert table.at({"input_net_transition": 0.2, "total_output_net_capacitance": 0.01}, "delay") == 3.0
+    with pytest.raises(LibertyError, match="0.15 is not a point of the input_net_transition index"):
+        table.at({"input_net_transition": 0.15, "total_output_net_capacitance": 0.01}, "delay")
+    with pytest.raises(LibertyError, match="table variable total_output_net_capacitance is not one of"):
+        table.at({"input_net_transition": 0.2}, "delay")
+
+
+def test_one_variable_table_reads_each_point():
+    library = liberty.Library(str(READER_CASE))
+    clock = liberty.pins(library.cells[READER_CELL])["CLK"]
+    timing = liberty.arc(clock, "CLK", "min_pulse_width", "CLK width")
+    table = library.table(liberty.child(timing, "fall_constraint", "CLK width"), "CLK low width")
+    found = [table.at({"constrained_pin_transition": slew}, "CLK low width") for slew in liberty.CONSTRAINT_INDEX]
+    assert found == [0.176, 0.181, 0.169, 0.263]

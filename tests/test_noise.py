@@ -78,15 +78,20 @@ def test_crossing_one_step_under_the_top_is_measured():
     assert top - STEP < search.result <= top + 1e-9
 
 
-@pytest.mark.parametrize("width", noise.MUST_CROSS)
-def test_no_crossing_fails_at_the_long_widths(width):
-    with pytest.raises(noise.BenchError, match="reaches unity gain"):
-        search_with(lambda a: 0.5 * a, must_cross=width in noise.MUST_CROSS)
+# a long pulse must reach unity gain below VDD, and a short one may lie above it
+@pytest.mark.parametrize("width", noise.WIDTHS, ids=lambda width: f"{width * 1e12:g}ps")
+def test_no_crossing_fails_only_at_the_long_widths(width):
+    must_cross = width in noise.MUST_CROSS
+    if must_cross:
+        with pytest.raises(noise.BenchError, match="reaches unity gain"):
+            search_with(lambda a: 0.5 * a, must_cross=must_cross)
+    else:
+        search = search_with(lambda a: 0.5 * a, must_cross=must_cross)
+        assert search.above and search.result is None
 
 
-def test_no_crossing_at_30ps_lies_above_vdd():
-    search = search_with(lambda a: 0.5 * a)
-    assert search.above and search.result is None
+def test_widths_hold_both_kinds():
+    assert noise.MUST_CROSS and set(noise.MUST_CROSS) < set(noise.WIDTHS)
 
 
 def test_saturated_peak_near_vdd_is_not_immunity():
@@ -266,7 +271,7 @@ def plain_head(title, netlist, temperature=25):
 .lib cornerMOSlv.lib mos_tt
 .include "{netlist}"
 .temp {temperature:g}
-.option klu method=gear reltol=1e-4 trtol=0.15
+{spice.OPTIONS}
 vvdd vdd 0 1.2
 vvss vss 0 0
 """

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from epidom import liberty, verilog
+from epidom.liberty import LibertyError
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
@@ -140,14 +141,6 @@ def test_reads_the_liberty_writer(tmp_path):
 # failures
 
 @pytest.mark.parametrize("old, new, message", [
-    ("time_unit : \"1ns\";", "time_unit : \"1ps\";", "not 1ns"),
-    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);", "not (1,pf)"),
-    ("0.1207, 0.123, 0.1253", "0.1207, nan, 0.1253", "NaN"),
-    ("0.0011, 0.0012", "0.0011, NaN", "NaN"),
-    ("0.0851, 0.087, 0.0889", "0.0851, 0.08.7, 0.0889", "'0.08.7' is not a number"),
-    ("0.0851, 0.087, 0.0889", "0.0851, inf, 0.0889", "'inf' is not a number"),
-    ("\"0.031, 0.034, 0.039, 0.044\"", "\"0.031, 0.034, 0.039\"", "values are 4x3/4, index is 4x4"),
-    ("\"0.241, 0.212, 0.198, 0.205\"", "\"0.241, 0.212, 0.198, 0.205, 0.3\"", "values are 1x5, index is 1x4"),
     ("variable_2 : total_output_net_capacitance;\n    index_1 (\"0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074\");\n    index_2 (\"0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3\");\n  }\n  lu_table_template (mpw",
      "variable_2 : total_output_net_capacitance;\n    index_1 (\"0.0186, 0.0967, 0.174, 0.3294, 0.6408, 1.263, 2.5074\");\n    index_2 (\"0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3\");\n  }\n  lu_table_template (mpw",
      "0.0966 is not a point of the input_net_transition index"),
@@ -160,30 +153,18 @@ def test_reads_the_liberty_writer(tmp_path):
     ("(CLK&(A0|A1))", "(CLK|(A0|A1))", "is not CLK & (OR of the data pins)"),
     ("clock : true;", "clock : false;", "0 clock pins"),
     ("cell_fall (TIMING_DELAY_7x7ds1)", "cell_fell (TIMING_DELAY_7x7ds1)", "no cell_fall table"),
-    ("rise_constraint (mpw_CONSTRAINT_4x4)", "rise_constraint (mpw_CONSTRAINT_5x5)", "which the library lacks"),
     ("timing_type : hold_falling;\n        fall_constraint (CONSTRAINT_4x4) {\n          values ( \\\n            \"-0.013",
      "timing_type : hold_rising;\n        fall_constraint (CONSTRAINT_4x4) {\n          values ( \\\n            \"-0.013",
      "pin A1 hold_falling arc from CLK: no hold_falling arc from CLK"),
-    ("area : 9.072;", "area : 9.072;\n    area : 9.1;", "area is set twice"),
 ])
 def test_bad_liberty_fails(tmp_path, old, new, message):
     text = mutated(old, new)
-    with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+    with pytest.raises(LibertyError, match=re.escape(message)):
         generate(tmp_path, text)
     assert not (tmp_path / "verilog" / f"{CELL}.v").exists()
 
 
 # widths
-
-# the high table falls from 0.0186 to 0.51636 ns and the low table rises
-@pytest.mark.parametrize("values, entry", [
-    ([0.241, 0.212, 0.198, 0.205], 0.236456),
-    ([0.176, 0.181, 0.169, 0.263], 0.176784),
-])
-def test_width_in_both_orders(values, entry):
-    table = verilog.Table(["constrained_pin_transition"], [list(liberty.CONSTRAINT_INDEX)], [values])
-    assert table.interpolated("constrained_pin_transition", 0.0966, "CLK width") == pytest.approx(entry, abs=5e-7)
-
 
 # a point at the reference slew is taken as it is; one just below it puts the
 # reference slew 0.0001 ns into a 2.4109 ns interval
@@ -223,38 +204,9 @@ def test_width_tables_on_two_indexes(tmp_path):
 ])
 def test_bad_width_table_fails(tmp_path, old, new, message):
     text = mutated(old, new)
-    with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+    with pytest.raises(LibertyError, match=re.escape(message)):
         generate(tmp_path, text)
     assert not (tmp_path / "verilog" / f"{CELL}.v").exists()
-
-
-# the parser names the line of the first token that does not fit
-@pytest.mark.parametrize("old, new, offset, message", [
-    ("        related_pin : \"CLK\";\n        timing_sense", "        related_pin \"CLK\";\n        timing_sense", 0,
-     "related_pin is followed by"),
-    ("      direction : output;", "      direction : output", 1, "'function' where ';' is expected"),
-    ("      pg_type : primary_power;", "      pg_type : primary_power; \\x", 0, "unreadable text '\\\\x'"),
-    ("    pin (X) {", "    pin (X {", 0, "'{' where ',' or ')' is expected"),
-    ("            \"0.176, 0.181, 0.169, 0.263\" \\", "            \"0.176, 0.181, 0.169, 0.263\" \\ x", 0,
-     "unreadable text '\\\\ x'"),
-])
-def test_garbled_line_fails(tmp_path, old, new, offset, message):
-    text = mutated(old, new)
-    line = text[: text.index(new)].count("\n") + 1 + offset
-    with pytest.raises(verilog.VerilogError, match=re.escape(f"line {line}: {message}")):
-        generate(tmp_path, text)
-
-
-def test_text_after_the_library_fails(tmp_path):
-    text = LIBRARY.read_text() + "cell (extra) {\n}\n"
-    with pytest.raises(verilog.VerilogError, match="'cell' after the end of the library"):
-        generate(tmp_path, text)
-
-
-def test_truncated_liberty_fails(tmp_path):
-    text = LIBRARY.read_text()
-    with pytest.raises(verilog.VerilogError, match="is not closed|file ends"):
-        generate(tmp_path, text[: len(text) // 2])
 
 
 def test_negative_delay_fails(tmp_path):
@@ -264,7 +216,7 @@ def test_negative_delay_fails(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(verilog.VerilogError, match="no such file"):
+    with pytest.raises(LibertyError, match="no such file"):
         verilog.write(str(tmp_path / "missing.lib"), str(tmp_path / "verilog"))
     result = subprocess.run([sys.executable, "-m", "epidom.verilog", str(tmp_path / "missing.lib"), "--out", str(tmp_path)],
                             cwd=REPO, capture_output=True, text=True)
@@ -323,11 +275,3 @@ def test_simulation(tmp_path):
     for clock, a0, a1, output in vectors:
         assert output == str(int(clock == "1" and (a0 == "1" or a1 == "1")))
 
-
-def test_one_variable_table_reads_each_point():
-    library = verilog.Library(str(LIBRARY))
-    clock = verilog.pins(library.cells[CELL])["CLK"]
-    timing = verilog.arc(clock, "CLK", "min_pulse_width", "CLK width")
-    table = library.table(verilog.child(timing, "fall_constraint", "CLK width"), "CLK low width")
-    found = [table.at({"constrained_pin_transition": slew}, "CLK low width") for slew in liberty.CONSTRAINT_INDEX]
-    assert found == [0.176, 0.181, 0.169, 0.263]

@@ -107,7 +107,9 @@ and 6_final.gds. ``signoff run`` checks that the block uses every row cell as
 now drawn and runs the kit's DRC and LVS on the routed GDS. In the
 ``.ci/run`` named below, the routed block of 710 instances passed with no DRC
 violation and 2353 devices matched in LVS. The fault block_cell_dropped
-writes the two OR16 gates as static ORs, and the routed check then fails.
+deletes both OR16 instances from copies of the routed odb, netlist and GDS, as
+when the flow deletes an instance, and the routed check then fails. It does
+not route the block again, because signoff gives a fault's build one core.
 The sign-off does not check the block's timing, antennas or density. Timing
 is covered below and antennas by the flow's own check. The metal density is
 not checked, and the flow runs no density fill (USE_FILL is not set).

@@ -77,3 +77,20 @@ pulse's scan at the narrower one's UNG is not used. Instead the scan of every
 condition stops above its full-supply X peak, since no higher step can reach
 unity gain. The CI wall time of each step is in the closing note of the
 noise-bench issue.
+
+Fourth round
+------------
+
+Before the peers and the remaining cells, a fourth review read the changed plan
+against the landed project. Its cases N1 to N3 belong to the power view, the
+study and the AND-OR bench, and land with them. The two below are covered now.
+
+== ====================================================================== ============ ======================================================================== ======================================================================================================
+#  Case                                                                   Outcome      Fix                                                                      Test or run
+== ====================================================================== ============ ======================================================================== ======================================================================================================
+N4 the CI budget disagreed with itself, ignored serial steps on 2 cores,  held, fixed  budget per step in wall time, core-seconds and serial seconds; the       .ci/run prints each step's wall time and core-seconds and the 2-core estimate (epidom/ci_times.py,
+   had a faults row too small for the logic rerun, printed no core-s                   2-core estimate is the sum of the larger of half the core-seconds and    tests/test_ci_times.py); block_cell_dropped damages copies of the routed views instead of routing again
+                                                                                       the serial seconds; faults under 200 s
+N5 the tolerance change rested on the OR16 at tt, where margins are wide  held         a tolerance changes only if the least-margin arcs and UNG items move     the options table in doc/characterisation.rst, run on the OR16 CLK-to-X fall slew and UNG at ss
+                                                                                       by less than a quarter of their margin
+== ====================================================================== ============ ======================================================================== ======================================================================================================

@@ -1,4 +1,10 @@
 Noise benches
+=============
+
+The noise, keeper-lift and droop benches are commands of ``epidom/noise.py``
+that ``signoff run`` starts once per corner on each extracted netlist. Their
+figures feed the ``ung``, ``lift`` and ``hold`` rows of the specification.
+
 =============== ================ ================================================
 Bench           Cell             Figures
 =============== ================ ================================================
@@ -76,27 +82,34 @@ VDD.
 Figures
 -------
 
-The figures below are from the ``make signoff`` run of 2026-12-22 on the drawn
+The figures below are from the sign-off run of the ``.ci/run`` on a clean
+clone of commit @RUN@ on the drawn
 cells (M5 below M4, MFT 0.15 um), read from each run's log and
 ``ung_table.txt``. UNG is the lowest over the five positions and both loads,
 in V, and the X peak under a full-supply 30 ps pulse is a share of VDD. The
 30 ps pulse reaches unity gain nowhere ("above"), so ``ung_30ps`` is not
-printed, and ``x_peak_30ps_pct`` stands in for the paper's figure.
+printed, and ``x_peak_30ps_pct`` stands in for the paper's figure. The hot
+rows (``ung_*_hot``) run the same bench on typical devices at 125 C.
 
-============ ===== ====== ===== ===== ===============
-Cell, corner 30 ps 300 ps 1 ns  10 ns X peak at 30 ps
-============ ===== ====== ===== ===== ===============
-OR4, tt      above 0.638  0.607 0.604 63.7%
-OR4, ss      above 0.615  0.556 0.546 2.9%
-OR8, tt      above 0.584  0.552 0.549 54.2%
-OR8, ss      above 0.566  0.507 0.497 3.9%
-OR16, tt     above 0.545  0.507 0.504 7.6%
-OR16, ss     above 0.539  0.468 0.455 4.8%
-============ ===== ====== ===== ===== ===============
+================ ===== ====== ===== ===== ===============
+Cell, corner     30 ps 300 ps 1 ns  10 ns X peak at 30 ps
+================ ===== ====== ===== ===== ===============
+OR4, tt          above 0.638  0.607 0.604 63.7%
+OR4, tt at 125 C above 0.573  0.538 0.535 64.2%
+OR4, ss          above 0.615  0.556 0.546 2.9%
+OR8, tt          above 0.584  0.552 0.549 54.2%
+OR8, tt at 125 C above 0.513  0.477 0.474 54.9%
+OR8, ss          above 0.566  0.507 0.497 3.9%
+OR16, tt         above 0.544  0.507 0.504 7.6%
+OR16, tt at 125C above 0.471  0.426 0.423 10.6%
+OR16, ss         above 0.539  0.468 0.455 4.8%
+================ ===== ====== ===== ===== ===============
 
 The lowest UNG is always the 10 ns pulse at the first position and 1 fF, so
 ``reduced_gap_mv`` is 0 at both corners, and the OR16 at ss holds the 0.45 V
-row by 5 mV. Under 30 mismatch samples at tt the OR8 gives 0.535 to 0.562 V.
+row by 5 mV. At 125 C on typical devices the UNG is 69 to 81 mV below its
+25 C figure, lower than at ss, and the OR16 misses ``ung_or16_fb_hot`` with
+0.423 V, so that row stays in ``signoff/pending``. Under 30 mismatch samples at tt the OR8 gives 0.535 to 0.562 V.
 At ss a full-supply 30 ps pulse barely moves X, because the slow corner's
 discharge is far longer than the pulse. The CLKD window, from CLK to CLKD at
 VDD/2, is 83, 90 and 104 ps at tt and 132, 145 and 171 ps at ss for the OR4,
@@ -134,4 +147,8 @@ a second reading on the extracted OR8 at tt:
   leakage current out of DYN held at VDD times 1 us over the DYN capacitance
   from a 1 uA charge step (within 30%).
 
-Two mismatch samples of ``noise_or8_fb_mc`` must print different figures.
+Two mismatch samples of ``noise_or8_fb_mc`` (seeds 1 and 2 on the extracted
+OR8 at tt) write different full-supply X peaks to their ``ung_table.txt``, so
+each sample draws its own devices. Both print the same UNG, 0.5477 V, because
+their difference lies inside the 2 mV bisection, so the test that the printed
+figures differ is a listed miss in ``tests/test_noise.py``.

@@ -21,9 +21,6 @@ export ADDITIONAL_GDS = $(EPIDOM_CELLS:%=$(PROJECT_DIR)/build/gds/%.gds)
 export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
 export ADDITIONAL_SLOW_LIBS = $(PROJECT_DIR)/lib/epidom_ss_1p08V_125C.lib
 
-# domino gates come from the RTL only, never from synthesis
-export DONT_USE_CELLS += $(EPIDOM_CELLS)
-
 # decap cells break rule M1.b next to the row cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 

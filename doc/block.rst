@@ -68,8 +68,9 @@ OR_SEED 42 and NUM_CORES from ``nproc``.
 The epidom LEF, the typical Liberty file and the GDS from ``make gds`` are
 added with ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. The platform
 builds its library list from ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, so
-these are set as well. Every epidom cell is on DONT_USE_CELLS, so synthesis
-never maps logic onto them. FILL_CELLS holds the kit's fill cells alone,
+these are set as well. Every epidom cell is ``dont_use`` in its Liberty file,
+so synthesis never maps logic onto them and the resizer never swaps one in,
+and the flow needs no DONT_USE_CELLS entry for them. FILL_CELLS holds the kit's fill cells alone,
 because decap cells break rule M1.b beside the row cells.
 
 Three hooks keep the domino gates and their clock as written:

@@ -38,7 +38,8 @@ X, combinational_rise from Ai Ai rise to X rise                        CLK high,
 X, internal_power from CLK    energy of the evaluation and precharge   costliest of the same cases, less the load's
                                                                        C VDD\ :sup:`2` and the leakage
 X, internal_power from Ai     energy of the data arc                   as the arc, less C VDD\ :sup:`2` and leakage
-CLK and Ai, internal_power    edges that leave X alone                 CLK with every pin low, Ai while CLK is low
+CLK and Ai, internal_power    edges that leave X alone                 CLK with every pin low after one idle cycle, with
+                                                                       ``when`` every pin low; Ai while CLK is low
 pin capacitance               charge over swing at 0.0966 ns, 23.4 fF  CLK with every pin low; Ai the larger of its rise
                                                                        in precharge and in evaluation
 leakage_power                 four states                              operating point, power drawn from every source
@@ -50,9 +51,15 @@ leakage states are ``!CLK`` and ``CLK`` each with every pin low or with some
 pin high; the second value of each pair is the mean of one pin high and every
 pin high, and ``cell_leakage_power`` is the mean of the four.
 
+Every cell is ``dont_use``, since it is instantiated on purpose, so that
+synthesis never maps ordinary logic onto a domino gate and a resizer never
+swaps one in (``tests/test_synthesis.py`` maps ``c & (a | b | d | e)`` with
+yosys and ABC on both libraries).
+
 One transient per grid point measures every arc of a cell. It runs through a
 fixed sequence of edges, each followed by time for X to settle into the load.
-For every data pin in turn, CLK rises with every pin low, the pin rises (the
+It starts with two idle CLK cycles with every pin low, of which the second
+gives the CLK pin's energy. For every data pin in turn, CLK rises with every pin low, the pin rises (the
 data arc), CLK falls, CLK rises again (the CLK arc with that pin high), CLK
 falls and the pin falls. Then every pin rises in precharge, CLK rises and
 falls (the precharge with every pin high), and every pin falls. At the first
@@ -148,6 +155,33 @@ one point (OR4 A0 to X, tt, 0.3294 ns, 1 fF) the delay and transition lie
 within 0.4 ps and 0.6 ps of a run with ``reltol=1e-5``, ``trtol=0.1`` and a
 2 ps step (``tests/test_characterise.py``, which allows 1 ps).
 
+Looser transient tolerances move the entries with the least margin in the
+sign-off arcs check (OR16 CLK-to-X fall at ss, 0.174 ns and 1 fF, margins of
+1.08 ps and 4.19 ps) by far more than a quarter of their margin, so
+``trtol=0.15`` is kept.
+
+============================ ========= ========== ============ ========== ==========
+Options (``klu``, Gear)      Arcs CPU  UNG bench  Fall         Fall       UNG at ss
+                             (s)       CPU (s)    transition   delay (ps) (V)
+                                                  (ps)
+============================ ========= ========== ============ ========== ==========
+reltol=1e-4, trtol=0.15      10.4      145        64.26        526.75     0.45433
+reltol=1e-4, default trtol   3.5       78         76.49        517.10     0.45429
+reltol=1e-4, trtol=1         6.3       108        67.52        524.85     0.45433
+reltol=1e-5, trtol=0.05      24.0      326        63.06        527.25     0.45433
+============================ ========= ========== ============ ========== ==========
+
+The figures come from a probe beside the project (its scripts are not
+committed), run on 2026-12-23 on the extracted OR16 of commit 5248584 with the
+sign-off bench inputs. CPU times are the user and system time of ngspice, the
+median of five arcs runs and the mean of two UNG bench runs, on a shared
+machine, so the ratios hold to about 15%. The UNG was bisected to 0.05 mV,
+because the bench's 2 mV step leaves a bracket wider than a quarter of its
+margin, and it moved by no more than 0.05 mV under any setting. At the tt
+reference point the default tolerance moved an X crossing by up to 4.9 ps.
+The tighter setting shows that ``trtol=0.15`` itself puts the fall transition
+1.2 ps above a converged run.
+
 The three cells at two corners take 732 ngspice runs. In the ``.ci/run`` of
 2026-12-22 on a clean clone on the 8-core machine, after the noise benches
 landed, the characterisation step took 239 s of wall time and the whole run
@@ -167,7 +201,7 @@ Figure (OR8)                Liberty                 Second simulation    Differe
 =========================== ======================= ==================== ===============
 leakage, !CLK, pins low, tt 142.19 pW               141.40 pW            after 200 us
 leakage, !CLK, pins low, ss 766.36 pW               766.36 pW            after 200 us
-CLK energy, rise, tt        18.29 fJ                18.47 fJ             +1.0%
+CLK energy, rise, tt        18.28 fJ                18.47 fJ             +1.0%
 CLK energy, fall, tt        39.33 fJ (pins high)    35.43 fJ (A0 high)   -9.9%
 =========================== ======================= ==================== ===============
 
@@ -177,3 +211,27 @@ kit's gate and junction parameters gives 42.5 fJ for the same cycle. Note that
 the leakage states are settled values: the foot node floats in precharge and
 takes tens of microseconds to settle, and for the first microseconds of a
 precharge the cell draws about twice the published figure.
+
+OpenSTA adds the internal power of every arc and pin that switches. In a cycle
+that evaluates, the CLK-to-X arcs hold the whole energy of both CLK edges, so
+the CLK pin's own energy carries ``when`` every data pin low and counts in idle
+cycles alone. OpenSTA weighs such a ``when`` by the duty of each of its pins,
+taken as independent, and not by case analysis. The first idle cycle after the
+operating point charges FOOT and KG and costs 15.1 fJ on the extracted OR8 at
+tt, and every later one 13.0 fJ, so the pin's energy is taken from the second.
+``tests/test_power.py`` compares OpenSTA's internal power over one 4 ns cycle
+of the extracted OR8 at tt (0.0966 ns edges, 23.4 fF) with a transient of the
+same cycle, whose supply energy is taken less leakage and, where X rises, less
+C VDD\ :sup:`2`, and allows 10%. With every pin low, X is held quiet in
+OpenSTA, which would otherwise carry CLK through the cell as a clock.
+
+================= ============================ ============== =========
+OR8 cycle, tt     OpenSTA, earlier power view  OpenSTA, now   Transient
+================= ============================ ============== =========
+A0 high           72.6 fJ                      57.6 fJ        53.9 fJ
+every pin low     15.1 fJ                      13.0 fJ        13.0 fJ
+================= ============================ ============== =========
+
+The A0-high cycle reads 3.7 fJ (6.9%) high, because the CLK-to-X fall energy
+is taken in the costlier precharge with every pin high (39.3 fJ against 35.4 fJ
+with A0 alone high, in the table above).

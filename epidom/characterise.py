@@ -193,6 +193,9 @@ def arcs_timeline(cell, vdd, slew, load, passive):
     ramp = ramp_of(slew)
     long = settle_time(load)
 
+    # the first idle cycle from the operating point charges FOOT and KG, and costs 16% more than the next
+    timeline.edge("clock_rise_warm", ["clk"], True, ramp, QUIET, "low", "evaluate_low")
+    timeline.edge("clock_fall_warm", ["clk"], False, ramp, QUIET, "low", "precharge_low")
     timeline.edge("clock_rise_idle", ["clk"], True, ramp, QUIET, "low", "evaluate_low")
     timeline.edge("clock_fall_idle", ["clk"], False, ramp, QUIET, "low", "precharge_low")
     for pin in pins:

@@ -159,6 +159,10 @@ def function(pins):
     return "(CLK&(" + "|".join(pins) + "))"
 
 
+def idle(pins):
+    return "&".join(f"!{pin}" for pin in pins)
+
+
 def block(name, lines, indent):
     pad = " " * indent
     return "\n".join([f"{pad}{name} {{"] + lines + [f"{pad}}}"])
@@ -198,7 +202,8 @@ def cell(tables):
     """Liberty text of one cell from its measured tables, in seconds, farads, joules and watts."""
     name, pins = tables["name"], tables["pins"]
     what = name
-    lines = [attribute("area", number(tables["area"], f"{what} area"), 4)]
+    # instantiated on purpose, never mapped onto by synthesis or swapped in by a resizer
+    lines = [attribute("area", number(tables["area"], f"{what} area"), 4), attribute("dont_use", "true", 4)]
 
     leakage = tables.get("leakage")
     if not leakage:
@@ -267,7 +272,9 @@ def cell(tables):
         table("rise_constraint", WIDTH_TEMPLATE, scaled(clock_pin.get("high_width"), TIME), f"{what} CLK"),
         table("fall_constraint", WIDTH_TEMPLATE, scaled(clock_pin.get("low_width"), TIME), f"{what} CLK"),
     ], 6))
+    # the CLK-to-X arcs hold the whole energy of an evaluating edge, so the pin's own is for idle cycles alone
     entry.append(block("internal_power ()", [
+        attribute("when", idle(pins), 8, quoted=True),
         table("rise_power", PASSIVE_TEMPLATE, scaled(clock_pin.get("rise_power"), ENERGY), f"{what} CLK"),
         table("fall_power", PASSIVE_TEMPLATE, scaled(clock_pin.get("fall_power"), ENERGY), f"{what} CLK"),
     ], 6))

@@ -20,10 +20,10 @@ module epidom_or4_fb_1 (X, CLK, A0, A1, A2, A3);
 
   specify
     // delays at 0.0966 ns input slew and 0.0234 pF load
-    (CLK => X) = (0.258421, 0.297028);
-    (A0 => X) = 0.201024;
-    (A1 => X) = 0.200898;
-    (A2 => X) = 0.200887;
+    (CLK => X) = (0.258405, 0.297041);
+    (A0 => X) = 0.201031;
+    (A1 => X) = 0.200894;
+    (A2 => X) = 0.200891;
     (A3 => X) = 0.200865;
 
     // largest entry of each setup and hold table

@@ -20,15 +20,15 @@ module epidom_or8_fb_1 (X, CLK, A0, A1, A2, A3, A4, A5, A6, A7);
 
   specify
     // delays at 0.0966 ns input slew and 0.0234 pF load
-    (CLK => X) = (0.287074, 0.343626);
-    (A0 => X) = 0.216622;
+    (CLK => X) = (0.287081, 0.343624);
+    (A0 => X) = 0.21663;
     (A1 => X) = 0.216494;
-    (A2 => X) = 0.216487;
+    (A2 => X) = 0.216491;
     (A3 => X) = 0.216485;
-    (A4 => X) = 0.216482;
-    (A5 => X) = 0.216485;
+    (A4 => X) = 0.216483;
+    (A5 => X) = 0.216483;
     (A6 => X) = 0.216483;
-    (A7 => X) = 0.216463;
+    (A7 => X) = 0.216461;
 
     // largest entry of each setup and hold table
     $setup(negedge A0, posedge CLK, -0.098763);

@@ -25,7 +25,9 @@ Every data input must obey the domino rule: while CLK is high it is either
 steady or makes a single rising transition. Inputs may change freely while CLK
 is low. The Liberty files state this as a setup check of each data pin's fall
 before CLK rises and a hold check of zero after CLK falls, and the Verilog
-models drive X to x when a data pin falls while CLK is high.
+models drive X to x when a data pin falls while CLK is high. Every cell is
+marked `dont_use`, because a domino gate is instantiated on purpose: synthesis
+never maps ordinary logic onto it, and a resizer never swaps one in.
 
 ## Timing
 

@@ -124,7 +124,7 @@ Cell             tt high   tt low   ss high   ss low
 ================ ========= ======== ========= ========
 epidom_or4_fb_1  165       209      269       320
 epidom_or8_fb_1  191       251      315       387
-epidom_or16_fb_1 241       396      402       618
+epidom_or16_fb_1 248       396      420       618
 ================ ========= ======== ========= ========
 
 Verilog models

@@ -26,6 +26,9 @@ N_TOP = 1.44
 P_BOTTOM = 2.62
 LINE = 0.08
 
+# the OR16 keeper is twice as wide, against the leakage of sixteen inputs at 125 C
+keeper_width = fanin >= 16 ? 0.30 : 0.15
+
 # column positions, left to right; x_kg_pmos and x_nkp are pmos columns only
 x_out = 0.26
 x_vss = x_out + 0.51
@@ -166,7 +169,7 @@ c.cont(x_clkb, LOW)
 c.diffusion(x_out, 2.26, 3.30)
 c.diffusion(x_vss, 2.26, 3.30)
 c.channel(x_out, x_vss, 2.26, 3.30)
-c.channel(x_vss, x_keep, P_BOTTOM, P_BOTTOM + 0.15)
+c.channel(x_vss, x_keep, P_BOTTOM, P_BOTTOM + keeper_width)
 c.diffusion(x_keep, P_BOTTOM, P_BOTTOM + 0.30)
 c.diffusion(x_kg_pmos, P_BOTTOM, P_BOTTOM + 0.30)
 c.diffusion(x_nkp, P_BOTTOM, P_BOTTOM + 0.30)
@@ -181,7 +184,7 @@ c.channel(x_clkb, x_lvss, P_BOTTOM, P_BOTTOM + 0.45)
 
 # MK, gate KG, drain DYN through a Metal2 jumper from track 2
 g_mk = x_vss + 0.285
-c.gate(g_mk, 0.13, 2.25, P_BOTTOM + 0.15 + 0.18)
+c.gate(g_mk, 0.13, 2.25, P_BOTTOM + keeper_width + 0.18)
 # the MK contact sits right of its gate to keep its head off the MOP diffusion
 mk_pad = g_mk + 0.085
 c.box(:gatpoly, g_mk - 0.065, TRACK3 - 0.15, mk_pad + 0.15, TRACK3 + 0.15)

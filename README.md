@@ -41,9 +41,9 @@ high, and the fall with every data pin held high through precharge.
 
 | Cell | CLK to X rise, tt (ps) | A0 to X rise, tt (ps) | CLK to X fall, tt (ps) | CLK to X rise, ss (ps) | A0 to X rise, ss (ps) | CLK to X fall, ss (ps) |
 |---|---|---|---|---|---|---|
-| epidom_or4_fb_1 | 258.4 | 201.0 | 297.0 | 395.3 | 295.0 | 456.6 |
+| epidom_or4_fb_1 | 258.4 | 201.0 | 297.0 | 395.3 | 295.0 | 456.7 |
 | epidom_or8_fb_1 | 287.1 | 216.6 | 343.6 | 446.2 | 322.2 | 529.6 |
-| epidom_or16_fb_1 | 338.3 | 247.4 | 435.6 | 534.1 | 376.0 | 674.5 |
+| epidom_or16_fb_1 | 349.2 | 258.9 | 435.8 | 560.2 | 402.2 | 674.9 |
 
 How the tables, setup, hold and CLK pulse widths are measured is in
 doc/characterisation.rst.

@@ -125,19 +125,19 @@ epidom_tt_1p20V_25C) and ss (sg13g2_stdcell_slow_1p08V_125C with
 epidom_ss_1p08V_125C). Both corners use the one SPEF. A negative slack, a
 missing report section or an empty domino section fails the command.
 
-The figures below come from ``make block-timing`` in the ``.ci/run`` of
-2026-12-23 on a clean clone of commit 2d6e2ac. Slacks are in ns.
+The figures below come from ``make block-timing`` in the ``.ci/run`` on a
+clean clone of commit 0c8254e. Slacks are in ns.
 
 ============================== ====== ======= ======= ==========================
 Check of epidom_block          Count  tt      ss      Worst at (tt and ss)
 ============================== ====== ======= ======= ==========================
-domino data setup              100    0.819   0.764   word_gate/A2
-domino data hold               100    0.173   0.308   byte2/A6
-domino capture setup           15     0.529   0.252   word_any flip-flop
-domino capture hold            15     0.127   0.228   nibble_any[0] flip-flop
-domino CLK pulse width         30     0.562   0.318   half1/CLK low
-design setup                          0.529   0.252   word_any flip-flop
-design hold                           0.127   0.033   nibble_any[0] (tt), launch[2] (ss)
+domino data setup              100    0.811   0.754   word_gate/A2
+domino data hold               100    0.168   0.300   nibble5/A1
+domino capture setup           15     0.530   0.248   word_any flip-flop
+domino capture hold            15     0.124   0.228   word_any flip-flop
+domino CLK pulse width         30     0.563   0.320   half0/CLK low
+design setup                          0.530   0.248   word_any flip-flop
+design hold                           0.124   0.030   word_any (tt), launch[27] (ss)
 ============================== ====== ======= ======= ==========================
 
 The data-pin checks are the Liberty setup of a falling data pin before CLK
@@ -147,13 +147,13 @@ clock has fallen. The capture hold is the race between a capture flip-flop
 and the precharge that pulls the domino output low on the same edge. The worst
 setup path starts at the rise of clk, passes domino_clock, the CLK-to-X arc
 of byte2 and the data arc of word_gate, and ends at the word_any flip-flop
-0.593 ns later at tt and 0.950 ns later at ss, against the half period of
+0.596 ns later at tt and 0.958 ns later at ss, against the half period of
 1.0 ns in which the gates evaluate.
 
 At one point the tests compare STA with the Liberty tables: the CLK-to-X rise
-of byte2 on that path is 0.2264 ns at the slew (75.6 ps) and load (10.7 fF)
+of byte2 on that path is 0.2310 ns at the slew (73.3 ps) and load (12.1 fF)
 that STA reports, and the Liberty table interpolated by the test at the same
-point gives 0.2269 ns. The cell area of
+point gives 0.2316 ns. The cell area of
 the routed block equals the sum of the LEF sizes (tests/test_block_timing.py).
 
 Gate-level simulation
@@ -189,15 +189,15 @@ Figure                          epidom_block   kit_block
 =============================== ============== ==============
 Cell area, fill excluded (um2)  4066.1         3654.2
 Cells                           217            221
-Result path delay, tt (ns)      0.593          0.879
-Result path delay, ss (ns)      0.950          1.393
-Worst path delay, tt (ns)       0.593          0.483
-Worst setup slack, tt (ns)      0.529          1.067
-Worst setup slack, ss (ns)      0.252          0.714
-Worst hold slack, tt (ns)       0.127          0.218
-Worst hold slack, ss (ns)       0.033          0.142
-Total power, tt (mW)            3.292          2.305
-Total power, ss (mW)            2.648          1.882
+Result path delay, tt (ns)      0.596          0.879
+Result path delay, ss (ns)      0.958          1.393
+Worst path delay, tt (ns)       0.596          0.483
+Worst setup slack, tt (ns)      0.530          1.067
+Worst setup slack, ss (ns)      0.248          0.714
+Worst hold slack, tt (ns)       0.124          0.218
+Worst hold slack, ss (ns)       0.030          0.142
+Total power, tt (mW)            3.182          2.305
+Total power, ss (mW)            2.568          1.882
 =============================== ============== ==============
 
 The domino result path is about 32% shorter than the static one at both corners,
@@ -205,18 +205,27 @@ but it starts at the rise of clk and must end within the evaluation half
 period, while the static path has the whole period. At 2.0 ns the domino block
 therefore has the smaller setup slack. The kit block's worst path at tt is a
 flip-flop to an output port, not the OR tree. The domino block takes 11% more
-cell area and 43% more power at tt, most of it internal power (2.667 against
+cell area and 38% more power at tt, most of it internal power (2.560 against
 1.948 mW). The two designs share the 47
 flip-flops, which hold 2302 um2 of either area.
+
+The power rests on the epidom Liberty tables. Until commit 121e2f4 the CLK
+pin's own energy was added in every cycle, also in those that evaluate, where
+the CLK-to-X arcs already hold it (doc/characterisation.rst). A run beside the
+project on the routed block of that commit, with its netlist and activity,
+gave 3.290 mW at tt with the earlier tables and 3.179 mW with the new ones. So
+0.111 mW of the 0.985 mW gap (43%) was the double count, and the rest is the
+domino block's own.
 
 Flow time
 ---------
 
 In the ``.ci/run`` named above, on the 8-core machine, the flow's own step
-times add up to 55 s for epidom_block and 44 s for kit_block, and the
-``block`` step, which ran both flows and the cell check, took 170 s of wall
-time. ``make block-sim`` and ``make block-timing`` took 4 s together. Routing
-finished with no violation and the flow's antenna check found none.
+times add up to 56 s for epidom_block and 39 s for kit_block. The ``block``
+step, which routed epidom_block and ran the cell check, took 78 s of wall
+time and the ``twin`` step 59 s. ``make block-sim`` and ``make block-timing``
+took 3 s together. Routing of both blocks finished with no violation and the
+flow's antenna check found none.
 
 Limits
 ------
@@ -227,7 +236,7 @@ Limits
   synthesis. The input of domino_clock is a leaf of the tree, so the domino
   CLK pins lag it by the buffer and its net (0.11 ns on the worst path at tt),
   which the tree does not balance. STA covers the skew, and the data-pin hold
-  slack at tt is 0.173 ns.
+  slack at tt is 0.168 ns.
 - dont_touch on an epidom instance also stops the resizer from buffering the
   nets at its pins, so a hold or slew fault at a domino pin cannot be repaired
   by the flow and must be met by the floorplan.

@@ -105,14 +105,14 @@ below its 0.45 V. At 125 C the pulse needs less amplitude to discharge DYN
 against the keeper. MK at 0.30/0.13 um on the OR16 alone (``keeper_width`` in
 ``layout/or_fb.rb``) was tried and is drawn. The channel grows inside the pmos
 row, so the cell stays at 29 sites. On the extracted cell in the ``.ci/run`` of
-commit @RUN@ it gives:
+commit 0c8254e it gives:
 
 ========================== ================ ================
 Figure                     MK 0.15/0.13     MK 0.30/0.13
 ========================== ================ ================
-ung_or16_fb_hot, tt 125 C  0.423 V          @HOT@ V
-ung_or16_fb, ss            0.455 V          @SS@ V
-keeper_lift, tt            0.113 V          @LIFT@ V
+ung_or16_fb_hot, tt 125 C  0.423 V          0.462 V
+ung_or16_fb, ss            0.455 V          0.487 V
+keeper_lift, tt            0.113 V          0.111 V
 keeper ratio (make qa)     0.203            0.405
 CLK to X rise, tt / ss     338.3 / 534.1 ps 349.2 / 560.2 ps
 A0 to X rise, tt / ss      247.4 / 376.0 ps 258.9 / 402.2 ps
@@ -123,7 +123,7 @@ ratio stays inside 0.5. The late-input rule R2 was run beside the project on the
 OR16 schematic at ss, with the late-input deck of the peer sweep, which is not
 committed yet. A0 rising 200 ps after CLK gave 399.8 ps with MK 0.30 and 376.0
 ps with MK 0.15, a ratio of 1.063 against the rule's 1.25. The hold droop grows
-from 0.018 to @DROOP@ % at tt and 125 C, still far inside 10%: the lowest DYN now
+from 0.018 to 0.177% at tt and 125 C, still far inside 10%: the lowest DYN now
 comes within 1 ns of the CLK edge, as KG falls through the wider keeper's gate.
 The OR4 and OR8 pass the hot row with 0.535 and 0.474 V and keep MK at 0.15 um,
 since the wider keeper slows the OR8 schematic by 10 ps (the table above).
@@ -146,7 +146,7 @@ VSS, after fingers and parallel devices are merged, whose gates share a
 dynamic node, and no dynamic node may be a pin.
 
 The ratios below were printed by ``make qa`` on the extracted netlists in the
-``.ci/run`` of 2026-12-22 that closed issue 9. The schematics give the same
+``.ci/run`` of commit 0c8254e on a clean clone. The schematics give the same
 figures (``tests/test_qa.py``).
 
 ================ ============ ================== ===== ===========

@@ -183,9 +183,11 @@ The tighter setting shows that ``trtol=0.15`` itself puts the fall transition
 1.2 ps above a converged run.
 
 The three cells at two corners take 732 ngspice runs. In the ``.ci/run`` of
-2026-12-22 on a clean clone on the 8-core machine, after the noise benches
-landed, the characterisation step took 239 s of wall time and the whole run
-502 s.
+commit 0c8254e on a clean clone on the 8-core machine, the characterisation
+step took 190.6 s of wall time and 1442 core-seconds, and the whole run 607 s.
+Of the job times that the step prints (1506 s in all) the arcs transients take
+64%, the setup searches 23% and the CLK pulse-width searches 13%, and the OR16
+alone takes 57%.
 
 Checks of the figures
 ---------------------

@@ -21,7 +21,7 @@ L4 charge-sharing sequence not the worst                            medium   seq
 L5 a locked pending reason stays 'not written' after a miss         medium   reasons reworded to the measured figure                                 lock item of every signoff run; the OR4 and OR8 goal rows carry their areas
 B1 the 2-core CI column does not close                              high     no forced time step, 20% margin, one transient for many arcs            .ci/run prints the wall time of each step; tests/test_decks.py reads every transient
 B2 widths estimated on a 0.50 um pitch, MFB too wide for one finger medium   fingers at most 0.74 um, OR8 stick diagram first, misses kept with area doc/layout.rst; goals item (OR16 met, OR4 and OR8 one site over, pending)
-B3 keeper lift 0.099 V at ss with wide inputs                       medium   M1 widened from the start                                               M1 drawn at 0.74 um; lift_or4_fb, lift_or8_fb, lift_or16_fb (missed, pending)
+B3 keeper lift 0.099 V at ss with wide inputs                       medium   M1 widened from the start                                               M5 below M4 and MFT 0.15 um (doc/cells.rst); lift_or4_fb, lift_or8_fb, lift_or16_fb pass
 B4 UNG ceiling reported as a measured value                         medium   as L1, and every condition in ung_table.txt of each run                 as L1; every width, position and load in ung_table.txt of each run
 B5 AND-OR keeper ratio 0.60 with 0.5 um series devices              low      series devices at least 0.74 um                                         tests/test_qa.py gives 0.60 on a 0.5 um AND-OR case; epidom_ao22_fb_1 (not built, pending)
 O1 rising-edge launch and capture passes STA, captures wrong data   high     launch at precharge, capture before CLK falls, setup and hold arcs      setup and hold in lib/, tests/test_constraints.py; make block-timing, make block-sim, tests/test_block_sim.py (rising-edge copy fails)

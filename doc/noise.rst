@@ -83,8 +83,8 @@ Figures
 -------
 
 The figures below are from the sign-off run of the ``.ci/run`` on a clean
-clone of commit @RUN@ on the drawn
-cells (M5 below M4, MFT 0.15 um), read from each run's log and
+clone of commit 0c8254e on the drawn
+cells (M5 below M4, MFT 0.15 um, MK 0.30 um in the OR16), read from each run's log and
 ``ung_table.txt``. UNG is the lowest over the five positions and both loads,
 in V, and the X peak under a full-supply 30 ps pulse is a share of VDD. The
 30 ps pulse reaches unity gain nowhere ("above"), so ``ung_30ps`` is not
@@ -100,16 +100,17 @@ OR4, ss          above 0.615  0.556 0.546 2.9%
 OR8, tt          above 0.584  0.552 0.549 54.2%
 OR8, tt at 125 C above 0.513  0.477 0.474 54.9%
 OR8, ss          above 0.566  0.507 0.497 3.9%
-OR16, tt         above 0.544  0.507 0.504 7.6%
-OR16, tt at 125C above 0.471  0.426 0.423 10.6%
-OR16, ss         above 0.539  0.468 0.455 4.8%
+OR16, tt         above 0.563  0.532 0.529 7.2%
+OR16, tt at 125C above 0.499  0.463 0.462 10.2%
+OR16, ss         above 0.562  0.497 0.487 4.7%
 ================ ===== ====== ===== ===== ===============
 
 The lowest UNG is always the 10 ns pulse at the first position and 1 fF, so
-``reduced_gap_mv`` is 0 at both corners, and the OR16 at ss holds the 0.45 V
-row by 5 mV. At 125 C on typical devices the UNG is 69 to 81 mV below its
-25 C figure, lower than at ss, and the OR16 misses ``ung_or16_fb_hot`` with
-0.423 V, so that row stays in ``signoff/pending``. Under 30 mismatch samples at tt the OR8 gives 0.535 to 0.562 V.
+``reduced_gap_mv`` is 0 at both corners. At 125 C on typical devices the UNG
+is 67 to 75 mV below its 25 C figure and lower than at ss. The OR16 holds
+``ung_or16_fb_hot`` by 12 mV, the least margin of any UNG row, with the keeper
+that doc/cells.rst gives. Under 30 mismatch samples at tt the OR8 gives 0.535
+to 0.562 V.
 At ss a full-supply 30 ps pulse barely moves X, because the slow corner's
 discharge is far longer than the pulse. The CLKD window, from CLK to CLKD at
 VDD/2, is 83, 90 and 104 ps at tt and 132, 145 and 171 ps at ss for the OR4,
@@ -120,7 +121,7 @@ Cell             keeper_lift tt keeper_lift ss droop_pct at 125 C, tt / ss
 ================ ============== ============== =============================
 epidom_or4_fb_1  0.138 V        0.148 V        0.010 / 0.005
 epidom_or8_fb_1  0.126 V        0.136 V        0.013 / 0.005
-epidom_or16_fb_1 0.113 V        0.121 V        0.018 / 0.004
+epidom_or16_fb_1 0.111 V        0.121 V        0.177 / 0.239
 ================ ============== ============== =============================
 
 In the all-low run KG is 0.03 to 0.14 V at the moment of the reading, since in

@@ -23,7 +23,7 @@ build/cells.mk: cells/cells.txt epidom/cells.py
 gds: $(GDS)
 
 .SECONDEXPANSION:
-build/gds/%.gds: $$(MACRO_$$*) layout/frame.rb
+build/gds/%.gds: $$(MACRO_$$*) layout/frame.rb layout/nand_keeper.rb
 	@mkdir -p $(@D)
 	$(KLAYOUT) -zz -rd cell=$* -rd fanin=$(FANIN_$*) -rd drive=$(DRIVE_$*) -rd out=$@ -r $(MACRO_$*)
 

@@ -67,12 +67,12 @@ module epidom_block (
     .A0(launch[8]), .A1(launch[9]), .A2(launch[10]), .A3(launch[11]),
     .A4(launch[12]), .A5(launch[13]), .A6(launch[14]), .A7(launch[15])
   );
-  epidom_or8_fb_1 byte2 (
+  epidom_or8_ck_1 byte2 (
     .X(byte_x[2]), .CLK(domino_clk),
     .A0(launch[16]), .A1(launch[17]), .A2(launch[18]), .A3(launch[19]),
     .A4(launch[20]), .A5(launch[21]), .A6(launch[22]), .A7(launch[23])
   );
-  epidom_or8_fb_1 byte3 (
+  epidom_or8_hs_1 byte3 (
     .X(byte_x[3]), .CLK(domino_clk),
     .A0(launch[24]), .A1(launch[25]), .A2(launch[26]), .A3(launch[27]),
     .A4(launch[28]), .A5(launch[29]), .A6(launch[30]), .A7(launch[31])

@@ -25,9 +25,11 @@ that registered the word, in both designs.
 ================ ================= ======== ==========================================
 Instance         Cell              Count    Inputs
 ================ ================= ======== ==========================================
-nibble[i].gate   epidom_or4_fb_1   8        launch[4i] to launch[4i+3]
-bytes[i].gate    epidom_or8_fb_1   4        launch[8i] to launch[8i+7]
-half[i].gate     epidom_or16_fb_1  2        launch[16i] to launch[16i+15]
+nibble0 to 7     epidom_or4_fb_1   8        launch[4i] to launch[4i+3]
+byte0, byte1     epidom_or8_fb_1   2        launch[8i] to launch[8i+7]
+byte2            epidom_or8_ck_1   1        launch[16] to launch[23]
+byte3            epidom_or8_hs_1   1        launch[24] to launch[31]
+half0, half1     epidom_or16_fb_1  2        launch[16i] to launch[16i+15]
 word_gate        epidom_or4_fb_1   1        the four OR8 outputs
 domino_clock     sg13g2_buf_8      1        clk, driving the 15 domino CLK pins
 ================ ================= ======== ==========================================

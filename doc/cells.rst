@@ -169,6 +169,106 @@ With CLK held low the supply current is leakage only, whatever the inputs.
 input high, below twice the all-low current of the same cell and corner and
 below 10 nA, at tt and ss on the schematics.
 
+Peer gates
+----------
+
+The OR8 is also drawn in the two topologies that the paper compares it with,
+so that the three can be measured at equal delay. Both peers are footed domino
+stages with one clocked footer and no footer feedback, and they keep the
+footer-feedback gate's precharge device, input devices, CLK delay inverters and
+output inverter, with the same names and sizes. Their ports are those of
+epidom_or8_fb_1. The conditional-keeper gate epidom_or8_ck_1 has a small
+keeper MK1 whose gate is X, so it holds DYN from the start of evaluation until
+X rises, and a larger keeper MK2 whose gate is KG = NAND(CLKD, DYN). MK2 turns
+on only when DYN is still high once CLKD has risen, two inverter delays after
+CLK. The HS domino gate epidom_or8_hs_1 has the NAND-driven keeper MK alone, so
+DYN is held only by its own charge until CLKD rises. In precharge CLKD is low,
+so KG is high and the late keepers are off while MPRE charges DYN.
+
+============ ==== ===== ==== ====== ============== ============== =========================================
+Device       Type Drain Gate Source ck W/L (um)    hs W/L (um)    Reason for the size
+============ ==== ===== ==== ====== ============== ============== =========================================
+MPRE         pmos DYN   CLK  VDD    0.60           0.60           as in epidom_or8_fb_1
+MPDi         nmos DYN   Ai   FOOT   0.74           0.74           as in epidom_or8_fb_1, same input load
+MFT          nmos FOOT  CLK  VSS    0.64           0.44           equal reference delay at tt
+MK1          pmos DYN   X    VDD    0.15           none           minimum keeper, on at the start
+MK2, MK      pmos DYN   KG   VDD    0.34           0.35           strongest late keeper within rule R2
+MNP1         pmos KG    CLKD VDD    0.30           0.30           keeper-gate NAND
+MNP2         pmos KG    DYN  VDD    0.30           0.30           keeper-gate NAND
+MNN1         nmos KG    CLKD NN     0.30           0.30           next to KG, since CLKD arrives last
+MNN2         nmos NN    DYN  VSS    0.30           0.30           keeper-gate NAND
+MDP1, MDN1   inv  CLKB  CLK         0.45, 0.30     0.45, 0.30     as in epidom_or8_fb_1
+MDP2, MDN2   inv  CLKD  CLKB        0.45, 0.30     0.45, 0.30     as in epidom_or8_fb_1
+MOP, MON     inv  X     DYN         1.04, 0.50     1.04, 0.50     as in epidom_or8_fb_1
+============ ==== ===== ==== ====== ============== ============== =========================================
+
+Every length is 0.13 um and every device is one finger. The peers have no row
+in ``cells/cells.txt`` until their layouts exist, so ``tests/test_schematic.py``
+lists them itself and holds their function and standby current as it does the
+footer-feedback cells'.
+
+Peer sizing
+~~~~~~~~~~~
+
+The reference delay is CLK to X rise with A0 already high (through the two
+precharges before the edge), at input transition 96.6 ps (a straight ramp of
+96.6/0.6 ps) and load 23.4 fF, at tt. The footer of each peer sets it, with the
+inputs left at the footer-feedback gate's 0.74 um, because the late keeper
+moves that delay by under 2% over the whole sweep below. The late-input test (rule R2) runs at ss: A0 rises
+200 ps after CLK (50% to 50%) after a precharge with every input low, and its
+A0-to-X delay must stay within 1.25 times that with the smallest late keeper
+(0.15/0.13). Each late keeper is the strongest size that passes. MK1 stays at
+the minimum size, since nothing in these runs called for another.
+
+``epidom/sweep.py`` runs both measurements for each keeper size (one transient
+at tt and one at ss, on their own worker) and the drawn footer-feedback OR8 at
+tt for comparison, then picks the keeper. The table below was printed by
+``python3 -m epidom.sweep --cell CELL --sizes 0.15 0.20 0.25 0.30 0.33 0.34
+0.35 0.36 0.40 0.45 0.60 0.74 --workers 3`` on the schematics, run on
+2026-12-23 beside commit 121e2f4, for both peers. The footer-feedback OR8 gave
+254.5 ps in the same runs. A dash means that X did not reach 90% of VDD before
+CLK fell.
+
+================ ============= ============= =========== ============= ============= ===========
+Late keeper W/L  ck ref tt ps  ck late ss ps ck R2 ratio hs ref tt ps  hs late ss ps hs R2 ratio
+================ ============= ============= =========== ============= ============= ===========
+0.15/0.13        253.9         410.6         1.000       253.5         389.5         1.000
+0.20/0.13        253.8         417.1         1.016       252.6         395.4         1.015
+0.25/0.13        254.1         440.1         1.072       253.1         416.1         1.068
+0.30/0.13        254.5         472.9         1.152       253.8         445.2         1.143
+0.33/0.13        254.7         497.4         1.212       254.2         466.9         1.199
+0.34/0.13        254.8         507.1         1.235       254.3         475.1         1.220
+0.35/0.13        254.9         516.9         1.259       254.5         483.7         1.242
+0.36/0.13        254.9         527.1         1.284       254.6         492.8         1.265
+0.40/0.13        255.2         578.0         1.408       255.0         535.9         1.376
+0.45/0.13        255.5         670.3         1.633       255.6         611.5         1.570
+0.60/0.13        256.5         \-            \-          257.0         \-            \-
+0.74/0.13        257.3         \-            \-          258.1         \-            \-
+================ ============= ============= =========== ============= ============= ===========
+
+=============== ===== ========= ============= ================= ============ ===============
+Cell            MFT   MK1       Late keeper   Ref tt ps (vs fb) R2 ratio, ss QA ratio (limit)
+=============== ===== ========= ============= ================= ============ ===============
+epidom_or8_fb_1 0.15  \-        \-            254.5             \-           \-
+epidom_or8_ck_1 0.64  0.15/0.13 MK2 0.34/0.13 254.8 (+0.1%)     1.235        0.991 (1.5)
+epidom_or8_hs_1 0.44  \-        MK 0.35/0.13  254.5 (+0.0%)     1.242        1.268 (1.5)
+=============== ===== ========= ============= ================= ============ ===============
+
+The QA ratios are those that ``qa/domino.rb`` prints for the schematics (late
+keeper against one input in series with MFT). The next 0.01 um of either late
+keeper passes 1.25, so the bound has little margin, and both rules must be
+checked again on the extracted cells, whose delays are longer (the drawn OR8's
+CLK arc is about 287 ps in ``lib/epidom_tt_1p20V_25C.lib`` against 254.5 ps on
+its schematic).
+
+The reference delay falls steeply with the footer width. With MK2 or MK at
+0.15/0.13, sweeps of the same schematics with other footer widths
+(``--set MFT=W``) gave 296.4,
+262.1, 253.9 and 239.1 ps for the conditional-keeper gate at MFT 0.50, 0.60,
+0.64 and 0.74 um, and 293.2, 267.2, 250.7 and 239.1 ps for the HS gate at 0.35,
+0.40, 0.45 and 0.50 um. The conditional-keeper gate needs the wider footer
+because MK1 is fully on while DYN falls.
+
 Cell table
 ----------
 

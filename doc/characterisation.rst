@@ -124,7 +124,9 @@ Cell             tt high   tt low   ss high   ss low
 ================ ========= ======== ========= ========
 epidom_or4_fb_1  165       209      269       320
 epidom_or8_fb_1  191       251      315       387
-epidom_or16_fb_1 248       396      420       618
+epidom_or16_fb_1 248       396      420       615
+epidom_or8_ck_1  178       208      289       313
+epidom_or8_hs_1  180       196      303       294
 ================ ========= ======== ========= ========
 
 Verilog models

@@ -112,3 +112,113 @@ epidom_or16_fb_1 29    13.92      52.618 54.43 four sg13g2_nor4_1, sg13g2_nand4_
 Areas are in um2 and come from the lvs item of ``signoff run``. The keeper side
 and the footer side take ten gate pitches, a break and the narrow-device
 offsets beside the stack, so the OR4 and OR8 stay one site over their goals.
+
+NAND-keeper cells
+-----------------
+
+The two OR8 peers, the conditional-keeper cell ``epidom_or8_ck_1`` and the HS
+domino cell ``epidom_or8_hs_1``, share a floorplan of their own. In both, the
+keeper gate KG is a NAND of CLKD and DYN. The output inverter and the NAND lie
+left of the evaluation stack, and MFT and the two clock inverters lie to its
+right. The keepers and MPRE sit in the pmos row over the first stack columns,
+and the pmos row is empty over the rest of the stack. Both cells are drawn by
+``layout/nand_keeper.rb`` on the frame of ``layout/frame.rb``. The macros
+``layout/or_ck.rb`` and ``layout/or_hs.rb`` pass it the device widths of their
+schematics. The two cells differ only in MK1, which the HS cell does not have,
+and in the MFT width (0.55 um and 0.35 um).
+
+Every nmos device takes one contacted pitch of 0.51 um, except MNN1, which
+follows MNN2 across the uncontacted NN node at 0.31 um. Six nmos nodes (X, KG,
+FOOT, VSS, CLKB and CLKD) belong to an odd number of devices, so the nmos row
+needs three diffusion strips with two breaks, whatever the order of the
+devices. With the 0.26 um and 0.255 um margins at the cell edges the row is at
+least 8.475 um long, so 18 sites is the narrowest width with one finger per
+device.
+
+Columns
+~~~~~~~
+
+The diagram gives the diffusion columns of the conditional-keeper cell, with
+x in um, and each device between its two columns. The stack's middle columns
+repeat F and D up to D7 and F8. The nmos and pmos columns line up only in the
+output inverter and the clock inverters.
+
+::
+
+    nmos x     0.26  0.77        1.62  2.19  2.70  3.21  ..  5.76  6.27  6.81  7.35  7.86  8.37
+    nmos col   X     VSS   NN    KG    F0    D1    F2    ..  D7    F8    VSS   CLKB  VSS   CLKD
+    nmos dev     MON   MNN2  MNN1        MPD0  MPD1            MPD7  MFT   MDN1        MDN2
+    pmos x     0.26  0.77  1.31  1.85  2.42  2.96  3.50                  6.81  7.35  7.86  8.37
+    pmos col   X     VDD   KG    VDD   DYN   VDD   DYN                   VDD   CLKB  VDD   CLKD
+    pmos dev     MOP   MNP2  MNP1  MK1   MK2   MPRE                        MDP1        MDP2
+
+In the HS cell the VDD column right of MNP1 is at 1.82 um and ends the NAND's
+pmos diffusion. DYN starts a diffusion of its own at 2.39 um, and MK and MPRE
+lie 0.03 um left of MK2 and MPRE in the conditional-keeper cell.
+
+MON and MOP share one gate, and so do MNN2 and MNP2. A poly plate joins these
+two gates above the nmos row, and its contact over the VSS column (1.42 um)
+takes DYN from the stack row. The MNN1 gate (x 1.365 um) and the MNP1 gate
+(x 1.565 um) are offset, because NN has no contact while the pmos KG column
+between MNP2 and MNP1 has one, and they meet in the CLKD contact head on track
+1. The NAND pull-ups hang from the top of the pmos row (3.00 to 3.30 um), and
+the KG column is contacted on the top row. MOP reaches down to 2.26 um, since
+no other net's track crosses the output inverter.
+
+Rows and tracks
+~~~~~~~~~~~~~~~
+
+=========== ============ ===================================================================
+Height (um) Row or track Use
+=========== ============ ===================================================================
+0.40-0.69   pins         data inputs A0..A7, one pad under each input gate
+0.70-1.44   nmos         0.74 um stack, the other devices from the bottom edge
+0.85        low row      VSS, KG, CLKB and CLKD contacts, KG from its contact to the KG jumper
+0.95        FOOT row     F columns of the stack
+1.29        DYN row      D columns of the stack, DYN to the gate plate contact and the DYN jumper
+1.66        track 1      CLKD from its column to the MNN1/MNP1 gate
+2.03        track 2      KG to the MK2 (HS: MK) gate, CLKB to the MDN2/MDP2 gate
+2.40        track 3      CLK pin over the MPRE, MFT and MDN1/MDP1 gates, X to the MK1 gate (CK)
+2.62-3.30   pmos         MOP from 2.26, NAND pull-ups from 3.00
+2.77        pmos row     DYN to the keeper and MPRE drains, clock inverter contacts
+3.15        top row      pmos KG contact, VDD contacts of the left-hand group
+=========== ============ ===================================================================
+
+The VDD contact right of MFT sits 0.03 um above the pmos row, with no wide pad,
+so that its line ends clear of the CLK pin and leaves room for the CLKB jumper.
+
+Metal2
+~~~~~~
+
+Three vertical Metal2 jumpers carry the nets that must cross a track. They
+are the same in both cells, and the LEF blocks them.
+
+====== ======= ============ =============================================
+Net    x (um)  y (um)       Joins
+====== ======= ============ =============================================
+KG     1.38    0.705-3.295  low row, track 2 and the pmos KG contact
+DYN    1.80    1.145-2.915  DYN row and the pmos row
+CLKB   7.225   0.705-2.915  MDN1 drain, track 2 and MDP1 drain
+====== ======= ============ =============================================
+
+On the vertical Metal2 grid of the platform's technology LEF (0.48 um pitch,
+offset 0, wire 0.20 um, space 0.21 um) the jumpers block the tracks at 1.44,
+1.92 and 7.20 um. Of the 19 tracks from x = 0 to 8.64 um, the two on the cell
+edges included, 16 stay free. To keep it at one track per jumper, the break
+left of the stack is 0.06 um wider than a pitch, which gives the DYN pad room
+beside the FOOT line. The KG and DYN jumpers are 0.42 um apart, which leaves
+0.22 um of Metal2 space between them, and the CLKB jumper moves onto the
+nearest track as far as its pads allow.
+
+Sizes
+~~~~~
+
+================ ===== ========== ====== ================================= ========
+Cell             Sites Width (um) Area   Nearest kit gates                 Kit area
+================ ===== ========== ====== ================================= ========
+epidom_or8_ck_1  18    8.64       32.659 two sg13g2_nor4_1, sg13g2_nand2_1 29.03
+epidom_or8_hs_1  18    8.64       32.659 two sg13g2_nor4_1, sg13g2_nand2_1 29.03
+================ ===== ========== ====== ================================= ========
+
+Areas are in um2 and come from the lvs item of ``signoff run``. Both peers are
+three sites narrower than the footer-feedback OR8.

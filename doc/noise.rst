@@ -11,10 +11,37 @@ Bench           Cell             Figures
 noise_or4_fb    epidom_or4_fb_1  ung, ung_30ps where it exists, x_peak_30ps_pct
 noise_or8_fb    epidom_or8_fb_1  as noise_or4_fb, and reduced_gap_mv
 noise_or16_fb   epidom_or16_fb_1 as noise_or4_fb
+noise_or8_ck    epidom_or8_ck_1  as noise_or4_fb
+noise_or8_hs    epidom_or8_hs_1  as noise_or4_fb
 noise_or8_fb_mc epidom_or8_fb_1  ung on the reduced set, once per mismatch sample
 lift_orN_fb     epidom_orN_fb_1  keeper_lift (N = 4, 8, 16)
 droop_orN_fb    epidom_orN_fb_1  droop_pct, run at 125 C (N = 4, 8, 16)
+droop_or8_ck    epidom_or8_ck_1  droop_pct, run at 125 C
+droop_or8_hs    epidom_or8_hs_1  droop_pct, run at 125 C
 =============== ================ ================================================
+
+Topologies
+----------
+
+Each bench reads the topology of its cell from ``cells/cells.txt``. A cell
+that is not in the table yet (the two OR8 peers) takes it from
+``--topology``, and a listed cell given a different ``--topology`` fails, so
+the table stays the one record once the row is added. The netlist under test
+must hold every internal net of its topology, or the bench fails and names the
+cell and the missing nets. Extracted names in lower case match.
+
+================== ================================== ==================
+Topology           Internal nets                      Benches
+================== ================================== ==================
+footer_feedback    DYN, CLKD, KG, FOOT, CLKB, NKP, N4 noise, lift, droop
+conditional_keeper DYN, CLKD, FOOT, CLKB, KG, NN      noise, droop
+hs_domino          DYN, CLKD, FOOT, CLKB, KG, NN      noise, droop
+================== ================================== ==================
+
+Every bench probes DYN, and the noise bench also probes CLKD for its window.
+The keeper lift is the rise of KG through M1 as FOOT rises, which only the
+footer-feedback gate has. The peers' KG comes from NAND(CLKD, DYN), so the
+lift bench refuses them.
 
 Unity noise gain
 ----------------
@@ -46,8 +73,8 @@ A run fails, and prints no figure, when
   that does not evaluate under such an input is broken;
 - DYN is not above 90% or X not below 10% of VDD at any CLK edge, which means
   one evaluation disturbed the next;
-- the first pulse does not reach its top before CLKD crosses VDD/2 after CLK,
-  measured on the netlist under test in the same run;
+- no pulse reaches its top before CLKD crosses VDD/2 after CLK, measured on
+  the netlist under test in the same run;
 - ngspice prints an error or a reading cannot be parsed.
 
 Each pulse position is a separate evaluation cycle of one transient, and each
@@ -63,6 +90,15 @@ less ``ung``.
 
 ``x_peak_30ps_pct`` is the highest X peak under a full-supply 30 ps pulse, over
 every position and load, as a share of VDD.
+
+The keeper of the HS gate is off until CLKD rises, so its bench first measures
+the CLKD window in one evaluation with every input low. Where no standard
+position reaches its top inside that window (a window of 10 ps or less), one
+more position is added, whose pulse reaches its top in the middle of the
+window. It can start before CLK crosses VDD/2. The five standard positions are
+all kept, and the log and ``ung_table.txt`` list every position used. The
+footer-feedback and conditional-keeper benches add no position, so there a
+missed window still fails the run.
 
 Keeper lift and droop
 ---------------------
@@ -147,6 +183,13 @@ a second reading on the extracted OR8 at tt:
 - ``droop_pct`` of the OR8 schematic with its keeper's gate on VDD, at 75 C, against the
   leakage current out of DYN held at VDD times 1 us over the DYN capacitance
   from a 1 uA charge step (within 30%).
+
+The 10 ns UNG of the reduced set is compared in the same way on the HS gate, on
+its draft schematic in ``tests/cases/noise_or8_hs.spice``, at tt, since no
+extracted netlist of it exists yet. A copy of that schematic with CLKD driven
+from CLK through 5 ps of RC has a window of 8.4 ps at tt, narrower than the
+first standard position's 10 ps, and the window reading adds a position at -5.8
+ps. A netlist that lacks NN, CLKD or DYN fails with the name of the net.
 
 Two mismatch samples of ``noise_or8_fb_mc`` (seeds 1 and 2 on the extracted
 OR8 at tt) write different full-supply X peaks to their ``ung_table.txt``, so

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from epidom import measure, spice
+from epidom import cells, measure, spice
 from epidom.characterise import CharacteriseError, netlist_pins
 
 WIDTHS = (30e-12, 300e-12, 1e-9, 10e-9)
@@ -121,10 +121,25 @@ class Condition:
         return f"{self.width * 1e12:g} ps at {self.position * 1e12:g} ps, {self.load * 1e15:g} fF"
 
 
-def conditions(reduced=False):
+def conditions(reduced=False, positions=POSITIONS):
     if reduced:
         return [Condition(width, POSITIONS[0], LOADS[0]) for width in WIDTHS]
-    return [Condition(width, position, load) for load in LOADS for width in WIDTHS for position in POSITIONS]
+    return [Condition(width, position, load) for load in LOADS for width in WIDTHS for position in positions]
+
+
+def peaks_inside(position, window):
+    """Whether a pulse starting at position after CLK crosses VDD/2 reaches its top before CLKD does."""
+    return position + PULSE_EDGE < window
+
+
+def with_window(positions, window):
+    """The positions, and one more whose pulse tops out in the middle of the window where none of them does."""
+    if window <= 0:
+        raise BenchError(f"CLKD crosses VDD/2 {-window * 1e12:.1f} ps before CLK")
+    if any(peaks_inside(position, window) for position in positions):
+        return tuple(positions)
+    added = round(window / 2 - PULSE_EDGE, 13)
+    return tuple(sorted((*positions, added)))
 
 
 def lowest(results):
@@ -134,6 +149,51 @@ def lowest(results):
         raise BenchError("no condition reached unity gain")
     condition = min(sorted(found, key=lambda c: (c.width, c.position, c.load)), key=lambda c: found[c])
     return condition, found[condition]
+
+
+# internal nets of each topology
+
+@dataclass(frozen=True)
+class Topology:
+    dynamic: str
+    delayed_clock: str
+    others: tuple
+    lift_gate: str = None
+    late_keeper: bool = False
+
+    @property
+    def nets(self):
+        named = (self.dynamic, self.delayed_clock, self.lift_gate, *self.others)
+        return tuple(net for net in named if net is not None)
+
+
+# the HS keeper is off until CLKD rises, so its bench must hold a pulse peak inside that window
+TOPOLOGIES = {
+    "footer_feedback": Topology("DYN", "CLKD", ("FOOT", "CLKB", "NKP", "N4"), lift_gate="KG"),
+    "conditional_keeper": Topology("DYN", "CLKD", ("FOOT", "CLKB", "KG", "NN")),
+    "hs_domino": Topology("DYN", "CLKD", ("FOOT", "CLKB", "KG", "NN"), late_keeper=True),
+}
+
+
+def topology_of(cell, rows):
+    """The topology that the cell table lists for the cell."""
+    topology = next((row.topology for row in rows if row.name == cell), None)
+    if topology is None:
+        raise BenchError(f"{cell} is not in the cell table")
+    if topology not in TOPOLOGIES:
+        raise BenchError(f"{cell} is a {topology} cell, which has no noise benches")
+    return topology
+
+
+def check_nets(path, cell, topology):
+    try:
+        found = spice.subckt_nets(path, cell)
+    except (OSError, spice.NetlistError) as error:
+        raise BenchError(f"cannot read the nets of {cell}: {error}") from error
+    missing = [net for net in TOPOLOGIES[topology].nets if net.lower() not in found]
+    if missing:
+        nets = "net" if len(missing) == 1 else "nets"
+        raise BenchError(f"{cell} ({topology}) in {path} has no {nets} {', '.join(missing)}")
 
 
 # cell and deck
@@ -146,6 +206,11 @@ class Setting:
     header: Path
     folder: Path
     vdd: float
+    topology: str = "footer_feedback"
+
+    @property
+    def nets(self):
+        return TOPOLOGIES[self.topology]
 
 
 def setting_from(arguments):
@@ -168,7 +233,13 @@ def setting_from(arguments):
         pins = netlist_pins(netlist, arguments.cell)
     except CharacteriseError as error:
         raise BenchError(str(error)) from error
-    return Setting(arguments.cell, pins, netlist.resolve(), header.resolve(), folder.resolve(), vdd)
+    try:
+        rows = cells.load()
+    except cells.CellTableError as error:
+        raise BenchError(str(error)) from error
+    topology = topology_of(arguments.cell, rows)
+    check_nets(netlist, arguments.cell, topology)
+    return Setting(arguments.cell, pins, netlist.resolve(), header.resolve(), folder.resolve(), vdd, topology)
 
 
 def deck_head(setting, title):
@@ -269,9 +340,13 @@ class NoiseDeck:
             lines.append(pwl(f"vin{index}", f"in{index}", pulse_points(self.cycles, parameters)))
             lines.append(instance(setting, f"xdut{index}", f"x{index}", "clk", [f"in{index}"] * len(setting.pins)))
             lines.append(f"cload{index} x{index} 0 {load:.4g}")
-            names += [f"x{index}", f"xdut{index}.dyn"]
-        self.columns = ["clk", "xdut0.clkd"] + names
+            names += [f"x{index}", self.probe(index, setting.nets.dynamic)]
+        self.columns = ["clk", self.probe(0, setting.nets.delayed_clock)] + names
         self.text = "\n".join(lines) + "\n.end\n"
+
+    @staticmethod
+    def probe(index, net):
+        return f"xdut{index}.{net.lower()}"
 
     def run(self, session, amplitudes, name):
         """One transient with the given amplitude per condition (zero for the rest); X peak per condition."""
@@ -286,7 +361,7 @@ class NoiseDeck:
         vdd = self.setting.vdd
         found = {}
         for index, load in enumerate(self.loads):
-            output, dynamic = waves[f"x{index}"], waves[f"xdut{index}.dyn"]
+            output, dynamic = waves[f"x{index}"], waves[self.probe(index, self.setting.nets.dynamic)]
             for cycle in self.cycles:
                 if output.at(cycle.rise) > SETTLED_SHARE * vdd or dynamic.at(cycle.rise) < (1 - SETTLED_SHARE) * vdd:
                     raise BenchError(f"{self.setting.cell} is not precharged at {cycle.rise:.4g} s "
@@ -300,10 +375,11 @@ class NoiseDeck:
     def window(self, waves):
         """Shortest time from CLK at VDD/2 to CLKD at VDD/2 over the run's evaluations."""
         vdd = self.setting.vdd
+        delayed_clock = waves[self.probe(0, self.setting.nets.delayed_clock)]
         gaps = []
         for cycle in self.cycles:
             clock = measure.crossing(waves["clk"], vdd / 2, True, cycle.rise, cycle.fall)
-            delayed = measure.crossing(waves["xdut0.clkd"], vdd / 2, True, cycle.rise, cycle.fall)
+            delayed = measure.crossing(delayed_clock, vdd / 2, True, cycle.rise, cycle.fall)
             gaps.append(delayed - clock)
         return min(gaps)
 
@@ -330,9 +406,27 @@ def run_searches(deck, session, chosen, vdd, log):
 
 
 def check_window(window, deck):
-    first = min(cycle.condition.position for cycle in deck.cycles)
-    if first + PULSE_EDGE >= window:
+    if not any(peaks_inside(cycle.condition.position, window) for cycle in deck.cycles):
         raise BenchError(f"no pulse peaks inside the CLKD window of {window * 1e12:.1f} ps")
+
+
+def clkd_window(setting, folder):
+    """The CLKD window of one evaluation with every input low, ahead of the searches."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = NoiseDeck(setting, [Condition(WIDTHS[0], POSITIONS[0], LOADS[0])], folder)
+    with spice.Session(deck.text, folder) as session:
+        _, waves = deck.run(session, {}, "window.txt")
+    return deck.window(waves)
+
+
+def positions_for(setting, reduced, log):
+    if reduced or not setting.nets.late_keeper:
+        return POSITIONS
+    window = clkd_window(setting, setting.folder / "window")
+    positions = with_window(POSITIONS, window)
+    log(f"clkd window {window * 1e12:.1f} ps before the searches; positions "
+        f"{', '.join(f'{position * 1e12:g}' for position in positions)} ps")
+    return positions
 
 
 def table(searches, vdd):
@@ -362,7 +456,7 @@ def search_group(setting, chosen, folder, log):
 
 
 def noise(setting, reduced, gap, log, workers=None):
-    chosen = conditions(reduced)
+    chosen = conditions(reduced, positions_for(setting, reduced, log))
     groups = groups_of(chosen, reduced)
     workers = max(1, min(len(groups), workers or os.cpu_count() or 1))
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -401,6 +495,10 @@ def noise(setting, reduced, gap, log, workers=None):
 
 def lift(setting, log):
     """KG at the moment DYN has fallen by 10% of VDD with A0 rising at the CLK edge, less KG with every input low."""
+    gate = setting.nets.lift_gate
+    if gate is None:
+        raise BenchError(f"keeper_lift is a footer-feedback figure, and {setting.cell} is {setting.topology}")
+    dynamic = setting.nets.dynamic.lower()
     vdd = setting.vdd
     rise = START
     stop = rise + 2e-9
@@ -410,10 +508,11 @@ def lift(setting, log):
     lines.append(instance(setting, "xrise", "xr", "clk", ["a0", *low]))
     lines.append(instance(setting, "xlow", "xl", "clk", ["vss", *low]))
     lines += [f"cloadr xr 0 {LIFT_LOAD:.4g}", f"cloadl xl 0 {LIFT_LOAD:.4g}"]
-    columns = ["xrise.dyn", "xrise.kg", "xlow.kg", "xlow.dyn"]
+    roles = {"xrise.dyn": f"xrise.{dynamic}", "xrise.kg": f"xrise.{gate.lower()}",
+             "xlow.kg": f"xlow.{gate.lower()}", "xlow.dyn": f"xlow.{dynamic}"}
     text = "\n".join(lines) + "\n.end\n"
-    waves = single_run(setting, text, stop + MAX_STEP, MAX_STEP, "lift.txt", columns)
-    return lift_figure(waves, vdd, rise, stop, log)
+    waves = single_run(setting, text, stop + MAX_STEP, MAX_STEP, "lift.txt", list(roles.values()))
+    return lift_figure({role: waves[net] for role, net in roles.items()}, vdd, rise, stop, log)
 
 
 def lift_figure(waves, vdd, rise, stop, log):
@@ -438,8 +537,9 @@ def droop(setting, log):
              instance(setting, "xdut", "x", "clk", ["vss"] * len(setting.pins)),
              f"cload x 0 {LOADS[0]:.4g}"]
     text = "\n".join(lines) + "\n.end\n"
-    waves = single_run(setting, text, stop + MAX_STEP, 10 * MAX_STEP, "droop.txt", ["xdut.dyn"])
-    return droop_figure(waves["xdut.dyn"], vdd, rise, stop, log)
+    probe = f"xdut.{setting.nets.dynamic.lower()}"
+    waves = single_run(setting, text, stop + MAX_STEP, 10 * MAX_STEP, "droop.txt", [probe])
+    return droop_figure(waves[probe], vdd, rise, stop, log)
 
 
 def droop_figure(dynamic, vdd, rise, stop, log):

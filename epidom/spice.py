@@ -80,6 +80,49 @@ def subckt_ports(path, name):
     raise NetlistError(f"{path} holds no .subckt {name} with ports")
 
 
+# node count of each element letter; an X line has every word up to its subcircuit name
+NODE_COUNTS = {"m": 4, "c": 2, "r": 2, "l": 2, "d": 2, "v": 2, "i": 2}
+
+
+def subckt_nets(path, name):
+    """Every net of subcircuit name, ports included, in lower case as ngspice names them."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    nets = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if nets is None:
+            if keyword == ".subckt" and len(words) >= 2 and words[1] == name:
+                nets = set()
+                for word in words[2:]:
+                    if "=" in word or word.lower() == "params:":
+                        break
+                    nets.add(word.lower())
+            continue
+        if keyword == ".ends":
+            return nets
+        if keyword.startswith("."):
+            continue
+        nodes = []
+        for word in words[1:]:
+            if "=" in word or word.lower() == "params:":
+                break
+            nodes.append(word)
+        nodes = nodes[:-1] if keyword[0] == "x" else nodes[:NODE_COUNTS.get(keyword[0], 2)]
+        nets.update(node.lower() for node in nodes)
+    if nets is None:
+        raise NetlistError(f"{path} holds no .subckt {name}")
+    raise NetlistError(f"{path}: .subckt {name} has no .ends")
+
+
 def kit_folder(kit=None):
     if kit is not None:
         return Path(kit)

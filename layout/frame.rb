@@ -11,6 +11,7 @@ module Epidom
 
   CONT = 0.16
   POLY_ENCLOSURE = 0.07
+  LINE = 0.08
 
   class Cell
     def initialize(layout, name, width)
@@ -57,6 +58,15 @@ module Epidom
 
     def m1(x1, y1, x2, y2)
       box(:metal1, x1, y1, x2, y2)
+    end
+
+    # Metal1 lines of minimum width
+    def hline(x1, x2, y)
+      m1(x1, y - LINE, x2, y + LINE)
+    end
+
+    def vline(x, y1, y2)
+      m1(x - LINE, y1, x + LINE, y2)
     end
 
     # vertical Metal2 jumper through Via1 at each height; a pad is tall (:v) or wide (:h)

@@ -10,7 +10,7 @@ import test_constraints as constraints
 import test_energy_leakage as energy
 import test_noise as noise_tests
 import test_schematic as schematic
-from epidom import characterise, liberty, noise, spice
+from epidom import characterise, liberty, noise, spice, sweep
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
@@ -131,6 +131,11 @@ def module_decks():
         decks[f"test_energy_leakage leakage_deck {corner}"] = (energy.leakage_deck(corner)[0], 1)
     decks["test_energy_leakage energy_deck"] = (energy.energy_deck(spice.CORNERS["tt"]), 1)
     decks["test_noise plain_head"] = (noise_tests.plain_head("plain", noise_tests.SCHEMATIC) + ".end\n", 0)
+    for name in sweep.KEEPERS:
+        netlist = REPO / "cells" / f"{name}.spice"
+        cell = characterise.Cell(name, characterise.netlist_pins(netlist, name), netlist, 0.0)
+        for corner in spice.CORNERS:
+            decks[f"sweep deck {name} {corner}"] = (sweep.deck(cell, corner)[0], 1)
     return decks
 
 

@@ -124,4 +124,4 @@ def test_layout_patch_firing_on_every_cell_is_seen(tmp_path, clean, monkeypatch)
                         lambda: [{"name": "cut", "patch": str(patch.relative_to(ROOT)), "fails": "lvs:epidom_or8_fb_1"}])
     named, changed = fired(tmp_path / "patched", clean, patch)
     assert named == {"epidom_or8_fb_1"}
-    assert changed == {cell.name for cell in table.load()}
+    assert changed == {cell.name for cell in table.load() if cell.macro == "layout/or_fb.rb"}

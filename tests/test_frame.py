@@ -10,22 +10,33 @@ from epidom import cells as table
 from netlists import subckt_ports
 
 REPO = Path(__file__).resolve().parent.parent
-MACRO = REPO / "layout" / "or_fb.rb"
 KLAYOUT = os.environ.get("KLAYOUT", "klayout")
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.ref",
                "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
 KIT_CELL = "sg13g2_inv_1"
 TIMEOUT = 120
 
-CELLS = [cell for cell in table.load() if cell.macro == "layout/or_fb.rb"]
-# cell, fan-in, drive, and what the macro must say
+CELLS = table.load()
+FOOTER_FEEDBACK = "layout/or_fb.rb"
+CONDITIONAL_KEEPER = "layout/or_ck.rb"
+HS_DOMINO = "layout/or_hs.rb"
+# macro, cell, fan-in, drive, and what the macro must say
 BAD_RUNS = {
-    "fanin_3": ("epidom_or3_fb_1", "3", "1", "fan-in must be even"),
-    "fanin_0": ("epidom_or0_fb_1", "0", "1", "fan-in must be even"),
-    "fanin_x": ("epidom_orx_fb_1", "x", "1", "fan-in must be even"),
-    "drive_2": ("epidom_or8_fb_2", "8", "2", "only drive 1 is drawn"),
-    "name_other_fanin": ("epidom_or4_fb_1", "8", "1", "is not epidom_or8_fb_1"),
-    "no_name": ("", "8", "1", "is not epidom_or8_fb_1"),
+    "fanin_3": (FOOTER_FEEDBACK, "epidom_or3_fb_1", "3", "1", "fan-in must be even"),
+    "fanin_0": (FOOTER_FEEDBACK, "epidom_or0_fb_1", "0", "1", "fan-in must be even"),
+    "fanin_x": (FOOTER_FEEDBACK, "epidom_orx_fb_1", "x", "1", "fan-in must be even"),
+    "drive_2": (FOOTER_FEEDBACK, "epidom_or8_fb_2", "8", "2", "only drive 1 is drawn"),
+    "name_other_fanin": (FOOTER_FEEDBACK, "epidom_or4_fb_1", "8", "1", "is not epidom_or8_fb_1"),
+    "no_name": (FOOTER_FEEDBACK, "", "8", "1", "is not epidom_or8_fb_1"),
+    "ck_fanin_2": (CONDITIONAL_KEEPER, "epidom_or2_ck_1", "2", "1", "fan-in must be even and at least 4"),
+    "ck_fanin_5": (CONDITIONAL_KEEPER, "epidom_or5_ck_1", "5", "1", "fan-in must be even and at least 4"),
+    "ck_fanin_x": (CONDITIONAL_KEEPER, "epidom_orx_ck_1", "x", "1", "fan-in must be even and at least 4"),
+    "ck_drive_2": (CONDITIONAL_KEEPER, "epidom_or8_ck_2", "8", "2", "only drive 1 is drawn"),
+    "ck_name_hs": (CONDITIONAL_KEEPER, "epidom_or8_hs_1", "8", "1", "is not epidom_or8_ck_1"),
+    "hs_fanin_2": (HS_DOMINO, "epidom_or2_hs_1", "2", "1", "fan-in must be even and at least 4"),
+    "hs_fanin_x": (HS_DOMINO, "epidom_orx_hs_1", "x", "1", "fan-in must be even and at least 4"),
+    "hs_drive_2": (HS_DOMINO, "epidom_or8_hs_2", "8", "2", "only drive 1 is drawn"),
+    "hs_name_ck": (HS_DOMINO, "epidom_or8_ck_1", "8", "1", "is not epidom_or8_hs_1"),
 }
 HEIGHT = 3.78
 SITE = 0.48
@@ -242,10 +253,10 @@ def layer_problems(layout, cell):
 
 # macro runs
 
-def start_macro(name, fanin, drive, out):
+def start_macro(macro, name, fanin, drive, out):
     return subprocess.Popen(
         [KLAYOUT, "-zz", "-rd", f"cell={name}", "-rd", f"fanin={fanin}", "-rd", f"drive={drive}",
-         "-rd", f"out={out}", "-r", str(MACRO)],
+         "-rd", f"out={out}", "-r", str(REPO / macro)],
         cwd=Path(out).parent, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
@@ -275,8 +286,8 @@ def load(path):
 def runs(tmp_path_factory):
     # klayout takes about 3 s to start, so every run of the session is started at once
     folder = tmp_path_factory.mktemp("gds")
-    arguments = {cell.name: (cell.name, cell.fanin, cell.drive) for cell in CELLS}
-    arguments.update({key: run[:3] for key, run in BAD_RUNS.items()})
+    arguments = {cell.name: (cell.macro, cell.name, cell.fanin, cell.drive) for cell in CELLS}
+    arguments.update({key: run[:4] for key, run in BAD_RUNS.items()})
     paths = {key: folder / f"{key}.gds" for key in arguments}
     processes = {key: start_macro(*arguments[key], paths[key]) for key in arguments}
     try:
@@ -362,7 +373,46 @@ def test_bad_arguments(runs, key):
     path, returncode, output = runs[key]
     assert returncode != 0, output
     assert not path.exists()
-    assert BAD_RUNS[key][3] in output
+    assert BAD_RUNS[key][4] in output
+
+
+# widths of the conditional-keeper OR8, then each case's change
+KEEPER_WIDTHS = {"pre": 0.60, "pd": 0.74, "ft": 0.64, "dp1": 0.45, "dn1": 0.30, "dp2": 0.45,
+                 "dn2": 0.30, "np1": 0.30, "np2": 0.30, "nn1": 0.30, "nn2": 0.30, "op": 1.04,
+                 "on": 0.50, "k1": 0.15, "k2": 0.34}
+WIDTH_CASES = {
+    "drawn": ({}, "passed"),
+    "pmos at the row": ({"pre": 0.68}, "passed"),
+    "pmos past the row": ({"pre": 0.69}, "width of pre is 0.69, not 0.15 to 0.68 um"),
+    "output pmos past the row": ({"op": 1.05}, "width of op is 1.05, not 0.15 to 1.04 um"),
+    "nmos past the row": ({"pd": 0.75}, "width of pd is 0.75, not 0.15 to 0.74 um"),
+    "under the least": ({"on": 0.14}, "width of on is 0.14"),
+    "garbled": ({"k2": '"wide"'}, 'width of k2 is "wide"'),
+    "missing": ({"k1": None}, "no width for k1"),
+}
+
+
+def test_keeper_widths(tmp_path):
+    lines = [f'load "{REPO / "layout" / "nand_keeper.rb"}"']
+    for case, (changes, _) in WIDTH_CASES.items():
+        widths = {**KEEPER_WIDTHS, **changes}
+        entries = ", ".join(f"{name}: {value}" for name, value in widths.items() if value is not None)
+        lines += ["begin",
+                  f"  Epidom::NandKeeper.check({{ {entries} }}, true)",
+                  f'  puts "{case}: passed"',
+                  "rescue RuntimeError => error",
+                  f'  puts "{case}: #{{error.message}}"',
+                  "end"]
+    script = tmp_path / "widths.rb"
+    script.write_text("\n".join(lines) + "\n")
+
+    returncode, output = finish(subprocess.Popen([KLAYOUT, "-zz", "-r", str(script)], cwd=tmp_path,
+                                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                                 text=True))
+    assert returncode == 0, output
+    said = dict(line.split(": ", 1) for line in output.splitlines() if ": " in line)
+    for case, (_, message) in WIDTH_CASES.items():
+        assert message in said.get(case, ""), f"{case}: {output}"
 
 
 def test_subckt_ports():

@@ -8,12 +8,14 @@ from pathlib import Path
 
 import pytest
 
-from epidom import measure, noise, spice
+from epidom import cells, measure, noise, spice
 
 REPO = Path(__file__).resolve().parent.parent
 CELL = "epidom_or8_fb_1"
 NETLIST = REPO / "build" / "extracted" / f"{CELL}.spice"
 SCHEMATIC = REPO / "cells" / f"{CELL}.spice"
+PEER = "epidom_or8_hs_1"
+PEER_NETLIST = REPO / "tests" / "cases" / "noise_or8_hs.spice"
 VDD = 1.2
 STEP = VDD / noise.STEPS
 DROOP_TEMPERATURE = 75.0
@@ -138,6 +140,108 @@ def test_lowest_is_picked_in_both_orders(field, order):
 def test_lowest_without_any_crossing_fails():
     with pytest.raises(noise.BenchError, match="no condition"):
         noise.lowest({noise.Condition(30e-12, 0.0, 1e-15): None})
+
+
+# topology and internal nets
+
+def row(name, topology):
+    return cells.Cell(name, topology, 8, 1, "layout/or_fb.rb", ("sg13g2_nor4_1",))
+
+
+def test_topology_comes_from_the_table():
+    rows = [row(CELL, "footer_feedback"), row(PEER, "hs_domino")]
+    assert noise.topology_of(PEER, rows) == "hs_domino"
+    assert noise.topology_of(CELL, rows) == "footer_feedback"
+
+
+def test_unlisted_cell_fails():
+    with pytest.raises(noise.BenchError, match=f"{PEER} is not in the cell table"):
+        noise.topology_of(PEER, [row(CELL, "footer_feedback")])
+
+
+def test_clock_buffer_has_no_noise_bench():
+    with pytest.raises(noise.BenchError, match="no noise benches"):
+        noise.topology_of("epidom_clkbuf_4", [row("epidom_clkbuf_4", "clock_buffer")])
+
+
+def without_net(folder, net, replacement):
+    text = PEER_NETLIST.read_text()
+    changed = re.sub(rf"\b{net}\b", replacement, text)
+    assert changed != text
+    path = Path(folder) / f"without_{net.lower()}.spice"
+    path.write_text(changed)
+    return path
+
+
+@pytest.mark.parametrize("net", ["NN", "CLKD", "DYN"])
+@pytest.mark.parametrize("bench", ["noise", "droop"])
+def test_missing_net_fails_with_its_name(tmp_path, capsys, net, bench):
+    netlist = without_net(tmp_path, net, "STACK")
+    code = noise.main([bench, "--cell", PEER, "--netlist", str(netlist),
+                       "--header", str(write_header(tmp_path)), "--dir", str(tmp_path / "run"), "--vdd", "1.2"])
+    assert code == 1
+    assert f"{PEER} (hs_domino) in {netlist} has no net {net}\n" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+def test_unlisted_cell_fails_in_the_command(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cells, "load", lambda: [row(CELL, "footer_feedback")])
+    code = noise.main(["droop", "--cell", PEER, "--netlist", str(PEER_NETLIST),
+                       "--header", str(write_header(tmp_path)), "--dir", str(tmp_path), "--vdd", "1.2"])
+    assert code == 1
+    assert f"{PEER} is not in the cell table" in capsys.readouterr().err
+
+
+# the CLKD window of the HS gate
+
+def test_window_caught_by_the_standard_positions_adds_nothing():
+    # position 0 reaches its top 10 ps after CLK, just inside a 10.1 ps window
+    assert noise.with_window(noise.POSITIONS, 10.1e-12) == noise.POSITIONS
+
+
+@pytest.mark.parametrize("window", [10e-12, 8e-12, 2e-12])
+def test_window_narrower_than_every_position_gets_one_inside(window):
+    positions = noise.with_window(noise.POSITIONS, window)
+    assert not any(noise.peaks_inside(position, window) for position in noise.POSITIONS)
+    assert set(noise.POSITIONS) < set(positions) and len(positions) == len(noise.POSITIONS) + 1
+    added = (set(positions) - set(noise.POSITIONS)).pop()
+    assert 0 < added + noise.PULSE_EDGE < window
+    assert added + noise.PULSE_EDGE == pytest.approx(window / 2, abs=1e-13)
+    assert list(positions) == sorted(positions)
+
+
+@pytest.mark.parametrize("window", [0.0, -5e-12])
+def test_clkd_ahead_of_clk_fails(window):
+    with pytest.raises(noise.BenchError, match="before CLK"):
+        noise.with_window(noise.POSITIONS, window)
+
+
+def hs_setting(folder, netlist=PEER_NETLIST, topology="hs_domino"):
+    return noise.Setting(PEER, tuple(f"A{index}" for index in range(8)), netlist, write_header(folder),
+                         Path(folder), VDD, topology)
+
+
+def test_added_position_lands_in_the_window_of_the_deck(tmp_path, monkeypatch):
+    window = 8e-12
+    monkeypatch.setattr(noise, "clkd_window", lambda setting, folder: window)
+    setting = hs_setting(tmp_path)
+    chosen = noise.conditions(positions=noise.positions_for(setting, False, print))
+    assert len(chosen) == len(noise.conditions()) + len(noise.WIDTHS) * len(noise.LOADS)
+    group = noise.groups_of(chosen, False)[0]
+    deck = noise.NoiseDeck(setting, group)
+    tops = [cycle.pulse + noise.PULSE_EDGE - (cycle.rise + noise.CLOCK_RAMP / 2) for cycle in deck.cycles]
+    assert sum(0 < top < window for top in tops) == 1
+    noise.check_window(window, deck)
+
+
+def test_window_check_still_fails_without_a_late_keeper(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise, "clkd_window", lambda setting, folder: pytest.fail("no window run expected"))
+    for topology in ("footer_feedback", "conditional_keeper"):
+        setting = hs_setting(tmp_path, topology=topology)
+        assert noise.positions_for(setting, False, print) == noise.POSITIONS
+        deck = noise.NoiseDeck(setting, noise.groups_of(noise.conditions(), False)[0])
+        with pytest.raises(noise.BenchError, match="no pulse peaks inside the CLKD window of 8.0 ps"):
+            noise.check_window(8e-12, deck)
 
 
 # waveform readings
@@ -277,7 +381,7 @@ vvss vss 0 0
 """
 
 
-def single_pulse_peak(folder, netlist, amplitude, width=10e-9):
+def single_pulse_peak(folder, netlist, amplitude, width=10e-9, cell=CELL):
     """X peak of one evaluation with one pulse on every input, in a plain transient of its own."""
     rise = 1e-9
     start = rise + noise.CLOCK_RAMP / 2
@@ -285,7 +389,7 @@ def single_pulse_peak(folder, netlist, amplitude, width=10e-9):
     inputs = " ".join(["in"] * 8)
     deck = plain_head("single pulse", netlist) + f"""vclk clk 0 pwl(0 0 {rise} 0 {rise + noise.CLOCK_RAMP} 1.2 {fall} 1.2 {fall + noise.CLOCK_RAMP} 0)
 vin in 0 pwl(0 0 {start} 0 {start + 10e-12} {amplitude} {start + width} {amplitude} {start + width + 10e-12} 0)
-xdut x clk {inputs} vdd vss {CELL}
+xdut x clk {inputs} vdd vss {cell}
 cload x 0 1f
 .control
 tran 10p {fall + 0.2e-9} 0 100p
@@ -385,3 +489,36 @@ cload x 0 1f
     assert 1e-15 < farads < 50e-15
     assert hand > 5
     assert figures["droop_pct"] == pytest.approx(hand, rel=0.3)
+
+
+def narrow_window(folder):
+    # CLKD through an RC of 5 ps from CLK, so that it crosses VDD/2 a few ps after CLK
+    text = PEER_NETLIST.read_text()
+    changed = re.sub(r"^XMDP2 .*\n^XMDN2 .*$", "RCLKD CLK CLKD 5k\nCCLKD CLKD VSS 1f", text, flags=re.M)
+    assert changed != text
+    path = Path(folder) / "narrow_window.spice"
+    path.write_text(changed)
+    return path
+
+
+def test_narrow_window_of_a_netlist_gets_a_position_inside(tmp_path):
+    setting = hs_setting(tmp_path, narrow_window(tmp_path))
+    window = noise.clkd_window(setting, tmp_path / "window")
+    assert 0 < window < noise.POSITIONS[0] + noise.PULSE_EDGE
+    positions = noise.positions_for(setting, False, print)
+    added = (set(positions) - set(noise.POSITIONS)).pop()
+    print(f"\nwindow {window * 1e12:.2f} ps, added position {added * 1e12:.2f} ps")
+    assert noise.peaks_inside(added, window) and added + noise.PULSE_EDGE > 0
+
+
+def test_peer_ung_point_against_plain_transients(tmp_path):
+    figures, _ = run_module(["noise", "--reduced", "--cell", PEER, "--netlist", str(PEER_NETLIST),
+                             "--header", str(write_header(tmp_path)), "--vdd", "1.2"], tmp_path / "bench")
+    table = (tmp_path / "bench" / "ung_table.txt").read_text().splitlines()
+    ung = float(next(line.split() for line in table if line.startswith("10000 0 1 "))[3])
+    assert figures["ung"] <= ung + 1e-4
+    below = single_pulse_peak(tmp_path / "below", PEER_NETLIST, ung - noise.RESOLUTION, cell=PEER)
+    above = single_pulse_peak(tmp_path / "above", PEER_NETLIST, ung + noise.RESOLUTION, cell=PEER)
+    print(f"\nHS draft at tt: UNG {ung:.4f} V, X peak {below:.4f} V below and {above:.4f} V above")
+    assert below < ung - noise.RESOLUTION
+    assert above >= ung + noise.RESOLUTION

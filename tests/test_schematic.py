@@ -12,7 +12,8 @@ from epidom import spice
 from netlists import check_ports
 
 REPO = Path(__file__).resolve().parents[1]
-CELLS = {cell.name: cell.fanin for cell in table.load() if cell.topology == "footer_feedback"}
+DOMINO = ("footer_feedback", "conditional_keeper", "hs_domino")
+CELLS = {cell.name: cell.fanin for cell in table.load() if cell.topology in DOMINO}
 
 X_LOW = ("x_pre2", "x_pre3", "x_pre4", "x_max_hold1", "x_max_hold4")
 X_HIGH = ("x_eval_a0", "x_eval_last")
@@ -26,8 +27,8 @@ STANDBY_FIGURES = ("standby_low",) + STANDBY_HIGH
 
 # The input-high standby current must stay within twice the all-low current of
 # the same cell and corner, and below 10 nA. Measured on these schematics, the
-# all-low current is 0.19 to 0.21 nA at tt and 0.79 to 0.82 nA at ss, and an
-# input held high raises it by 10% to 20% (other stacks leak). A conducting path
+# all-low current is 0.12 to 0.13 nA at tt and 0.68 to 0.72 nA at ss, and an
+# input held high raises it by at most 21% (other stacks leak). A conducting path
 # such as the one M5 breaks draws microamperes, thousands of times more.
 STANDBY_RATIO = 2.0
 STANDBY_CEILING = 10e-9

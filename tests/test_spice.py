@@ -170,3 +170,39 @@ def test_error_lines():
         "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
         "tran simulation(s) aborted",
     ]
+
+
+NETS_CASE = """* two cells in one file, the first continued
+.subckt first X CLK
++ A0 VDD VSS
+XM1 DYN A0
++ FOOT VSS sg13_lv_nmos w=0.74u l=0.13u
+* XM9 COMMENTED CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Cw0 dyn VSS 1.2e-16
+R1 X OUT_R 10
+.ends
+.subckt second X A VDD VSS
+XM2 OTHER A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends
+"""
+
+
+def test_subckt_nets_of_one_cell(tmp_path):
+    path = tmp_path / "nets.spice"
+    path.write_text(NETS_CASE)
+    assert spice.subckt_nets(path, "first") == {"x", "clk", "a0", "vdd", "vss", "dyn", "foot", "out_r"}
+    assert spice.subckt_nets(path, "second") == {"x", "a", "vdd", "vss", "other"}
+
+
+def test_subckt_nets_of_a_missing_cell_fails(tmp_path):
+    path = tmp_path / "nets.spice"
+    path.write_text(NETS_CASE)
+    with pytest.raises(spice.NetlistError, match="no .subckt nokit_or8"):
+        spice.subckt_nets(path, "nokit_or8")
+
+
+def test_subckt_nets_without_ends_fails(tmp_path):
+    path = tmp_path / "nets.spice"
+    path.write_text(NETS_CASE.split(".subckt second")[0].replace(".ends\n", ""))
+    with pytest.raises(spice.NetlistError, match="has no .ends"):
+        spice.subckt_nets(path, "first")

@@ -15,6 +15,8 @@ stays fully on.
 | epidom_or4_fb_1 | X = CLK & (A0 \| ... \| A3) | 17 | 30.845 | 29.03 | sg13g2_or4_1 | 14.52 |
 | epidom_or8_fb_1 | X = CLK & (A0 \| ... \| A7) | 21 | 38.102 | 36.29 | two sg13g2_nor4_1, sg13g2_nand2_1 | 29.03 |
 | epidom_or16_fb_1 | X = CLK & (A0 \| ... \| A15) | 29 | 52.618 | 54.43 | four sg13g2_nor4_1, sg13g2_nand4_1 | 54.43 |
+| epidom_or8_ck_1 | X = CLK & (A0 \| ... \| A7) | 18 | 32.659 | none | two sg13g2_nor4_1, sg13g2_nand2_1 | 29.03 |
+| epidom_or8_hs_1 | X = CLK & (A0 \| ... \| A7) | 18 | 32.659 | none | two sg13g2_nor4_1, sg13g2_nand2_1 | 29.03 |
 
 The areas are printed by `signoff run` (item lvs, figure CELL.area_um2). The
 OR16 meets its goal, and the OR4 and OR8 are one site over theirs, which stays
@@ -44,6 +46,8 @@ high, and the fall with every data pin held high through precharge.
 | epidom_or4_fb_1 | 258.4 | 201.0 | 297.0 | 395.3 | 295.0 | 456.7 |
 | epidom_or8_fb_1 | 287.1 | 216.6 | 343.6 | 446.2 | 322.2 | 529.6 |
 | epidom_or16_fb_1 | 349.2 | 258.9 | 435.8 | 560.2 | 402.2 | 674.9 |
+| epidom_or8_ck_1 | 282.9 | 376.3 | 295.5 | 432.2 | 598.5 | 450.2 |
+| epidom_or8_hs_1 | 284.0 | 345.6 | 288.6 | 442.3 | 584.6 | 438.9 |
 
 How the tables, setup, hold and CLK pulse widths are measured is in
 doc/characterisation.rst.
@@ -81,7 +85,7 @@ listed with their reasons in `signoff/pending`.
 
 | File | Contents |
 |---|---|
-| doc/cells.rst | the footer-feedback gate, its devices, their sizes and the QA deck's keeper ratios |
+| doc/cells.rst | the footer-feedback gate and its OR8 peers, their devices, their sizes and the QA deck's keeper ratios |
 | doc/layout.rst | cell frame, floorplan, tracks and the OR8 stick diagram |
 | doc/design_review.rst | the cases raised in the plan's reviews and what covers each |
 | doc/characterisation.rst | how the Liberty files are made, the constraints and the checks of the figures |

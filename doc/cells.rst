@@ -146,16 +146,20 @@ VSS, after fingers and parallel devices are merged, whose gates share a
 dynamic node, and no dynamic node may be a pin.
 
 The ratios below were printed by ``make qa`` on the extracted netlists in the
-``.ci/run`` of commit 0c8254e on a clean clone. The schematics give the same
-figures (``tests/test_qa.py``).
+``.ci/run`` of commit @RUN@ on a clean clone. The deck gives the same figures
+on the schematics, and ``tests/test_qa.py`` holds the OR8 keeper and the two
+peers' keepers on the schematics to a hand calculation.
 
-================ ============ ================== ===== ===========
-Cell             Keeper       Weakest path       Ratio Limit
-================ ============ ================== ===== ===========
-epidom_or4_fb_1  MK 0.15/0.13 one MPDi 0.74/0.13 0.203 0.05 to 0.5
-epidom_or8_fb_1  MK 0.15/0.13 one MPDi 0.74/0.13 0.203 0.05 to 0.5
-epidom_or16_fb_1 MK 0.30/0.13 one MPDi 0.74/0.13 0.405 0.05 to 0.5
-================ ============ ================== ===== ===========
+================ ============= ====================== ======== ===== ===========
+Cell             Keeper        Weakest path           On from  Ratio Limit
+================ ============= ====================== ======== ===== ===========
+epidom_or4_fb_1  MK 0.15/0.13  one MPDi 0.74/0.13     start    0.203 0.05 to 0.5
+epidom_or8_fb_1  MK 0.15/0.13  one MPDi 0.74/0.13     start    0.203 0.05 to 0.5
+epidom_or16_fb_1 MK 0.30/0.13  one MPDi 0.74/0.13     start    0.405 0.05 to 0.5
+epidom_or8_ck_1  MK1 0.15/0.13 one MPDi 0.74/0.13     start    0.203 0.05 to 0.5
+epidom_or8_ck_1  MK2 0.31/0.13 MPDi and MFT 0.55/0.13 later    0.983 0.05 to 1.5
+epidom_or8_hs_1  MK 0.31/0.13  MPDi and MFT 0.35/0.13 later    1.305 0.05 to 1.5
+================ ============= ====================== ======== ===== ===========
 
 The deck judges each keeper on its own, so two keepers on the same dynamic node
 that are on at the same time are not added together. A keeper whose gate is
@@ -190,9 +194,9 @@ Device       Type Drain Gate Source ck W/L (um)    hs W/L (um)    Reason for the
 ============ ==== ===== ==== ====== ============== ============== =========================================
 MPRE         pmos DYN   CLK  VDD    0.60           0.60           as in epidom_or8_fb_1
 MPDi         nmos DYN   Ai   FOOT   0.74           0.74           as in epidom_or8_fb_1, same input load
-MFT          nmos FOOT  CLK  VSS    0.64           0.44           equal reference delay at tt
+MFT          nmos FOOT  CLK  VSS    0.55           0.35           equal reference delay at tt
 MK1          pmos DYN   X    VDD    0.15           none           minimum keeper, on at the start
-MK2, MK      pmos DYN   KG   VDD    0.34           0.35           strongest late keeper within rule R2
+MK2, MK      pmos DYN   KG   VDD    0.31           0.31           strongest late keeper within rule R2
 MNP1         pmos KG    CLKD VDD    0.30           0.30           keeper-gate NAND
 MNP2         pmos KG    DYN  VDD    0.30           0.30           keeper-gate NAND
 MNN1         nmos KG    CLKD NN     0.30           0.30           next to KG, since CLKD arrives last
@@ -202,72 +206,86 @@ MDP2, MDN2   inv  CLKD  CLKB        0.45, 0.30     0.45, 0.30     as in epidom_o
 MOP, MON     inv  X     DYN         1.04, 0.50     1.04, 0.50     as in epidom_or8_fb_1
 ============ ==== ===== ==== ====== ============== ============== =========================================
 
-Every length is 0.13 um and every device is one finger. The peers have no row
-in ``cells/cells.txt`` until their layouts exist, so ``tests/test_schematic.py``
-lists them itself and holds their function and standby current as it does the
-footer-feedback cells'.
+Every length is 0.13 um and every device is one finger. The layouts, 18 sites
+wide (32.659 um2, against 29.03 um2 for the two sg13g2_nor4_1 and the
+sg13g2_nand2_1), are in doc/layout.rst.
 
 Peer sizing
 ~~~~~~~~~~~
 
 The reference delay is CLK to X rise with A0 already high (through the two
 precharges before the edge), at input transition 96.6 ps (a straight ramp of
-96.6/0.6 ps) and load 23.4 fF, at tt. The footer of each peer sets it, with the
-inputs left at the footer-feedback gate's 0.74 um, because the late keeper
-moves that delay by under 2% over the whole sweep below. The late-input test (rule R2) runs at ss: A0 rises
-200 ps after CLK (50% to 50%) after a precharge with every input low, and its
-A0-to-X delay must stay within 1.25 times that with the smallest late keeper
-(0.15/0.13). Each late keeper is the strongest size that passes. MK1 stays at
-the minimum size, since nothing in these runs called for another.
+96.6/0.6 ps) and load 23.4 fF, at tt. Each peer must come within 5% of the
+drawn epidom_or8_fb_1, whose extracted netlist gives 286.9 ps. The extracted
+footer-feedback gate is 32 ps slower than its schematic, so the peers are sized
+against the extracted figure. Their inputs stay at the footer-feedback gate's
+0.74 um, and the footer sets the delay first, because the late keeper moves it
+by under 2% below the size at which evaluation stops. The late-input test (rule
+R2) then runs at ss: A0 rises 200 ps after CLK (50% to 50%) after a precharge
+with every input low, and its A0-to-X delay must stay within 1.25 times that
+with the smallest late keeper (0.15/0.13). Each late keeper is the strongest
+size that passes. MK1 stays at the minimum size.
 
-``epidom/sweep.py`` runs both measurements for each keeper size (one transient
-at tt and one at ss, on their own worker) and the drawn footer-feedback OR8 at
-tt for comparison, then picks the keeper. The table below was printed by
-``python3 -m epidom.sweep --cell CELL --sizes 0.15 0.20 0.25 0.30 0.33 0.34
-0.35 0.36 0.40 0.45 0.60 0.74 --workers 3`` on the schematics, run on
-2026-12-23 beside commit 121e2f4, for both peers. The footer-feedback OR8 gave
-254.5 ps in the same runs. A dash means that X did not reach 90% of VDD before
-CLK fell.
+``epidom/sweep.py`` runs both measurements for each keeper size, one transient
+at tt and one at ss on the schematic, and the extracted footer-feedback OR8 at
+tt for comparison, then picks the keeper. The tables below were printed at
+commit be4e3b6 by ``python3 -m epidom.sweep --cell CELL --sizes 0.15 0.20 0.25
+0.28 0.30 0.31 0.32 0.34 0.40 0.60 0.74 --baseline
+build/extracted/epidom_or8_fb_1.spice``, and the footer rows by the same
+command with ``--set MFT=W --sizes 0.31``. A dash means that X did not reach
+90% of VDD before CLK fell.
 
 ================ ============= ============= =========== ============= ============= ===========
 Late keeper W/L  ck ref tt ps  ck late ss ps ck R2 ratio hs ref tt ps  hs late ss ps hs R2 ratio
 ================ ============= ============= =========== ============= ============= ===========
-0.15/0.13        253.9         410.6         1.000       253.5         389.5         1.000
-0.20/0.13        253.8         417.1         1.016       252.6         395.4         1.015
-0.25/0.13        254.1         440.1         1.072       253.1         416.1         1.068
-0.30/0.13        254.5         472.9         1.152       253.8         445.2         1.143
-0.33/0.13        254.7         497.4         1.212       254.2         466.9         1.199
-0.34/0.13        254.8         507.1         1.235       254.3         475.1         1.220
-0.35/0.13        254.9         516.9         1.259       254.5         483.7         1.242
-0.36/0.13        254.9         527.1         1.284       254.6         492.8         1.265
-0.40/0.13        255.2         578.0         1.408       255.0         535.9         1.376
-0.45/0.13        255.5         670.3         1.633       255.6         611.5         1.570
-0.60/0.13        256.5         \-            \-          257.0         \-            \-
-0.74/0.13        257.3         \-            \-          258.1         \-            \-
+0.15/0.13        275.8         452.0         1.000       293.2         441.1         1.000
+0.20/0.13        274.5         460.7         1.019       289.2         449.7         1.019
+0.25/0.13        275.1         493.1         1.091       291.3         481.7         1.092
+0.28/0.13        275.6         520.6         1.152       293.1         508.8         1.153
+0.30/0.13        275.9         542.4         1.200       294.4         530.2         1.202
+0.31/0.13        276.0         554.6         1.227       295.1         542.4         1.230
+0.32/0.13        276.1         567.6         1.256       295.7         555.5         1.259
+0.34/0.13        276.4         597.5         1.322       297.0         585.3         1.327
+0.40/0.13        277.2         732.1         1.620       300.6         719.9         1.632
+0.60/0.13        279.1         \-            \-          310.4         \-            \-
+0.74/0.13        280.2         \-            \-          314.4         \-            \-
 ================ ============= ============= =========== ============= ============= ===========
 
-=============== ===== ========= ============= ================= ============ ===============
-Cell            MFT   MK1       Late keeper   Ref tt ps (vs fb) R2 ratio, ss QA ratio (limit)
-=============== ===== ========= ============= ================= ============ ===============
-epidom_or8_fb_1 0.15  \-        \-            254.5             \-           \-
-epidom_or8_ck_1 0.64  0.15/0.13 MK2 0.34/0.13 254.8 (+0.1%)     1.235        0.991 (1.5)
-epidom_or8_hs_1 0.44  \-        MK 0.35/0.13  254.5 (+0.0%)     1.242        1.268 (1.5)
-=============== ===== ========= ============= ================= ============ ===============
+=========== ============== ======================
+Footer MFT  ck ref tt ps   hs ref tt ps
+=========== ============== ======================
+0.35        \-             295.1 (drawn)
+0.40        \-             267.6
+0.44        \-             253.9
+0.55        276.0 (drawn)  \-
+0.60        262.6          \-
+0.64        254.6          \-
+=========== ============== ======================
 
-The QA ratios are those that ``qa/domino.rb`` prints for the schematics (late
-keeper against one input in series with MFT). The next 0.01 um of either late
-keeper passes 1.25, so the bound has little margin, and both rules must be
-checked again on the extracted cells, whose delays are longer (the drawn OR8's
-CLK arc is about 287 ps in ``lib/epidom_tt_1p20V_25C.lib`` against 254.5 ps on
-its schematic).
+The footer rows are with the drawn late keeper (0.31/0.13). The
+conditional-keeper gate needs the wider footer because MK1 is fully on while
+DYN falls. The next 0.01 um of either late keeper passes 1.25, so the bound has
+little margin.
 
-The reference delay falls steeply with the footer width. With MK2 or MK at
-0.15/0.13, sweeps of the same schematics with other footer widths
-(``--set MFT=W``) gave 296.4,
-262.1, 253.9 and 239.1 ps for the conditional-keeper gate at MFT 0.50, 0.60,
-0.64 and 0.74 um, and 293.2, 267.2, 250.7 and 239.1 ps for the HS gate at 0.35,
-0.40, 0.45 and 0.50 um. The conditional-keeper gate needs the wider footer
-because MK1 is fully on while DYN falls.
+``python3 -m epidom.sweep --drawn build/extracted`` measures the three
+extracted OR8 as drawn, and fails if a peer's reference delay lies outside 5%
+of the footer-feedback gate's. At commit be4e3b6 it printed:
+
+=============== ============= ================= ======================
+Cell            MFT           Ref tt ps (vs fb) Late input at ss (ps)
+=============== ============= ================= ======================
+epidom_or8_fb_1 0.15          286.9             325.1
+epidom_or8_ck_1 0.55          282.7 (-1.5%)     563.8
+epidom_or8_hs_1 0.35          278.7 (-2.9%)     580.4
+=============== ============= ================= ======================
+
+The extracted HS gate is 16 ps faster than its schematic, whose diffusion
+areas are those of a single finger with 0.34 um beside the gate, more than the
+drawn cell has. A late input costs the peers far more than the footer-feedback
+gate. Once CLKD has risen with DYN high, the late keeper is fully on and the
+input device must overcome it, while in the footer-feedback gate the foot
+voltage weakens MK as soon as the stack conducts. The same shows in the data
+arcs of the Liberty files (README.md).
 
 Cell table
 ----------

@@ -40,8 +40,8 @@ Second review
 1 steady supply current while CLK is low and an input is high              held, fixed  M5 (gate CLK) in series with M1, so FOOT cannot reach KG in precharge tests/test_schematic.py, standby tests
 2 setup taken one pin at a time, all inputs falling together fire the gate held, fixed  setup with every pin falling together, given to every pin             tests/test_review_cases.py; doc/characterisation.rst; tests/test_constraints.py
 3 minimum CLK low width and X fall taken with one input high               held, fixed  fall arc, low width and energy with every data pin high               tests/test_review_cases.py; doc/characterisation.rst; tests/test_characterise.py
-4 the mismatch row can pass on identical samples                           held, fixed  whole search of a sample in one ngspice process, two-sample test      epidom/spice.py Session; tests/test_noise.py test_two_mismatch_samples_differ
-5 noise pulses can miss the window in which the peers' keepers are off     held in part window measured at the bench's edge, a pulse inside it                tests/test_review_cases.py; every noise bench fails unless the first pulse tops inside the CLKD window; ung_or8_hs pending
+4 the mismatch row can pass on identical samples                           held, fixed  whole search of a sample in one ngspice process, two-sample test      epidom/spice.py Session; tests/test_noise.py (different X peaks; equal printed UNG is a listed miss)
+5 noise pulses can miss the window in which the peers' keepers are off     held, fixed  window measured at the bench's edge, a pulse inside it                tests/test_review_cases.py; every noise bench fails unless a pulse tops inside the CLKD window, and the HS bench adds one (tests/test_noise.py); ung_or8_hs passes
 = ======================================================================== ============ ===================================================================== ========================================================================================
 
 Case 1 draws 23.6 uA on the OR8 at tt once M5 is shorted. Case 2 was seen at
@@ -66,7 +66,7 @@ cases through the changed plan.
 #  Case                                                                  Outcome      Test or run
 == ===================================================================== ============ ========================================================================================================
 R1 no 30 ps pulse reaches unity gain, so it cannot show the keeper       held, fixed  widths 30 ps to 10 ns in every noise bench; tests/test_noise.py (saturating X peak); fault keeper_removed
-R2 a late keeper at the old QA ceiling stops a late input at ss          not built    the peers are not drawn; tests/test_qa.py counts the footers of a late keeper (late_footer_counted)
+R2 a late keeper at the old QA ceiling stops a late input at ss          held, fixed  epidom/sweep.py picks each late keeper by the late-input test at ss (doc/cells.rst); tests/test_sweep.py; tests/test_qa.py counts the footers of a late keeper
 R3 UNG still falls between 1 ns and 3 ns on the OR16 at ss               held, fixed  the 10 ns width must cross; on the OR16 at ss the 10 ns UNG is the lowest (doc/noise.rst)
 R4 the searches alone take 13 to 23 minutes on 8 cores                   held, fixed  lift and droop are benches of their own; every open search moves one step per transient; reduced_gap_mv
 == ===================================================================== ============ ========================================================================================================

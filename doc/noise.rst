@@ -23,10 +23,8 @@ droop_or8_hs    epidom_or8_hs_1  droop_pct, run at 125 C
 Topologies
 ----------
 
-Each bench reads the topology of its cell from ``cells/cells.txt``. A cell
-that is not in the table yet (the two OR8 peers) takes it from
-``--topology``, and a listed cell given a different ``--topology`` fails, so
-the table stays the one record once the row is added. The netlist under test
+Each bench reads the topology of its cell from ``cells/cells.txt``, and a
+cell that is not in the table fails. The netlist under test
 must hold every internal net of its topology, or the bench fails and names the
 cell and the missing nets. Extracted names in lower case match.
 
@@ -139,10 +137,23 @@ OR8, ss          above 0.566  0.507 0.497 3.9%
 OR16, tt         above 0.563  0.532 0.529 7.2%
 OR16, tt at 125C above 0.499  0.463 0.462 10.2%
 OR16, ss         above 0.562  0.497 0.487 4.7%
+OR8 ck, tt       above 0.676  0.674 0.674 3.6%
+OR8 ck, tt 125 C above 0.632  0.630 0.630 4.0%
+OR8 ck, ss       above 0.626  0.601 0.601 4.6%
+OR8 hs, tt       above 0.710  0.688 0.680 2.8%
+OR8 hs, tt 125 C above 0.676  0.641 0.630 3.2%
+OR8 hs, ss       above 0.669  0.636 0.632 3.7%
 ================ ===== ====== ===== ===== ===============
 
-The lowest UNG is always the 10 ns pulse at the first position and 1 fF, so
-``reduced_gap_mv`` is 0 at both corners. At 125 C on typical devices the UNG
+The lowest UNG is always the 10 ns pulse at the first position and 1 fF (for
+the conditional-keeper gate the 1 ns pulse ties with it), so
+``reduced_gap_mv`` is 0 at both corners. At their drawn sizes both peers hold a
+higher UNG than the footer-feedback OR8, by 0.10 to 0.16 V, because their late
+keeper (0.31/0.13 um) is on for the long pulses, while the footer feedback
+weakens the OR8's 0.15/0.13 um keeper as soon as the pulse lifts FOOT. The
+equal-delay comparison of the three is the ``isodelay`` bench, which is not
+written yet. The CLKD window of the peers is 65 to 71 ps at tt and 104 to
+109 ps at ss, so the HS bench adds no position. At 125 C on typical devices the UNG
 is 67 to 75 mV below its 25 C figure and lower than at ss. The OR16 holds
 ``ung_or16_fb_hot`` by 12 mV, the least margin of any UNG row, with the keeper
 that doc/cells.rst gives. Under 30 mismatch samples at tt the OR8 gives 0.535
@@ -158,7 +169,13 @@ Cell             keeper_lift tt keeper_lift ss droop_pct at 125 C, tt / ss
 epidom_or4_fb_1  0.138 V        0.148 V        0.010 / 0.005
 epidom_or8_fb_1  0.126 V        0.136 V        0.013 / 0.005
 epidom_or16_fb_1 0.111 V        0.121 V        0.177 / 0.239
+epidom_or8_ck_1  \-             \-             0.890 / 1.068
+epidom_or8_hs_1  \-             \-             0.014 / 0.013
 ================ ============== ============== =============================
+
+The peers have no keeper_lift row. The droop of the conditional-keeper gate is
+a dip 0.28 ns after the CLK edge at ss, as KG falls through the gate of MK2
+once CLKD rises, and DYN is back at VDD within 0.5 ns of the edge.
 
 In the all-low run KG is 0.03 to 0.14 V at the moment of the reading, since in
 a settled precharge KG floats with FOOT and M4 takes it low only once CLK has
@@ -184,9 +201,9 @@ a second reading on the extracted OR8 at tt:
   leakage current out of DYN held at VDD times 1 us over the DYN capacitance
   from a 1 uA charge step (within 30%).
 
-The 10 ns UNG of the reduced set is compared in the same way on the HS gate, on
-its draft schematic in ``tests/cases/noise_or8_hs.spice``, at tt, since no
-extracted netlist of it exists yet. A copy of that schematic with CLKD driven
+The 10 ns UNG of the reduced set is compared in the same way on an HS
+schematic kept in ``tests/cases/noise_or8_hs.spice`` (an earlier sizing, MFT
+0.44 um and MK 0.35 um), at tt, so that the test needs no build. A copy of that schematic with CLKD driven
 from CLK through 5 ps of RC has a window of 8.4 ps at tt, narrower than the
 first standard position's 10 ps, and the window reading adds a position at -5.8
 ps. A netlist that lacks NN, CLKD or DYN fails with the name of the net.

@@ -193,3 +193,20 @@ def test_every_schematic_passes(decks, cell):
     result, text = decks[cell]
     assert result.returncode == 0, result.stderr
     assert text.rstrip().endswith("result pass")
+
+
+@pytest.mark.parametrize("cell, keeper, footer", [("epidom_or8_ck_1", "XMK2", 0.55), ("epidom_or8_hs_1", "XMK", 0.35)])
+def test_peer_late_keeper_against_hand_calculation(decks, cell, keeper, footer):
+    # late keeper 0.31/0.13 against one 0.74/0.13 input in series with the footer
+    result, text = decks[cell]
+    assert result.returncode == 0
+    found = keepers(text)[keeper]
+    assert found["late"] is True
+    path = 1 / (0.13 / 0.74 + 0.13 / footer)
+    assert found["ratio"] == pytest.approx((0.31 / 0.13) / path, rel=0.002)
+
+
+def test_conditional_keeper_small_keeper_is_on_at_the_start(decks):
+    found = keepers(decks["epidom_or8_ck_1"][1])["XMK1"]
+    assert found["late"] is False
+    assert found["ratio"] == pytest.approx(0.15 / 0.74, rel=0.01)

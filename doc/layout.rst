@@ -210,6 +210,12 @@ beside the FOOT line. The KG and DYN jumpers are 0.42 um apart, which leaves
 0.22 um of Metal2 space between them, and the CLKB jumper moves onto the
 nearest track as far as its pads allow.
 
+The router does not use that grid. The platform's make_tracks.tcl lays Metal2
+at a 0.42 um pitch from x = 0, and on it the jumpers block 4 or 5 of the 20 or
+21 tracks over the cell, depending on where the cell is placed (a track is
+counted as blocked where a 0.20 um wire on it would come within 0.21 um of a
+jumper).
+
 Sizes
 ~~~~~
 

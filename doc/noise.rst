@@ -18,7 +18,17 @@ lift_orN_fb     epidom_orN_fb_1  keeper_lift (N = 4, 8, 16)
 droop_orN_fb    epidom_orN_fb_1  droop_pct, run at 125 C (N = 4, 8, 16)
 droop_or8_ck    epidom_or8_ck_1  droop_pct, run at 125 C
 droop_or8_hs    epidom_or8_hs_1  droop_pct, run at 125 C
+isodelay        the three OR8    delay_mismatch_pct, ung_ratio_ck, ung_ratio_hs
 =============== ================ ================================================
+
+The ``isodelay`` bench (``epidom/isodelay.py``) takes the footer-feedback OR8
+from signoff's netlist and the two peers from ``build/extracted``, which
+``signoff extract`` writes from the same layouts. In one run it gives each of
+the three the full noise search of ``noise_or8_fb`` and the reference delay of
+``epidom/sweep.py`` (CLK to X rise with A0 high, 96.6 ps, 23.4 fF).
+``delay_mismatch_pct`` is the largest difference of the three delays over the
+footer-feedback delay, and each ratio is the footer-feedback ``ung`` over the
+peer's.
 
 Topologies
 ----------

@@ -85,8 +85,10 @@ Setup (``setup_rising``, fall_constraint)
    10% of VDD through 1 ns of evaluation and DYN is back above 90% of VDD at
    its end. The table holds the least lead above which every scanned lead
    works, from three scans of 24, 12 and 8 steps, each within the last bracket
-   of the one before. Most entries are negative, because the footer and the
-   input devices need time to discharge DYN. At the published setup X
+   of the one before. The ends of the second and third scans are that bracket,
+   whose verdicts are known, so only their inner leads are simulated. Most
+   entries are negative, because the footer and the input devices need time to
+   discharge DYN. At the published setup X
    approaches its 10% bound and DYN dips to about half of VDD (OR8, 0.51636 ns
    at both pins, tt: X 9.7% and DYN 54% of VDD), so the setup is a boundary and
    not a margin.
@@ -184,12 +186,39 @@ reference point the default tolerance moved an X crossing by up to 4.9 ps.
 The tighter setting shows that ``trtol=0.15`` itself puts the fall transition
 1.2 ps above a converged run.
 
-The three cells at two corners take 732 ngspice runs. In the ``.ci/run`` of
-commit 0c8254e on a clean clone on the 8-core machine, the characterisation
-step took 190.6 s of wall time and 1442 core-seconds, and the whole run 607 s.
-Of the job times that the step prints (1506 s in all) the arcs transients take
-64%, the setup searches 23% and the CLK pulse-width searches 13%, and the OR16
-alone takes 57%.
+The largest step was tried by the same rule, at the same OR16 point and, for
+the CPU time alone, at the OR8 reference point at tt (0.0966 ns, 23.4 fF).
+The tolerances set the step, so the ceiling seldom binds. At 100 ps it limits
+1.2% of the steps of the OR16 run and 3.0% of those of the OR8 run. No setting
+up to 500 ps moves the fall transition by more than 0.05 ps or the fall delay
+by more than 0.08 ps, against the quarter margins of 0.27 ps and 1.05 ps, but
+none saves CPU time that the runs can resolve either, so the step stays at
+100 ps.
+
+============ ========== ========== ============ ========== ==========
+Largest      OR16 at ss OR8 at tt  Fall         Fall       Rise
+step (ps)    CPU (s)    CPU (s)    transition   delay (ps) delay (ps)
+                                   (ps)
+============ ========== ========== ============ ========== ==========
+100          4.82       2.12       64.277       527.081    423.819
+200          4.90       2.11       64.325       527.156    423.829
+300          4.89       2.11       64.323       527.076    423.824
+500          4.82       2.09       64.323       527.076    423.824
+============ ========== ========== ============ ========== ==========
+
+These figures come from a second probe beside the project (its scripts are not
+committed either), run on 2026-12-23 on the extracted netlists of commit
+19fb545 with ``reltol=1e-4`` and ``trtol=0.15``. It runs the characteriser's
+own arcs deck, with the data edges in precharge, and reads the figures as the
+Liberty tables take them. CPU times are the user and system time of ngspice,
+the median of five arcs runs at each step. The deck differs from the sign-off
+bench of the table above, so the two CPU columns cannot be compared.
+
+Before the scans reused their ends, the same 24 searches of the three
+footer-feedback cells, run both ways on one core in that probe, took 6.6% more
+ngspice CPU time for the same results, about 2.4% of the step.
+
+@RUNS@
 
 Checks of the figures
 ---------------------

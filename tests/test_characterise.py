@@ -40,10 +40,18 @@ def fake_pass(edge, failing=None, passing=None):
         return value >= edge
 
     def run_pass(values, number):
-        calls.append((number, len(values)))
+        calls.append((number, list(values)))
         return {value: passes(value) for value in values}
 
     return run_pass, calls
+
+
+def full_search(run_pass, low, high, label):
+    # every value of every scan run, ends included
+    for number, steps in enumerate(characterise.SCAN_STEPS):
+        values = [low + (high - low) * step / steps for step in range(steps + 1)]
+        low, high = characterise.scan(run_pass(values, number), values, label)
+    return high
 
 
 def test_scan_brackets_last_failure():
@@ -72,15 +80,47 @@ def test_search_finds_edge(edge):
     run_pass, calls = fake_pass(edge)
     result = characterise.search(run_pass, LOW, HIGH, "search")
     assert edge <= result <= edge + FINEST * (1 + 1e-9)
-    assert calls == [(number, steps + 1) for number, steps in enumerate(characterise.SCAN_STEPS)]
+    # the first scan runs both ends, every later one its inner values alone
+    counts = [steps - 1 if number else steps + 1 for number, steps in enumerate(characterise.SCAN_STEPS)]
+    assert [(number, len(values)) for number, values in calls] == list(enumerate(counts))
+
+
+@pytest.mark.parametrize("edge, failing, passing", [
+    (LOW + 1e-6, None, None), (0.37, None, None), (HIGH - 1e-6, None, None), (1 / 24, None, None), (23 / 24, None, None),
+    (0.2, (0.25, 0.35), None), (0.2, (0.8, 0.9), None), (0.2, (0.4, 0.4 + FINEST / 2), None), (0.6, None, (0.1, 0.2)),
+], ids=["near_low", "middle", "near_high", "on_first_step", "on_last_step", "failing_band", "failing_band_near_high",
+        "failing_sliver", "passing_band"])
+def test_search_reusing_ends_matches_full_search(edge, failing, passing):
+    reused, reused_calls = fake_pass(edge, failing, passing)
+    full, full_calls = fake_pass(edge, failing, passing)
+    assert characterise.search(reused, LOW, HIGH, "search") == full_search(full, LOW, HIGH, "search")
+    assert [values for _, values in reused_calls[1:]] == [values[1:-1] for _, values in full_calls[1:]]
+    assert reused_calls[0] == full_calls[0]
+
+
+def test_search_never_runs_a_later_scan_end():
+    run_pass, calls = fake_pass(0.37)
+    characterise.search(run_pass, LOW, HIGH, "search")
+    for (_, before), (_, after) in zip(calls, calls[1:]):
+        assert not set(after) & set(before)
 
 
 @pytest.mark.parametrize("edge", [LOW, LOW - 0.1, HIGH + 1e-6, HIGH + 0.1],
                          ids=["passes_at_low", "passes_below_low", "fails_at_high", "fails_above_high"])
 def test_search_without_bracket_raises(edge):
-    run_pass, _ = fake_pass(edge)
-    with pytest.raises(CharacteriseError, match="search: the scan"):
+    run_pass, calls = fake_pass(edge)
+    with pytest.raises(CharacteriseError, match="search: the scan from 0 to 1 s does not go from fail to pass"):
         characterise.search(run_pass, LOW, HIGH, "search")
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("failing, passing", [(None, (LOW, LOW + FINEST)), ((HIGH - FINEST, HIGH), None)],
+                         ids=["starts_passing", "ends_failing"])
+def test_search_with_passing_low_or_failing_high_raises(failing, passing):
+    run_pass, calls = fake_pass(0.5, failing, passing)
+    with pytest.raises(CharacteriseError, match="search: the scan from 0 to 1 s does not go from fail to pass"):
+        characterise.search(run_pass, LOW, HIGH, "search")
+    assert len(calls) == 1
 
 
 @pytest.mark.parametrize("band", [(0.25, 0.35), (0.8, 0.9)], ids=["near_edge", "near_high"])

@@ -58,14 +58,20 @@ class NetlistError(ValueError):
     pass
 
 
-def subckt_ports(path, name):
-    """Ports of subcircuit name, from its first .subckt line that lists any."""
+def joined_lines(path):
+    """The lines of a netlist with each + continuation joined to the line before."""
     lines = []
     for line in Path(path).read_text().splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def subckt_ports(path, name):
+    """Ports of subcircuit name, from its first .subckt line that lists any."""
+    lines = joined_lines(path)
 
     for line in lines:
         words = line.split()
@@ -86,12 +92,7 @@ NODE_COUNTS = {"m": 4, "c": 2, "r": 2, "l": 2, "d": 2, "v": 2, "i": 2}
 
 def subckt_nets(path, name):
     """Every net of subcircuit name, ports included, in lower case as ngspice names them."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(path)
 
     nets = None
     for line in lines:

@@ -29,6 +29,18 @@ module Epidom
     DEVICES = %i[pre pd ft dp1 dn1 dp2 dn2 np1 np2 nn1 nn2 op on k2].freeze
     PMOS = %i[pre dp1 dp2 np1 np2 k1 k2].freeze
 
+    # cell name and fan-in from the -rd variables, checked against the name; suffix is ck or hs
+    def self.arguments(suffix)
+      fanin = Integer($fanin.to_s, 10, exception: false)
+      raise "fan-in must be even and at least 4, got #{$fanin.inspect}" if fanin.nil? || fanin < 4 || fanin.odd?
+      drive = Integer($drive.to_s, 10, exception: false)
+      raise "only drive 1 is drawn, got #{$drive.inspect}" unless drive == 1
+      name = $cell.to_s
+      raise "cell #{name.inspect} is not epidom_or#{fanin}_#{suffix}_#{drive}" unless name == "epidom_or#{fanin}_#{suffix}_#{drive}"
+      raise "no output file given (-rd out=PATH)" if $out.to_s.empty?
+      [name, fanin]
+    end
+
     def self.check(widths, keeper)
       names = DEVICES + (keeper ? [:k1] : [])
       missing = names - widths.keys

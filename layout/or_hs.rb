@@ -11,12 +11,6 @@ WIDTHS = {
   k2: 0.31
 }.freeze
 
-fanin = Integer($fanin.to_s, 10, exception: false)
-raise "fan-in must be even and at least 4, got #{$fanin.inspect}" if fanin.nil? || fanin < 4 || fanin.odd?
-drive = Integer($drive.to_s, 10, exception: false)
-raise "only drive 1 is drawn, got #{$drive.inspect}" unless drive == 1
-name = $cell.to_s
-raise "cell #{name.inspect} is not epidom_or#{fanin}_hs_#{drive}" unless name == "epidom_or#{fanin}_hs_#{drive}"
-raise "no output file given (-rd out=PATH)" if $out.to_s.empty?
+name, fanin = Epidom::NandKeeper.arguments("hs")
 
 Epidom::NandKeeper.draw(name, fanin, WIDTHS, $out, keeper: false)

@@ -128,18 +128,18 @@ epidom_ss_1p08V_125C). Both corners use the one SPEF. A negative slack, a
 missing report section or an empty domino section fails the command.
 
 The figures below come from ``make block-timing`` in the ``.ci/run`` on a
-clean clone of commit 0c8254e. Slacks are in ns.
+clean clone of commit @RUN@. Slacks are in ns.
 
 ============================== ====== ======= ======= ==========================
 Check of epidom_block          Count  tt      ss      Worst at (tt and ss)
 ============================== ====== ======= ======= ==========================
-domino data setup              100    0.811   0.754   word_gate/A2
-domino data hold               100    0.168   0.300   nibble5/A1
-domino capture setup           15     0.530   0.248   word_any flip-flop
-domino capture hold            15     0.124   0.228   word_any flip-flop
-domino CLK pulse width         30     0.563   0.320   half0/CLK low
-design setup                          0.530   0.248   word_any flip-flop
-design hold                           0.124   0.030   word_any (tt), launch[27] (ss)
+domino data setup              100    0.811   0.752   word_gate/A0
+domino data hold               100    0.153   0.270   word_gate/A3
+domino capture setup           15     0.521   0.234   word_any flip-flop
+domino capture hold            15     0.126   0.229   nibble_any[4] flip-flop
+domino CLK pulse width         30     0.564   0.324   half0/CLK low
+design setup                          0.521   0.234   word_any flip-flop
+design hold                           0.126   0.029   nibble_any[4] (tt), launch[4] (ss)
 ============================== ====== ======= ======= ==========================
 
 The data-pin checks are the Liberty setup of a falling data pin before CLK
@@ -148,14 +148,16 @@ next word, launched on the falling edge, arrives after the buffered domino
 clock has fallen. The capture hold is the race between a capture flip-flop
 and the precharge that pulls the domino output low on the same edge. The worst
 setup path starts at the rise of clk, passes domino_clock, the CLK-to-X arc
-of byte2 and the data arc of word_gate, and ends at the word_any flip-flop
-0.596 ns later at tt and 0.958 ns later at ss, against the half period of
-1.0 ns in which the gates evaluate.
+of byte0 and the data arc of word_gate, and ends at the word_any flip-flop
+0.601 ns later at tt and 0.967 ns later at ss, against the half period of
+1.0 ns in which the gates evaluate. The least data hold slack is at the word_gate
+pin driven by byte3, the HS peer, whose X falls about 55 ps sooner after CLK
+than that of the footer-feedback OR8.
 
 At one point the tests compare STA with the Liberty tables: the CLK-to-X rise
-of byte2 on that path is 0.2310 ns at the slew (73.3 ps) and load (12.1 fF)
+of byte0 on that path is 0.2351 ns at the slew (71.6 ps) and load (13.3 fF)
 that STA reports, and the Liberty table interpolated by the test at the same
-point gives 0.2316 ns. The cell area of
+point gives 0.2358 ns. The cell area of
 the routed block equals the sum of the LEF sizes (tests/test_block_timing.py).
 
 Gate-level simulation
@@ -189,25 +191,25 @@ a 2.0 ns period, and the ss power uses the same activity.
 =============================== ============== ==============
 Figure                          epidom_block   kit_block
 =============================== ============== ==============
-Cell area, fill excluded (um2)  4066.1         3654.2
+Cell area, fill excluded (um2)  4055.2         3654.2
 Cells                           217            221
-Result path delay, tt (ns)      0.596          0.879
-Result path delay, ss (ns)      0.958          1.393
-Worst path delay, tt (ns)       0.596          0.483
-Worst setup slack, tt (ns)      0.530          1.067
-Worst setup slack, ss (ns)      0.248          0.714
-Worst hold slack, tt (ns)       0.124          0.218
-Worst hold slack, ss (ns)       0.030          0.142
-Total power, tt (mW)            3.182          2.305
-Total power, ss (mW)            2.568          1.882
+Result path delay, tt (ns)      0.601          0.879
+Result path delay, ss (ns)      0.967          1.393
+Worst path delay, tt (ns)       0.601          0.483
+Worst setup slack, tt (ns)      0.521          1.067
+Worst setup slack, ss (ns)      0.234          0.714
+Worst hold slack, tt (ns)       0.126          0.218
+Worst hold slack, ss (ns)       0.029          0.142
+Total power, tt (mW)            3.169          2.305
+Total power, ss (mW)            2.557          1.882
 =============================== ============== ==============
 
-The domino result path is about 32% shorter than the static one at both corners,
+The domino result path is about 31% shorter than the static one at both corners,
 but it starts at the rise of clk and must end within the evaluation half
 period, while the static path has the whole period. At 2.0 ns the domino block
 therefore has the smaller setup slack. The kit block's worst path at tt is a
 flip-flop to an output port, not the OR tree. The domino block takes 11% more
-cell area and 38% more power at tt, most of it internal power (2.560 against
+cell area and 37% more power at tt, most of it internal power (2.546 against
 1.948 mW). The two designs share the 47
 flip-flops, which hold 2302 um2 of either area.
 
@@ -238,7 +240,7 @@ Limits
   synthesis. The input of domino_clock is a leaf of the tree, so the domino
   CLK pins lag it by the buffer and its net (0.11 ns on the worst path at tt),
   which the tree does not balance. STA covers the skew, and the data-pin hold
-  slack at tt is 0.168 ns.
+  slack at tt is 0.153 ns.
 - dont_touch on an epidom instance also stops the resizer from buffering the
   nets at its pins, so a hold or slew fault at a domino pin cannot be repaired
   by the flow and must be met by the floorplan.

@@ -214,6 +214,12 @@ Liberty tables take them. CPU times are the user and system time of ngspice,
 the median of five arcs runs at each step. The deck differs from the sign-off
 bench of the table above, so the two CPU columns cannot be compared.
 
+The same probe at that point on one core gave, against 4.81 s of CPU time and
+a fall transition of 64.277 ps with the options in use: ``reltol=1e-3`` 2.51 s
+and 66.669 ps, ``reltol=3e-4`` 3.50 s and 64.887 ps, and trapezoidal
+integration 3.86 s and 63.611 ps. Each moves the transition by more than a
+quarter of its margin, so none is used.
+
 Before the scans reused their ends, the same 24 searches of the three
 footer-feedback cells, run both ways on one core in that probe, took 6.6% more
 ngspice CPU time for the same results, about 2.4% of the step.

@@ -214,8 +214,10 @@ Liberty tables take them. CPU times are the user and system time of ngspice,
 the median of five arcs runs at each step. The deck differs from the sign-off
 bench of the table above, so the two CPU columns cannot be compared.
 
-The same probe at that point on one core gave, against 4.81 s of CPU time and
-a fall transition of 64.277 ps with the options in use: ``reltol=1e-3`` 2.51 s
+A third probe beside the project, with the same deck and point on the
+extracted OR16 of commit 55175ce, run once per setting on one core, gave,
+against 4.81 s of CPU time and a fall transition of 64.277 ps with the options
+in use: ``reltol=1e-3`` 2.51 s
 and 66.669 ps, ``reltol=3e-4`` 3.50 s and 64.887 ps, and trapezoidal
 integration 3.86 s and 63.611 ps. Each moves the transition by more than a
 quarter of its margin, so none is used.

@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The timing and power views of the footer-feedback cells come from the
+The timing and power views of the domino cells come from the
 project's own ngspice runs on the netlists that ``signoff extract`` writes
 into ``build/extracted``, which are the netlists that the sign-off run
 simulates again. ``make lib`` runs ``python -m epidom.characterise`` and writes

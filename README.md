@@ -68,6 +68,12 @@ and CI also run:
     make block-sim      # gate-level runs of both routed netlists with their routed delays
     make block-timing   # OpenSTA at tt and ss, area and power, and the comparison table
 
+The OR8 peers are sized with the keeper sweep, which runs on the schematics and
+on the extracted netlists and is not part of `make`:
+
+    python3 -m epidom.sweep --cell epidom_or8_ck_1 --baseline build/extracted/epidom_or8_fb_1.spice
+    python3 -m epidom.sweep --drawn build/extracted    # the three drawn OR8 at the reference point
+
 `make lib` characterises the extracted netlists into `build/lib` on one worker
 per core (`WORKERS=N` sets the count), and `make update` copies the fresh LEF
 and Liberty files into `lef/` and `lib/` and writes the Verilog models. The

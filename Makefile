@@ -13,7 +13,7 @@ LIB := $(LIBRARIES:%=build/lib/%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 QA := $(CELLS:%=build/qa/%.pass)
 
-.PHONY: all gds lef extract qa lib verilog block twin block-cells block-sim block-timing signoff test update clean
+.PHONY: all gds lef extract qa lib verilog block twin block-cells block-sim block-timing signoff study test update clean
 
 all: qa block-timing signoff
 
@@ -108,6 +108,11 @@ $(BLOCK_TIMINGS): block-timing/%: block-sim block/timing.tcl epidom/block_timing
 
 signoff: extract lib verilog block-cells
 	signoff run signoff/epidom.toml
+
+# keeper sweeps of the three topologies on schematics, outside the sign-off run;
+# the OR8 target is the extracted OR8 where build/extracted holds it
+study:
+	$(PYTHON) -m epidom.study --workers $(WORKERS) --out build/study --doc doc/study.rst
 
 test:
 	$(PYTHON) -m pytest -q

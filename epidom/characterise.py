@@ -102,7 +102,7 @@ def load_cell(name, netlists, lefs):
 # deck text
 
 def header(title, cell, corner):
-    setting = spice.CORNERS[corner]
+    setting = spice.corner_setting(corner)
     return f"""* {title}
 .lib cornerMOSlv.lib {setting.models}
 .include "{cell.netlist}"

@@ -26,6 +26,11 @@ CORNERS = {
     "ss": Corner("mos_ss", 1.08, 125.0),
 }
 
+
+def corner_setting(corner):
+    """A corner by name, or a Corner as it is (the study's typical corner at 125 C has no name here)."""
+    return corner if isinstance(corner, Corner) else CORNERS[corner]
+
 # ngspice has no step count for a transient, only Newton iteration counts,
 # so these are pinned and the time-out in run() is a guard against a hung process
 RUN_SETTINGS = """\

@@ -166,10 +166,11 @@ def timeline(cell, vdd):
 
 
 def deck(cell, corner):
-    vdd = spice.CORNERS[corner].vdd
-    line = timeline(cell, vdd)
+    setting = spice.corner_setting(corner)
+    label = corner if isinstance(corner, str) else f"{setting.models} at {setting.temperature:g} C"
+    line = timeline(cell, setting.vdd)
     sources = ["clk"] + [pin.lower() for pin in cell.pins]
-    lines = [characterise.header(f"{cell.name} late input and reference delay at {corner}", cell, corner)]
+    lines = [characterise.header(f"{cell.name} late input and reference delay at {label}", cell, corner)]
     lines += [line.pwl(source) for source in sources]
     lines.append(characterise.instance(cell))
     lines.append(f"cload x 0 {LOAD:.6e}")
@@ -199,7 +200,7 @@ def run_point(cell, corner, folder):
     text, line = deck(cell, corner)
     spice.run(text, folder)
     waves = measure.read_columns(Path(folder) / characterise.WAVES, NAMES)
-    return measure_run(waves, line, spice.CORNERS[corner].vdd)
+    return measure_run(waves, line, spice.corner_setting(corner).vdd)
 
 
 # pick

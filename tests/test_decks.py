@@ -10,7 +10,7 @@ import test_constraints as constraints
 import test_energy_leakage as energy
 import test_noise as noise_tests
 import test_schematic as schematic
-from epidom import characterise, liberty, noise, spice, sweep
+from epidom import characterise, liberty, noise, spice, study, sweep
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
@@ -136,6 +136,10 @@ def module_decks():
         cell = characterise.Cell(name, characterise.netlist_pins(netlist, name), netlist, 0.0)
         for corner in spice.CORNERS:
             decks[f"sweep deck {name} {corner}"] = (sweep.deck(cell, corner)[0], 1)
+    for gate in study.GATES:
+        cell = characterise.Cell(gate.cell, characterise.netlist_pins(gate.netlist, gate.cell), gate.netlist, 0.0)
+        for corner, setting in study.CORNERS.items():
+            decks[f"study delay deck {gate.cell} {corner}"] = (sweep.deck(cell, setting)[0], 1)
     return decks
 
 
@@ -153,6 +157,8 @@ def noise_decks():
         chosen = noise.conditions(reduced)
         for index, group in enumerate(noise.groups_of(chosen, reduced)):
             decks[f"NoiseDeck reduced={reduced} group {index}"] = (noise.NoiseDeck(setting, group).text, 0)
+    decks["study searches"] = (noise.NoiseDeck(setting, study.search_conditions()).text, 0)
+    decks["study 30 ps peaks"] = (noise.NoiseDeck(setting, study.short_conditions()).text, 0)
 
     def single_run(setting, text, *arguments):
         raise DeckWritten(text)

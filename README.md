@@ -74,6 +74,11 @@ on the extracted netlists and is not part of `make`:
     python3 -m epidom.sweep --cell epidom_or8_ck_1 --baseline build/extracted/epidom_or8_fb_1.spice
     python3 -m epidom.sweep --drawn build/extracted    # the three drawn OR8 at the reference point
 
+The keeper sweep study runs apart from sign-off, on schematics, against the
+extracted footer-feedback OR8:
+
+    make study          # UNG against delay of the three keepers at OR8 and OR16, table in doc/study.rst, plots in build/study
+
 `make lib` characterises the extracted netlists into `build/lib` on one worker
 per core (`WORKERS=N` sets the count), and `make update` copies the fresh LEF
 and Liberty files into `lef/` and `lib/` and writes the Verilog models. The
@@ -95,6 +100,7 @@ listed with their reasons in `signoff/pending`.
 | doc/layout.rst | cell frame, floorplan, tracks and the OR8 stick diagram |
 | doc/design_review.rst | the cases raised in the plan's reviews and what covers each |
 | doc/characterisation.rst | how the Liberty files are made, the constraints and the checks of the figures |
-| doc/noise.rst | the noise, keeper-lift and droop benches, their search and their figures |
+| doc/noise.rst | the noise, keeper-lift and droop benches, their search and their figures, and the verdict on the paper's claim |
+| doc/study.rst | the keeper sweep study of the three topologies at OR8 and OR16, written by `make study` |
 | doc/block.rst | the routed block, its flow settings, timing and the comparison with its kit twin |
 | DEVELOPERS.md | locked files, pending rows, faults and committed views |

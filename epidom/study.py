@@ -654,6 +654,8 @@ def main(argv=None):
     def log(line):
         print(f"# {line}", file=sys.stderr, flush=True)
 
+    # the commit is taken before the runs, so that editing files while they run does not change it
+    made_at = revision()
     began = time.monotonic()
     try:
         target = Path(arguments.target) if arguments.target else (EXTRACTED if EXTRACTED.is_file() else None)
@@ -674,7 +676,7 @@ def main(argv=None):
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     cores = sum(item.ru_utime + item.ru_stime for item in usage)
     command = " ".join(["python3 -m epidom.study", *(argv if argv is not None else sys.argv[1:])])
-    run = (f"The tables below were written by ``{command}`` (``make study``) at {revision()}, "
+    run = (f"The tables below were written by ``{command}`` (``make study``) at {made_at}, "
            f"in {wall:.0f} s of wall time and {cores:.0f} core-seconds on {arguments.workers} workers")
     text = document(GATES, points, found, table, equal, target_delays, targets, run)
     Path(arguments.doc).write_text(text)

@@ -87,7 +87,10 @@ docutils into it, so that it runs on a pyenv Python and on Debian's own
 Python alike. It times each step and prints the wall time, core-seconds and
 the 2-core estimate (`epidom/ci_times.py`).
 
-`make test` runs pytest over `tests/`. Test inputs that the project writes go
+`make test` runs pytest over `tests/`. Tests marked `slow` are left out of it,
+because they would take the suite past its budget, and run with
+`python3 -m pytest -m slow` (today the study point against the noise bench
+on the OR8 schematic, about 30 s on 3 cores). Test inputs that the project writes go
 in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`, and GDS is
 built in a temporary folder, never committed. A test that needs a wrong kit
 name uses the made-up name nokit.

@@ -530,8 +530,8 @@ def svg_plot(width, gates, kept, target_delays):
     legend_left = total_width - 3 * 150
     for index, topology in enumerate(TOPOLOGIES):
         x = legend_left + index * 150
-        parts.append(f'<line x1="{x}" y1="16" x2="{x + 20}" y2="16" stroke="{COLOURS[topology]}" stroke-width="2"/>')
-        parts.append(f'<text x="{x + 24}" y="20">{topology}</text>')
+        parts.append(f'<line x1="{x}" y1="40" x2="{x + 20}" y2="40" stroke="{COLOURS[topology]}" stroke-width="2"/>')
+        parts.append(f'<text x="{x + 24}" y="44">{topology}</text>')
     parts.append("</svg>")
     return "\n".join(parts) + "\n"
 

@@ -4,6 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
+from xml.etree import ElementTree
 
 import pytest
 
@@ -223,6 +224,21 @@ def test_hot_corner_is_typical_at_125_c(tmp_path):
     assert (corner.models, corner.vdd, corner.temperature) == ("mos_tt", 1.20, 125.0)
     header = study.header_file(tmp_path, "tt_125").read_text()
     assert ".lib cornerMOSlv.lib mos_tt" in header and ".temp 125" in header
+
+
+def test_plot_has_a_curve_per_topology_in_every_panel():
+    kept, targets = {}, {}
+    for gate in study.GATES:
+        kept[gate] = [study.Point(sweep.Size(width, 0.13), {c: (250 + 100 * width) * PICO for c in study.CORNERS},
+                                  None, 1.0, {c: {w: 0.5 + width for w in study.LONG_WIDTHS} for c in study.CORNERS},
+                                  {c: 0.05 for c in study.CORNERS}) for width in (0.15, 0.20, 0.25, 0.30, 0.35)]
+    for fanin in study.FANINS:
+        for corner in study.CORNERS:
+            targets[fanin, corner] = 270 * PICO
+    tree = ElementTree.fromstring(study.svg_plot(1e-9, study.GATES, kept, targets))
+    lines = tree.findall("{http://www.w3.org/2000/svg}polyline")
+    assert len(lines) == len(study.FANINS) * len(study.CORNERS) * len(study.TOPOLOGIES)
+    assert all(len(line.get("points").split()) == 5 for line in lines)
 
 
 # second simulations on the OR8 schematic at tt

@@ -110,8 +110,8 @@ signoff: extract lib verilog block-cells
 	signoff run signoff/epidom.toml
 
 # keeper sweeps of the three topologies on schematics, outside the sign-off run;
-# the OR8 target is the extracted OR8 where build/extracted holds it
-study:
+# the OR8 target is the drawn OR8, so the extracted netlists come first
+study: $(NETLISTS)
 	$(PYTHON) -m epidom.study --workers $(WORKERS) --out build/study --doc doc/study.rst
 
 test:

@@ -66,7 +66,7 @@ cases through the changed plan.
 #  Case                                                                  Outcome      Test or run
 == ===================================================================== ============ ========================================================================================================
 R1 no 30 ps pulse reaches unity gain, so it cannot show the keeper       held, fixed  widths 30 ps to 10 ns in every noise bench; tests/test_noise.py (saturating X peak); fault keeper_removed
-R2 a late keeper at the old QA ceiling stops a late input at ss          held, fixed  epidom/sweep.py picks each late keeper by the late-input test at ss (doc/cells.rst); tests/test_sweep.py; tests/test_qa.py counts the footers of a late keeper; ``make study`` at commit e75760d runs the test at ss on every candidate keeper of the three topologies at OR8 and OR16 and sweeps only those within 1.25 (doc/study.rst, table Sweeps); tests/test_study.py
+R2 a late keeper at the old QA ceiling stops a late input at ss          held, fixed  epidom/sweep.py picks each late keeper by the late-input test at ss (doc/cells.rst); tests/test_sweep.py; tests/test_qa.py counts the footers of a late keeper; ``make study`` at commit 2269e90 runs the test at ss on every candidate keeper of the three topologies at OR8 and OR16 and sweeps only those within 1.25 (doc/study.rst, table Sweeps); tests/test_study.py
 R3 UNG still falls between 1 ns and 3 ns on the OR16 at ss               held, fixed  the 10 ns width must cross; on the OR16 at ss the 10 ns UNG is the lowest (doc/noise.rst)
 R4 the searches alone take 13 to 23 minutes on 8 cores                   held, fixed  lift and droop are benches of their own; every open search moves one step per transient; reduced_gap_mv
 == ===================================================================== ============ ========================================================================================================
@@ -88,8 +88,8 @@ the AND-OR bench, and land with them. The three below are covered now.
 == ====================================================================== ============ ======================================================================== ======================================================================================================
 #  Case                                                                   Outcome      Fix                                                                      Test or run
 == ====================================================================== ============ ======================================================================== ======================================================================================================
-N2 the study could not report an HS UNG at the footer-feedback delay,     held, fixed  OR16 peers sized to the OR16 delay with their footers first; only        ``make study`` at commit e75760d (doc/study.rst), whose peer sweeps all miss the target except the OR16
-   since the HS keeper barely moves the reference delay, and a larger                  keepers that pass R2 at ss are swept; a sweep that misses the target     at tt and the OR16 HS at 125 C, and give their nearest point with its own delay and an asterisk on
+N2 the study could not report an HS UNG at the footer-feedback delay,     held, fixed  OR16 peers sized to the OR16 delay with their footers first; only        ``make study`` at commit 2269e90 (doc/study.rst), whose peer sweeps reach the target in 5 of 12
+   since the HS keeper barely moves the reference delay, and a larger                  keepers that pass R2 at ss are swept; a sweep that misses the target     readings and give their nearest point in the other 7, with its own delay and an asterisk on
    keeper cannot evaluate a late input; no topology crosses at 30 ps                   delay is never extrapolated, its nearest point is given with its own     each ratio; tests/test_study.py (a target outside the sweep gives the nearest point, never an
                                                                                        delay and marked; the 30 ps column is the full-supply X peak             extrapolated value; nearest point and crossing picked in both orders)
 N4 the CI budget disagreed with itself, ignored serial steps on 2 cores,  held, fixed  budget per step in wall time, core-seconds and serial seconds; the       .ci/run prints each step's wall time and core-seconds and the 2-core estimate (epidom/ci_times.py,

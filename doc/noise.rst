@@ -204,60 +204,60 @@ and HS gates at equal delay, with 0.554 V against 0.21 V and 0.124 V for a
 16-input OR. Those figures are from 70 nm models at 0.9 V and 110 C with
 30 ps pulses, and are context only. In SG13G2 the claim does not hold at any
 width or corner. The table gives the footer-feedback UNG over the peer's at
-the reference delay of the drawn footer-feedback gate, over the OR8 and OR16
-and both peers, from the keeper sweep study on schematics (doc/study.rst, run
-of ``make study`` at commit e75760d).
+the reference delay of the footer-feedback gate (the extracted OR8, 286.9 ps
+at tt, and the OR16 schematic, 312.3 ps at tt), over both fan-ins and both
+peers, from the keeper sweep study on schematics (doc/study.rst, ``make
+study`` at commit 2269e90). Where a peer's sweep misses that delay, its nearest
+keeper stands in, as doc/study.rst marks.
 
-====== ====================== ==================== ====================== ==========================================
-Width  tt                     ss                   tt at 125 C            Decided by
-====== ====================== ==================== ====================== ==========================================
-30 ps  no unity gain          no unity gain        no unity gain          pulse width, and the footer after CLKD
-300 ps 0.79 to 0.92           0.80 to 0.85         0.76 to 0.96           the peers' keeper, on after CLKD
-1 ns   0.79 to 0.95           0.81 to 0.87         0.76 to 1.00           the peers' keeper, on after CLKD
-10 ns  0.79 to 0.95           0.81 to 0.89         0.76 to 1.02           the peers' keeper, on after CLKD
-====== ====================== ==================== ====================== ==========================================
+====== ============= ============= ============= ==========================================
+Width  tt            ss            tt at 125 C   Decided by
+====== ============= ============= ============= ==========================================
+30 ps  no unity gain no unity gain no unity gain pulse width, and the footer after CLKD
+300 ps 0.85 to 0.97  0.82 to 0.88  0.83 to 0.96  the peers' keeper, on after CLKD
+1 ns   0.85 to 1.02  0.84 to 0.94  0.85 to 1.03  the peers' keeper, on after CLKD
+10 ns  0.85 to 1.04  0.84 to 0.97  0.85 to 1.05  the peers' keeper, on after CLKD
+====== ============= ============= ============= ==========================================
 
 At 30 ps no gate reaches unity gain, because in this process a 30 ps pulse is
 shorter than the discharge of DYN through the stack. The paper's metric is
 therefore replaced by the X peak under a full-supply pulse, and there the
-footer-feedback OR8 is the worst gate at tt. It peaks at 55% of VDD (56% at
-125 C) against 4% for both peers when the pulse comes 100 or 200 ps after CLK
-with 1 fF on X. By then CLKD has turned on MFB (0.74 um) beside the 0.15 um
-MFT, while the peers have a single footer of 0.35 or 0.55 um and a late keeper
-that is already on. The footer-feedback OR16 keeps X at 5 to 8% with its
-larger DYN capacitance, and at ss every gate lies between 4.8 and 6.2%.
+footer-feedback OR8 is the worst gate at tt. With the keeper that gives it the
+drawn delay (0.48/0.13 um on the schematic) it peaks at 28% of VDD (30% at
+125 C) against 4% for both peers, and the drawn cell, with its 0.15/0.13 um
+keeper, at 54% (the sign-off figure). The peak comes when the pulse arrives
+100 or 200 ps after CLK. By then CLKD has turned on MFB (0.74 um) beside the
+0.15 um MFT, while the peers have a single footer of 0.35 or 0.55 um and a
+late keeper that is already on. The footer-feedback OR16 keeps X at 5 to 8%
+with its larger DYN capacitance, and at ss every gate lies between 4.6 and
+6.2%.
 
-For 300 ps and longer the pulse outlasts the CLKD window (45 to 48 ps at tt on
-the OR8 schematics), so the peers' late keeper is fully on against it. The
-footer-feedback keeper is instead weakened through M1 as soon as the pulse lifts
-FOOT. A late keeper also costs the reference edge almost nothing, since it is
-off during that edge, whereas MK of the footer-feedback gate is on and slows it
-(the OR8 schematic goes from 254 ps with MK 0.15/0.13 um to 290 ps with
-0.50/0.13 um at tt). At equal delay the footer-feedback keeper therefore stays
-small, and the advantage that the paper finds inside the peers' window, where
-the HS keeper is off, has no pulse in SG13G2 that can use it.
+For 300 ps and longer the pulse outlasts the CLKD window (65 to 71 ps at tt
+and at 125 C on the extracted OR8 peers), so the peers' late keeper is fully on against it.
+The footer-feedback keeper is instead weakened through M1 as soon as the pulse
+lifts FOOT. A late keeper also costs the reference edge almost nothing, since
+it is off during that edge, whereas MK of the footer-feedback gate is on and
+slows it (the OR8 schematic goes from 254.5 ps with MK 0.15/0.13 um to 290.2
+ps with 0.50/0.13 um at tt). At equal delay the footer-feedback keeper
+therefore stays small, and the advantage that the paper finds inside the
+peers' window, where the HS keeper is off, has no pulse in SG13G2 that can use
+it.
 
-The corner moves the ratios little. At 125 C the gap to the conditional-keeper
-OR8 widens (0.76), and the OR16 HS gate is the only peer that the
-footer-feedback gate matches at its own delay (1.00 at 1 ns, 1.02 at 10 ns).
-None of the OR8 peer sweeps reaches the footer-feedback delay, because the peers
-are sized to the extracted OR8 (286.9 ps), which is 32 ps slower than its
-schematic, so those ratios rest on the nearest keeper of each sweep. Read the
-other way, with the footer-feedback keeper widened to each peer's own delay
-(within rule R2), the footer-feedback gate reaches 1.00 to 1.07 of the HS OR8
-at 1 ns and 10 ns, and stays below 0.91 against every conditional-keeper gate.
-At 125 C that reading rests on the strongest footer-feedback keeper that
-passes R2 (0.50/0.13 um, 299.5 ps against the HS gate's 313.4 ps).
+The footer-feedback gate loses to the conditional keeper everywhere (0.84 to
+0.89 at 1 ns and 10 ns) and comes level with the HS gate at tt and at 125 C
+(1.02 to 1.05 at 1 ns and 10 ns at the OR8, read at the HS sweep's nearest
+keeper, and 1.00 to 1.02 at the OR16 at 125 C). Read the other way, with the
+footer-feedback keeper widened to each peer's own delay, the ratios differ by
+at most 0.06 (doc/study.rst, Footer feedback at the peer's delay).
 
-The sign-off figures on the extracted OR8 at tt agree. At the drawn sizes the
-footer-feedback gate gives an ``ung`` of 0.549 V against 0.674 V for the
-conditional keeper and 0.680 V for the HS gate (ratios 0.815 and 0.807), and
-the study gives 0.794 and 0.897 at 10 ns on the schematics, at the nearest
-keeper of each peer sweep (20 and 35 ps slower than the footer-feedback OR8).
-The peers win at the drawn sizes and at the footer-feedback delay, where the
-footer-feedback UNG is 76 to 102% of the peer's. The footer-feedback gate comes
-closest to the claim against the HS OR8 at the HS gate's own delay (1.04 at tt
-and 1.07 at 125 C, at 10 ns), and the factor of two is not reproduced anywhere.
+The sign-off figures agree in direction. At the drawn sizes the extracted
+footer-feedback OR8 gives an ``ung`` of 0.549 V against 0.674 V for the
+conditional keeper and 0.680 V for the HS gate (``isodelay``, ratios 0.815 and
+0.807). The drawn OR8 keeps the minimum keeper, which the study shows is not
+the keeper that gives it the highest UNG at its delay: on the schematic a
+0.48/0.13 um keeper reaches the drawn delay with 0.634 V at 10 ns. The factor
+of two is reproduced nowhere, and the best that footer feedback does at equal
+delay is to match the HS gate.
 
 Checks of the figures
 ---------------------

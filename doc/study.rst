@@ -13,9 +13,9 @@ gates are the cell schematics. The OR16 peers are the study schematics
 reference delay at tt with the OR8 peers' keeper (0.31/0.13 um) within 1% of
 ``cells/epidom_or16_fb_1.spice``. Their inputs stay at 0.74/0.13 um.
 
-The tables below were written by ``python3 -m epidom.study --workers 3 --out
-build/study --doc doc/study.rst`` (``make study``) at commit e75760d, in 630 s
-of wall time and 1889 core-seconds on 3 workers.
+The tables below were written by ``python3 -m epidom.study --workers 8 --out
+build/study --doc doc/study.rst`` (``make study``) at commit 2269e90, in 239 s
+of wall time and 1873 core-seconds on 8 workers.
 ``make study`` is not part of ``.ci/run``, because its core-seconds would
 take the 2-core estimate of the CI run past its 48 minutes.
 
@@ -48,16 +48,15 @@ a point is marked with an asterisk. A ratio is the footer-feedback UNG over
 the peer's, and at 30 ps the peer's X peak over the footer-feedback gate's, so
 that above 1 favours footer feedback in every column.
 
-The OR8 target is the footer-feedback OR8 on its schematic, because no
-extracted netlist was built, and the OR16 target is
-``cells/epidom_or16_fb_1.spice``.
+The OR8 target is the footer-feedback OR8 on the extracted netlist, and the
+OR16 target is ``cells/epidom_or16_fb_1.spice``.
 
-====== ================================ ===== ===== ==============
-Fan-in Footer-feedback netlist          tt ps ss ps tt at 125 C ps
-====== ================================ ===== ===== ==============
-OR8    ``cells/epidom_or8_fb_1.spice``  254.5 391.9 261.2
-OR16   ``cells/epidom_or16_fb_1.spice`` 312.3 496.8 325.0
-====== ================================ ===== ===== ==============
+====== ========================================= ===== ===== ==============
+Fan-in Footer-feedback netlist                   tt ps ss ps tt at 125 C ps
+====== ========================================= ===== ===== ==============
+OR8    ``build/extracted/epidom_or8_fb_1.spice`` 286.9 445.8 293.6
+OR16   ``cells/epidom_or16_fb_1.spice``          312.3 496.8 325.0
+====== ========================================= ===== ===== ==============
 
 Iso-delay figures
 -----------------
@@ -65,15 +64,15 @@ Iso-delay figures
 ======= =========== ============= ========= ========= ======== ====== ======= ======= ======== ====== =======
 Gate    Corner      Delay ps      Keeper um X 30 ps % 300 ps V 1 ns V 10 ns V r 30 ps r 300 ps r 1 ns r 10 ns
 ======= =========== ============= ========= ========= ======== ====== ======= ======= ======== ====== =======
-OR8 fb  tt          254.5         MK 0.204  55.0      0.578    0.550  0.549   \-      \-       \-     \-
-OR8 ck  tt          274.5 nearest MK2 0.200 3.7       0.729    0.696  0.691   0.068*  0.793*   0.791* 0.794*
-OR8 hs  tt          289.2 nearest MK 0.200  3.6       0.679    0.621  0.612   0.066*  0.852*   0.886* 0.897*
-OR8 fb  ss          391.9         MK 0.150  4.9       0.559    0.506  0.496   \-      \-       \-     \-
-OR8 ck  ss          413.1 nearest MK2 0.150 5.1       0.687    0.625  0.615   1.045*  0.814*   0.809* 0.806*
-OR8 hs  ss          441.8 nearest MK 0.200  4.8       0.700    0.579  0.556   0.993*  0.799*   0.874* 0.891*
-OR8 fb  tt at 125 C 261.2         MK 0.150  55.6      0.509    0.476  0.474   \-      \-       \-     \-
-OR8 ck  tt at 125 C 289.5 nearest MK2 0.200 4.4       0.673    0.630  0.626   0.078*  0.756*   0.755* 0.758*
-OR8 hs  tt at 125 C 313.4 nearest MK 0.200  4.3       0.627    0.559  0.548   0.076*  0.811*   0.852* 0.866*
+OR8 fb  tt          286.9         MK 0.479  27.7      0.656    0.635  0.634   \-      \-       \-     \-
+OR8 ck  tt          276.0 nearest MK2 0.310 3.7       0.768    0.741  0.737   0.134*  0.854*   0.857* 0.860*
+OR8 hs  tt          289.2 nearest MK 0.200  3.6       0.679    0.621  0.612   0.132*  0.966*   1.023* 1.036*
+OR8 fb  ss          445.8         MK 0.444  4.6       0.628    0.584  0.578   \-      \-       \-     \-
+OR8 ck  ss          415.3 nearest MK2 0.310 5.0       0.711    0.673  0.669   1.086*  0.883*   0.868* 0.865*
+OR8 hs  ss          445.8         MK 0.264  4.8       0.756    0.620  0.598   1.039   0.830    0.942  0.968
+OR8 fb  tt at 125 C 293.6         MK 0.463  29.6      0.598    0.577  0.575   \-      \-       \-     \-
+OR8 ck  tt at 125 C 293.6         MK2 0.304 4.3       0.718    0.682  0.677   0.146   0.833    0.845  0.850
+OR8 hs  tt at 125 C 313.4 nearest MK 0.200  4.3       0.627    0.559  0.548   0.143*  0.953*   1.032* 1.050*
 OR16 fb tt          312.3         MK 0.300  5.2       0.560    0.530  0.527   \-      \-       \-     \-
 OR16 ck tt          312.3         MK2 0.307 4.7       0.658    0.626  0.622   0.909   0.852    0.847  0.848
 OR16 hs tt          312.3         MK 0.285  4.4       0.607    0.561  0.556   0.851   0.922    0.946  0.949
@@ -96,11 +95,11 @@ the comparison at one delay on both sides. The ratios are formed as above.
 ======= =========== ============= ============= ============ ============ =========== ========= ========== ======= ======== ====== =======
 Peer    Corner      Peer delay ps fb delay ps   fb keeper um fb X 30 ps % fb 300 ps V fb 1 ns V fb 10 ns V r 30 ps r 300 ps r 1 ns r 10 ns
 ======= =========== ============= ============= ============ ============ =========== ========= ========== ======= ======== ====== =======
-OR8 ck  tt          274.5         274.5         MK 0.394     34.0         0.632       0.610     0.608      0.110   0.867    0.876  0.880
+OR8 ck  tt          276.0         276.0         MK 0.404     33.1         0.635       0.613     0.612      0.112   0.827    0.827  0.830
 OR8 hs  tt          289.2         289.2         MK 0.494     26.7         0.660       0.640     0.638      0.136   0.972    1.030  1.043
-OR8 ck  ss          413.1         413.1         MK 0.308     4.7          0.591       0.543     0.536      1.071   0.860    0.869  0.872
-OR8 hs  ss          441.8         441.8         MK 0.428     4.6          0.624       0.580     0.574      1.041   0.892    1.002  1.032
-OR8 ck  tt at 125 C 289.5         289.5         MK 0.435     31.4         0.589       0.568     0.566      0.139   0.876    0.900  0.905
+OR8 ck  ss          415.3         415.3         MK 0.318     4.7          0.594       0.546     0.540      1.060   0.835    0.812  0.807
+OR8 hs  ss          445.8         445.8         MK 0.444     4.6          0.628       0.584     0.578      1.039   0.830    0.942  0.968
+OR8 ck  tt at 125 C 293.6         293.6         MK 0.463     29.6         0.598       0.577     0.575      0.146   0.833    0.845  0.850
 OR8 hs  tt at 125 C 313.4         299.5 nearest MK 0.500     27.4         0.609       0.588     0.587      0.155*  0.970*   1.053* 1.071*
 OR16 ck tt          312.3         312.3         MK 0.300     5.2          0.560       0.530     0.527      0.909   0.852    0.847  0.848
 OR16 hs tt          312.3         312.3         MK 0.300     5.2          0.560       0.530     0.527      0.851   0.922    0.946  0.949

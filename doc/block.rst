@@ -128,7 +128,7 @@ epidom_ss_1p08V_125C). Both corners use the one SPEF. A negative slack, a
 missing report section or an empty domino section fails the command.
 
 The figures below come from ``make block-timing`` in the ``.ci/run`` on a
-clean clone of commit @RUN@. Slacks are in ns.
+clean clone of commit 8dedc15. Slacks are in ns.
 
 ============================== ====== ======= ======= ==========================
 Check of epidom_block          Count  tt      ss      Worst at (tt and ss)
@@ -225,9 +225,9 @@ Flow time
 ---------
 
 In the ``.ci/run`` named above, on the 8-core machine, the flow's own step
-times add up to 56 s for epidom_block and 39 s for kit_block. The ``block``
-step, which routed epidom_block and ran the cell check, took 78 s of wall
-time and the ``twin`` step 59 s. ``make block-sim`` and ``make block-timing``
+times add up to 47 s for epidom_block and 37 s for kit_block. The ``block``
+step, which routed epidom_block and ran the cell check, took 68 s of wall
+time and the ``twin`` step 56 s. ``make block-sim`` and ``make block-timing``
 took 3 s together. Routing of both blocks finished with no violation and the
 flow's antenna check found none.
 

@@ -119,10 +119,11 @@ A0 to X rise, tt / ss      247.4 / 376.0 ps 258.9 / 402.2 ps
 ========================== ================ ================
 
 The delays are those that ``make lib`` prints at the reference point. The keeper
-ratio stays inside 0.5. The late-input rule R2 was run beside the project on the
-OR16 schematic at ss, with the late-input deck of the peer sweep, which is not
-committed yet. A0 rising 200 ps after CLK gave 399.8 ps with MK 0.30 and 376.0
-ps with MK 0.15, a ratio of 1.063 against the rule's 1.25. The hold droop grows
+ratio stays inside 0.5. On the OR16 schematic at ss, A0 rising 200 ps after
+CLK gave 399.8 ps with MK 0.30 and 376.0 ps with MK 0.15 in a run beside the
+project with the late-input deck of ``epidom/sweep.py``, a ratio of 1.063
+against the late-input rule's 1.25, and ``make study`` gives the same ratio
+(doc/study.rst). The hold droop grows
 from 0.018 to 0.177% at tt and 125 C, still far inside 10%: the lowest DYN now
 comes within 1 ns of the CLK edge, as KG falls through the wider keeper's gate.
 The OR4 and OR8 pass the hot row with 0.535 and 0.474 V and keep MK at 0.15 um,
@@ -146,7 +147,7 @@ VSS, after fingers and parallel devices are merged, whose gates share a
 dynamic node, and no dynamic node may be a pin.
 
 The ratios below were printed by ``make qa`` on the extracted netlists in the
-``.ci/run`` of commit @RUN@ on a clean clone. The deck gives the same figures
+``.ci/run`` of commit 8dedc15 on a clean clone. The deck gives the same figures
 on the schematics, and ``tests/test_qa.py`` holds the OR8 keeper and the two
 peers' keepers on the schematics to a hand calculation.
 

@@ -226,7 +226,18 @@ Before the scans reused their ends, the same 24 searches of the three
 footer-feedback cells, run both ways on one core in that probe, took 6.6% more
 ngspice CPU time for the same results, about 2.4% of the step.
 
-@RUNS@
+The five cells at two corners take 1220 ngspice runs. In the ``.ci/run`` of
+commit 8dedc15 on a clean clone on the 8-core machine, the characterisation
+step took 256.1 s of wall time and 2000 core-seconds, and the whole run 777 s.
+That is over the plan's 1800 core-seconds for the step, which are meant to hold
+the whole library of ten cells. Of the job times that the step prints (2036 s
+in all) the arcs transients take 64%, the setup searches 23% and the CLK
+pulse-width searches 13%. The OR16 takes 39%, each OR8 16% to 18% and the OR4
+11%. Nearly all of a job's time is ngspice's, and nearly all of ngspice's time
+is spent evaluating the device models (1.95 of 2.16 s in one OR8 arcs run at
+tt), four Newton iterations per time point, so the step costs what the
+tolerances ask for, and none of the settings above gives it back within the
+margins.
 
 Checks of the figures
 ---------------------

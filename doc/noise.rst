@@ -127,7 +127,7 @@ Figures
 -------
 
 The figures below are from the sign-off run of the ``.ci/run`` on a clean
-clone of commit 0c8254e on the drawn
+clone of commit 8dedc15 on the drawn
 cells (M5 below M4, MFT 0.15 um, MK 0.30 um in the OR16), read from each run's log and
 ``ung_table.txt``. UNG is the lowest over the five positions and both loads,
 in V, and the X peak under a full-supply 30 ps pulse is a share of VDD. The

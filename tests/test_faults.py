@@ -85,6 +85,15 @@ def failing_cells(patch, cells):
     return found
 
 
+def drawn_anew(patch, cells):
+    """The cells whose layout the patch can change: those of a patched macro, or all where a shared file is patched."""
+    files = {name for name in touched(patch) if name.startswith("layout/")}
+    macros = {cell.macro for cell in cells}
+    if files - macros:
+        return cells
+    return [cell for cell in cells if cell.macro in files]
+
+
 def fired(folder, clean, patch):
     """The cells that a patch names, and the cells whose layout it changes."""
     folder = copy(folder)
@@ -100,7 +109,7 @@ def fired(folder, clean, patch):
     # a patch of the schematics names its cells, one of a macro alone the cells its faults must fail
     named = schematics or failing_cells(patch, cells) or {cell.name for cell in cells if cell.macro in macros}
 
-    patched = build(folder, cells)
+    patched = build(folder, drawn_anew(patch, cells))
     changed = {name for name, layout in patched.items() if not db.LayoutDiff().compare(layout, clean[name])}
     return named, changed
 
@@ -125,3 +134,16 @@ def test_layout_patch_firing_on_every_cell_is_seen(tmp_path, clean, monkeypatch)
     named, changed = fired(tmp_path / "patched", clean, patch)
     assert named == {"epidom_or8_fb_1"}
     assert changed == {cell.name for cell in table.load() if cell.macro == "layout/or_fb.rb"}
+
+
+def test_only_the_patched_macro_is_drawn_again(tmp_path):
+    cells = table.load()
+    shared = tmp_path / "shared.patch"
+    shared.write_text("deliberate test bug\n--- a/layout/frame.rb\n+++ b/layout/frame.rb\n")
+    own = tmp_path / "own.patch"
+    own.write_text("deliberate test bug\n--- a/layout/or_fb.rb\n+++ b/layout/or_fb.rb\n")
+    design = tmp_path / "design.patch"
+    design.write_text("deliberate test bug\n--- a/cells/epidom_or8_fb_1.spice\n+++ b/cells/epidom_or8_fb_1.spice\n")
+    assert drawn_anew(shared, cells) == cells
+    assert [cell.name for cell in drawn_anew(own, cells)] == [cell.name for cell in cells if cell.macro == "layout/or_fb.rb"]
+    assert drawn_anew(design, cells) == []

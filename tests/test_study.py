@@ -252,8 +252,12 @@ def measured(width, folder):
     return reference, ungs
 
 
-def test_interpolated_ung_matches_a_run_at_the_interpolated_size(tmp_path):
-    # the target is the delay of MK 0.25 um, read from the sweep of its two neighbours alone
+def test_interpolated_ung_matches_a_run_at_the_interpolated_size(tmp_path, monkeypatch):
+    # the target is the delay of MK 0.25 um, read from the sweep of its two neighbours alone;
+    # only the long widths are compared, so the 300 ps and 30 ps runs are left out
+    long_widths = [condition for condition in study.search_conditions() if condition.width >= 1e-9]
+    monkeypatch.setattr(study, "search_conditions", lambda: long_widths)
+    monkeypatch.setattr(study, "short_peak", lambda setting, folder: 0.0)
     with ThreadPoolExecutor(max_workers=3) as pool:
         low, middle, high = pool.map(lambda width: measured(width, tmp_path), (0.20, 0.25, 0.30))
     reading = study.locate([(0.20, low[0]), (0.30, high[0])], middle[0])

@@ -10,7 +10,8 @@ TABLE = ROOT / "cells" / "cells.txt"
 COLUMNS = ("cell", "topology", "fanin", "drive", "macro", "kit")
 TOPOLOGIES = ("footer_feedback", "conditional_keeper", "hs_domino", "clock_buffer")
 DRIVES = (1, 2, 4)
-NAME = re.compile(r"epidom_[a-z0-9]+(?:_[a-z]+)?_(\d+)")
+NAME = re.compile(r"epidom_([a-z0-9]+)(?:_[a-z]+)?_(\d+)")
+FUNCTIONS = {"or": re.compile(r"or(\d+)"), "ao22": re.compile(r"ao22"), "clkbuf": re.compile(r"clkbuf")}
 KIT_NAME = re.compile(r"sg13g2_[a-z0-9_]+")
 
 
@@ -28,16 +29,40 @@ class Cell:
     kit: tuple
 
     @property
-    def pins(self):
+    def function(self):
+        return NAME.fullmatch(self.name).group(1)
+
+    @property
+    def paths(self):
+        """The series pull-down paths between DYN and FOOT, the pin next to DYN first."""
         if self.topology == "clock_buffer":
-            return ("A",)
-        return tuple(f"A{index}" for index in range(self.fanin))
+            return (("A",),)
+        if self.function == "ao22":
+            return (("A1", "A2"), ("B1", "B2"))
+        return tuple((f"A{index}",) for index in range(self.fanin))
+
+    @property
+    def pins(self):
+        return tuple(sorted({pin for path in self.paths for pin in path}, key=pin_order))
+
+    @property
+    def logic(self):
+        """X as a Liberty function of the pins, without the clock."""
+        terms = ["&".join(path) for path in self.paths]
+        if len(terms) == 1:
+            return terms[0]
+        return "|".join(f"({term})" if len(path) > 1 else term for term, path in zip(terms, self.paths))
 
     @property
     def ports(self):
         if self.topology == "clock_buffer":
             return ["X", "A", "VDD", "VSS"]
         return ["X", "CLK", *self.pins, "VDD", "VSS"]
+
+
+def pin_order(pin):
+    match = re.fullmatch(r"([A-Z]+)(\d*)", pin)
+    return (match.group(1), int(match.group(2) or 0))
 
 
 def whole_number(text, what, where):
@@ -60,10 +85,19 @@ def parse_row(words, where, root):
     drive = whole_number(drive, "drive", where)
     if drive not in DRIVES:
         raise CellTableError(f"{where}: drive {drive} is none of {', '.join(map(str, DRIVES))}")
-    if int(match.group(1)) != drive:
+    if int(match.group(2)) != drive:
         raise CellTableError(f"{where}: {name} does not end in its drive {drive}")
+    function = match.group(1)
     if topology == "clock_buffer" and fanin != 1:
         raise CellTableError(f"{where}: a clock buffer has one input, not {fanin}")
+    if (topology == "clock_buffer") != (function == "clkbuf"):
+        raise CellTableError(f"{where}: {name} is a clkbuf exactly when its topology is clock_buffer")
+    kind = next((key for key, pattern in FUNCTIONS.items() if pattern.fullmatch(function)), None)
+    if kind is None:
+        raise CellTableError(f"{where}: function {function!r} of {name} is none of or<N>, ao22, clkbuf")
+    width = {"or": int(FUNCTIONS["or"].fullmatch(function).group(1)) if kind == "or" else 0, "ao22": 4, "clkbuf": 1}[kind]
+    if fanin != width:
+        raise CellTableError(f"{where}: {name} has {width} inputs, not a fan-in of {fanin}")
     if not (root / macro).is_file():
         raise CellTableError(f"{where}: layout macro {macro} does not exist")
     gates = tuple(kit.split(","))

@@ -86,6 +86,11 @@ def test_comment_and_blank_lines(tmp_path):
     ("epidom_or4_fb_3 footer_feedback 4 3 layout/or_fb.rb sg13g2_or4_1", "drive 3 is none of"),
     ("epidom_or4_fb_1 footer_feedback 4 2 layout/or_fb.rb sg13g2_or4_1", "does not end in its drive 2"),
     ("epidom_clkbuf_4 clock_buffer 2 4 layout/or_fb.rb sg13g2_buf_4", "one input, not 2"),
+    ("epidom_clkbuf_4 footer_feedback 1 4 layout/or_fb.rb sg13g2_buf_4", "clkbuf exactly when"),
+    ("epidom_or1_4 clock_buffer 1 4 layout/or_fb.rb sg13g2_buf_4", "clkbuf exactly when"),
+    ("epidom_xor2_fb_1 footer_feedback 2 1 layout/or_fb.rb sg13g2_xor2_1", "function 'xor2'"),
+    ("epidom_or4_fb_1 footer_feedback 8 1 layout/or_fb.rb sg13g2_or4_1", "has 4 inputs, not a fan-in of 8"),
+    ("epidom_ao22_fb_1 footer_feedback 3 1 layout/or_fb.rb sg13g2_a22oi_1", "has 4 inputs, not a fan-in of 3"),
     ("epidom_or4_fb_1 footer_feedback 4 1 layout/nokit.rb sg13g2_or4_1", "layout/nokit.rb does not exist"),
     ("epidom_or4_fb_1 footer_feedback 4 1 layout/or_fb.rb nokit_or4_1", "'nokit_or4_1' is not an sg13g2"),
     ("epidom_or4_fb_1 footer_feedback 4 1 layout/or_fb.rb sg13g2_or4_1,", "'' is not an sg13g2"),
@@ -122,5 +127,18 @@ def test_unknown_cell_fails():
 def test_ports_of_each_topology():
     buffer = table.Cell("epidom_clkbuf_4", "clock_buffer", 1, 4, "layout/or_fb.rb", ("sg13g2_buf_4",))
     gate = table.Cell("epidom_or4_fb_1", "footer_feedback", 4, 1, "layout/or_fb.rb", ("sg13g2_or4_1",))
+    andor = table.Cell("epidom_ao22_fb_1", "footer_feedback", 4, 1, "layout/or_fb.rb", ("sg13g2_a22oi_1",))
     assert buffer.ports == ["X", "A", "VDD", "VSS"]
     assert gate.ports == ["X", "CLK", "A0", "A1", "A2", "A3", "VDD", "VSS"]
+    assert andor.ports == ["X", "CLK", "A1", "A2", "B1", "B2", "VDD", "VSS"]
+
+
+def test_paths_and_logic_of_each_function():
+    wide = table.Cell("epidom_or16_fb_1", "footer_feedback", 16, 1, "layout/or_fb.rb", ("sg13g2_or4_1",))
+    andor = table.Cell("epidom_ao22_fb_1", "footer_feedback", 4, 1, "layout/or_fb.rb", ("sg13g2_a22oi_1",))
+    buffer = table.Cell("epidom_clkbuf_4", "clock_buffer", 1, 4, "layout/or_fb.rb", ("sg13g2_buf_4",))
+    assert wide.pins[9:12] == ("A9", "A10", "A11")
+    assert wide.logic == "|".join(f"A{index}" for index in range(16))
+    assert andor.paths == (("A1", "A2"), ("B1", "B2"))
+    assert andor.logic == "(A1&A2)|(B1&B2)"
+    assert buffer.logic == "A"

@@ -7,7 +7,7 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from epidom import liberty, measure, spice
+from epidom import cells, liberty, measure, spice
 
 # the Liberty indices in s and F
 SLEWS = tuple(slew / liberty.TIME for slew in liberty.SLEW_INDEX)
@@ -64,9 +64,13 @@ class Job:
 
 def data_pins(ports, name):
     pins = ports[2:-2]
-    expected = [f"A{index}" for index in range(len(pins))]
+    named = cells.NAME.fullmatch(name)
+    if named and named.group(1) == "ao22":
+        expected, shown = ["A1", "A2", "B1", "B2"], "A1 A2 B1 B2"
+    else:
+        expected, shown = [f"A{index}" for index in range(len(pins))], "A0.."
     if ports[:2] != ["X", "CLK"] or ports[-2:] != ["VDD", "VSS"] or pins != expected or not pins:
-        raise CharacteriseError(f"{name} ports are {' '.join(ports)}, expected X CLK A0.. VDD VSS")
+        raise CharacteriseError(f"{name} ports are {' '.join(ports)}, expected X CLK {shown} VDD VSS")
     return tuple(pins)
 
 

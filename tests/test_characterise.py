@@ -167,6 +167,15 @@ def test_data_pins_wrong_order_raises(ports):
         characterise.data_pins(ports, TEST_CELL)
 
 
+def test_data_pins_of_the_and_or():
+    ports = ["X", "CLK", "A1", "A2", "B1", "B2", "VDD", "VSS"]
+    assert characterise.data_pins(ports, "epidom_ao22_fb_1") == ("A1", "A2", "B1", "B2")
+    with pytest.raises(CharacteriseError, match="expected X CLK A1 A2 B1 B2 VDD VSS"):
+        characterise.data_pins(["X", "CLK", "A0", "A1", "A2", "A3", "VDD", "VSS"], "epidom_ao22_fb_1")
+    with pytest.raises(CharacteriseError, match="expected X CLK A0.. VDD VSS"):
+        characterise.data_pins(ports, TEST_CELL)
+
+
 def test_lef_area():
     assert characterise.lef_area(CASES / f"{TEST_CELL}.lef") == pytest.approx(9.072)
 

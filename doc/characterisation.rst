@@ -24,17 +24,19 @@ straight ramp whose 0% to 100% time is the transition over 0.6.
 Arcs
 ----
 
-A domino cell is described by the function ``CLK&(A0|...)``. The sign-off
-configuration sets ``precharge = "!CLK"``, which states that the data inputs
-are monotonic while CLK is high.
+A domino cell is described by the function ``CLK&(A0|...)``, or
+``CLK&((A1&A2)|(B1&B2))`` for the AND-OR gate, whose pull-down paths hold two
+devices each. The sign-off configuration sets ``precharge = "!CLK"``, which
+states that the data inputs are monotonic while CLK is high.
 
 ============================= ======================================== ==================================================
 Liberty group                 Arc                                      Condition
 ============================= ======================================== ==================================================
-X, combinational from CLK     CLK rise to X rise, CLK fall to X fall   rise: slowest single data pin high through
-                                                                       precharge; fall: slowest of one pin high and every
-                                                                       pin high, which is every pin high in every table
-X, combinational_rise from Ai Ai rise to X rise                        CLK high, every other pin low
+X, combinational from CLK     CLK rise to X rise, CLK fall to X fall   rise: slowest side state with one path on, high
+                                                                       through precharge; fall: slowest of those states
+                                                                       and every pin high
+X, combinational_rise from Ai Ai rise to X rise                        CLK high, the rest of its path high, each other
+                                                                       path off, in the slowest such side state
 X, internal_power from CLK    energy of the evaluation and precharge   costliest of the same cases, less the load's
                                                                        C VDD\ :sup:`2` and the leakage
 X, internal_power from Ai     energy of the data arc                   as the arc, less C VDD\ :sup:`2` and leakage
@@ -47,9 +49,20 @@ leakage_power                 four states                              operating
 
 The transition tables come from the same case as the delay at each point, and
 the slowest and costliest cases are picked separately at each point. The four
-leakage states are ``!CLK`` and ``CLK`` each with every pin low or with some
-pin high; the second value of each pair is the mean of one pin high and every
-pin high, and ``cell_leakage_power`` is the mean of the four.
+leakage states are ``!CLK`` and ``CLK`` each with X low or X high in
+evaluation; the first value of each pair is taken with every pin low and the
+second is the mean of the first path high and every pin high.
+``cell_leakage_power`` is the mean of the four.
+
+A side state is the set of other pins held high while an arc switches. For an
+OR gate the data arc has one side state (every other pin low) and the CLK arc
+one per pin. For the AND-OR gate the data arc of A1 has A2 high and the B path
+in one of its three off states (both low, B1 high, B2 high), and the CLK arc has
+six states with one path on. The reference point (0.0966 ns, 23.4 fF) runs
+every side state. Every other point runs each data arc in the side state that
+was slowest for it at the reference point, and the CLK rise and the second CLK
+fall in the state whose CLK rise was slowest there. The CLK fall after each
+data arc is still run for every pin.
 
 Every cell is ``dont_use``, since it is instantiated on purpose, so that
 synthesis never maps ordinary logic onto a domino gate and a resizer never
@@ -59,9 +72,10 @@ yosys and ABC on both libraries).
 One transient per grid point measures every arc of a cell. It runs through a
 fixed sequence of edges, each followed by time for X to settle into the load.
 It starts with two idle CLK cycles with every pin low, of which the second
-gives the CLK pin's energy. For every data pin in turn, CLK rises with every pin low, the pin rises (the
-data arc), CLK falls, CLK rises again (the CLK arc with that pin high), CLK
-falls and the pin falls. Then every pin rises in precharge, CLK rises and
+gives the CLK pin's energy. For every data arc in turn, its side pins rise in
+precharge, CLK rises, the pin rises (the data arc), CLK falls, and, where the
+high pins form a CLK state that the point runs, CLK rises again (the CLK arc)
+and falls. Then the pins fall. Then every pin rises in precharge, CLK rises and
 falls (the precharge with every pin high), and every pin falls. At the first
 load column and the reference point, the data edges in precharge that give the
 pin energies and capacitances follow at the end, so that they leave the
@@ -84,9 +98,13 @@ Setup (``setup_rising``, fall_constraint)
    data's 50% fall to the CLK 50% rise, and the cell works when X stays below
    10% of VDD through 1 ns of evaluation and DYN is back above 90% of VDD at
    its end. The table holds the least lead above which every scanned lead
-   works, from three scans of 24, 12 and 8 steps, each within the last bracket
-   of the one before. The ends of the second and third scans are that bracket,
-   whose verdicts are known, so only their inner leads are simulated. Most
+   works, from a scan of 8 steps and four scans of 4 steps, each within the
+   last bracket of the one before, which resolves 1/2048 of the first range
+   (0.65 ps at the fastest slews, 2.7 ps at the slowest). The ends of each
+   later scan are that bracket, whose verdicts are known, so only its inner
+   leads are simulated. A failing band narrower than a step of the first scan
+   (166 ps at the fastest slews) can be missed, and none was seen in the
+   24-step scans that came before. Most
    entries are negative, because the footer and the input devices need time to
    discharge DYN. At the published setup X
    approaches its 10% bound and DYN dips to about half of VDD (OR8, 0.51636 ns
@@ -107,8 +125,8 @@ CLK low width (``min_pulse_width``, fall_constraint)
    meets the setup's bound. The data slew equals the CLK slew.
 
 CLK high width (``min_pulse_width``, rise_constraint)
-   One data pin high through precharge (the slowest pin of the CLK-to-X rise at
-   the reference point). The width works when X rises above 90% of VDD before
+   The pins of one path high through precharge (the state of the slowest CLK
+   rise at the reference point). The width works when X rises above 90% of VDD before
    the CLK 50% fall.
 
 Both widths are taken at the smallest load (1 fF), and neither is taken
@@ -144,8 +162,9 @@ every phase of the 2 ns clock of the routed block (doc/block.rst) with them.
 Runs
 ----
 
-The driver starts the leakage runs, then the arcs and setup runs, then the
-width runs, which use the setup and the slowest pin. A pool of workers, one
+The driver starts the leakage runs, then the setup runs and the reference
+point, then the other arcs points and the width runs, which use the setup and
+the side states chosen at the reference point. A pool of workers, one
 per core or as many as ``--workers`` gives, runs them, longest first, and
 prints a line as each one ends. Every run has its own folder under
 ``build/characterise`` and one ngspice thread, so the results do not depend on
@@ -226,18 +245,43 @@ Before the scans reused their ends, the same 24 searches of the three
 footer-feedback cells, run both ways on one core in that probe, took 6.6% more
 ngspice CPU time for the same results, about 2.4% of the step.
 
-The five cells at two corners take 1220 ngspice runs. In the ``.ci/run`` of
-commit 8dedc15 on a clean clone on the 8-core machine, the characterisation
-step took 256.1 s of wall time and 2000 core-seconds, and the whole run 777 s.
-That is over the plan's 1800 core-seconds for the step, which are meant to hold
-the whole library of ten cells. Of the job times that the step prints (2036 s
-in all) the arcs transients take 64%, the setup searches 23% and the CLK
-pulse-width searches 13%. The OR16 takes 39%, each OR8 16% to 18% and the OR4
-11%. Nearly all of a job's time is ngspice's, and nearly all of ngspice's time
-is spent evaluating the device models (1.95 of 2.16 s in one OR8 arcs run at
-tt), four Newton iterations per time point, so the step costs what the
-tolerances ask for, and none of the settings above gives it back within the
-margins.
+In the ``.ci/run`` of commit 8dedc15, with every side state run at every
+point and scans of 24, 12 and 8 steps, the five cells took 2000 core-seconds,
+over the plan's 1800 for the step, which are meant to hold the whole library of
+ten cells. Nearly all of a job's time is ngspice's, and nearly all of
+ngspice's time is spent evaluating the device models (1.95 of 2.16 s in one
+OR8 arcs run at tt), four Newton iterations per time point, so the step costs
+what the tolerances and the number of edges ask for. The work was therefore
+cut in the number of edges. Away from the reference point the CLK rise and the
+second CLK fall run in one side state instead of one per pin, and a constraint
+search runs 21 transients instead of 43.
+
+The chosen side state was checked against the waveforms of the ``.ci/run`` of
+commit a8848ba, which ran every pin at every point. Across the 49 points of
+each cell and corner, the chosen pin's CLK rise lies below the slowest pin's by
+at most the figures below, and the spread between pins is small at every
+point, because the pins differ only in their place along DYN.
+
+================ ================ ================ =================
+Cell             CLK rise missed  CLK fall missed  Spread of the
+                 (ps, tt / ss)    (ps, tt / ss)    CLK rise (ps)
+================ ================ ================ =================
+epidom_or4_fb_1  0.25 / 0.33      0.04 / 0.14      0.34 / 0.40
+epidom_or8_fb_1  0.29 / 0.36      0.04 / 0.07      0.49 / 0.51
+epidom_or16_fb_1 0.36 / 0.36      0.06 / 0.19      0.43 / 0.50
+epidom_or8_ck_1  1.54 / 1.49      0.24 / 0.16      1.54 / 2.25
+epidom_or8_hs_1  0.86 / 0.57      0.27 / 0.16      0.86 / 1.15
+================ ================ ================ =================
+
+With both cuts, no entry of the Liberty files moved by more than 0.21% against
+those of commit a8848ba. The largest moves are 3.7 ps in a setup entry of
+-2.43 ns and 2.1 ps in a CLK rise of 2.70 ns. The entry with the least margin
+in the sign-off arcs check (OR16 CLK-to-X fall at ss, 0.174 ns and 1 fF) moved
+from 64.277 to 64.331 ps in transition and by 0.01 ps in delay, within a
+quarter of its margins. The five cells at two corners took 1700 ngspice runs
+and 1338 core-seconds on 4 workers (1343 s of job time, of which the arcs take
+65%, the setup searches 23% and the width searches 13%, and the OR16 36%).
+The figures of the ``.ci/run`` are in the closing notes of each landing.
 
 Checks of the figures
 ---------------------

@@ -30,16 +30,14 @@ class Cell:
 
     @property
     def function(self):
-        return NAME.fullmatch(self.name).group(1)
+        return function_of(self.name)
 
     @property
     def paths(self):
         """The series pull-down paths between DYN and FOOT, the pin next to DYN first."""
         if self.topology == "clock_buffer":
             return (("A",),)
-        if self.function == "ao22":
-            return (("A1", "A2"), ("B1", "B2"))
-        return tuple((f"A{index}",) for index in range(self.fanin))
+        return paths_of(self.function, tuple(f"A{index}" for index in range(self.fanin)))
 
     @property
     def pins(self):
@@ -47,17 +45,33 @@ class Cell:
 
     @property
     def logic(self):
-        """X as a Liberty function of the pins, without the clock."""
-        terms = ["&".join(path) for path in self.paths]
-        if len(terms) == 1:
-            return terms[0]
-        return "|".join(f"({term})" if len(path) > 1 else term for term, path in zip(terms, self.paths))
+        return logic_of(self.paths)
 
     @property
     def ports(self):
         if self.topology == "clock_buffer":
             return ["X", "A", "VDD", "VSS"]
         return ["X", "CLK", *self.pins, "VDD", "VSS"]
+
+
+def paths_of(function, pins):
+    """Pull-down paths of a function; an OR has one device per path."""
+    if function == "ao22":
+        return (("A1", "A2"), ("B1", "B2"))
+    return tuple((pin,) for pin in pins)
+
+
+def logic_of(paths):
+    """X as a Liberty function of the pins, without the clock."""
+    terms = ["&".join(path) for path in paths]
+    if len(terms) == 1:
+        return terms[0]
+    return "|".join(f"({term})" if len(path) > 1 else term for term, path in zip(terms, paths))
+
+
+def function_of(name):
+    match = NAME.fullmatch(name)
+    return match.group(1) if match else None
 
 
 def pin_order(pin):

@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import os
 import re
 import sys
@@ -23,8 +24,8 @@ SETTLE_PER_FARAD = 14e-12 / 1e-15
 QUIET = 0.5e-9
 SETTLED_SHARE = 0.05
 
-# constraint searches scan a bracket three times, finest last
-SCAN_STEPS = (24, 12, 8)
+# constraint searches: one coarse scan, then scans of four steps inside each bracket
+SCAN_STEPS = (8, 4, 4, 4, 4)
 EVALUATION = 1.0e-9
 GLITCH_SHARE = 0.1
 
@@ -47,6 +48,20 @@ class Cell:
     netlist: Path
     area: float
 
+    @property
+    def paths(self):
+        return cells.paths_of(cells.function_of(self.name), self.pins)
+
+    def ordered(self, pins):
+        return tuple(pin for pin in self.pins if pin in pins)
+
+
+@dataclass(frozen=True)
+class Plan:
+    """What one arcs run measures: data arcs as (pin, side pins held high), and CLK arcs per set of high pins."""
+    sequences: tuple
+    clock: tuple
+
 
 @dataclass(frozen=True)
 class Job:
@@ -64,8 +79,7 @@ class Job:
 
 def data_pins(ports, name):
     pins = ports[2:-2]
-    named = cells.NAME.fullmatch(name)
-    if named and named.group(1) == "ao22":
+    if cells.function_of(name) == "ao22":
         expected, shown = ["A1", "A2", "B1", "B2"], "A1 A2 B1 B2"
     else:
         expected, shown = [f"A{index}" for index in range(len(pins))], "A0.."
@@ -101,6 +115,57 @@ def load_cell(name, netlists, lefs):
         raise CharacteriseError(f"missing netlist {netlist}: run signoff extract first")
     pins = netlist_pins(netlist, name)
     return Cell(name, pins, netlist.resolve(), lef_area(Path(lefs) / f"{name}.lef"))
+
+
+# side states
+
+def label(pins):
+    return "_".join(pin.lower() for pin in pins)
+
+
+def sequence_label(pin, side):
+    return pin.lower() if not side else f"{pin.lower()}_with_{label(side)}"
+
+
+def off_states(path):
+    """Levels of one path that leave it off: every pin low, then each part of it, the pins next to DYN first."""
+    return [combination for size in range(len(path)) for combination in itertools.combinations(path, size)]
+
+
+def data_sides(cell, pin):
+    """Every set of other pins under which the pin alone switches X: the rest of its path high, each other path off."""
+    own = next(path for path in cell.paths if pin in path)
+    rest = tuple(other for other in own if other != pin)
+    others = [off_states(path) for path in cell.paths if path != own]
+    return [cell.ordered(rest + tuple(itertools.chain.from_iterable(levels))) for levels in itertools.product(*others)]
+
+
+def clock_states(cell):
+    """Every set of high pins under which one path alone conducts."""
+    states = []
+    for pin in cell.pins:
+        for side in data_sides(cell, pin):
+            state = cell.ordered(side + (pin,))
+            if state not in states:
+                states.append(state)
+    return states
+
+
+def full_plan(cell):
+    return Plan(tuple((pin, side) for pin in cell.pins for side in data_sides(cell, pin)), tuple(clock_states(cell)))
+
+
+def chosen_plan(cell, sides, state):
+    """Each pin under its own slowest side state, and CLK under the slowest set of high pins, as the reference point found them."""
+    sequences = [(pin, sides[pin]) for pin in cell.pins]
+    if not any(cell.ordered(side + (pin,)) == state for pin, side in sequences):
+        sequences.append((state[0], state[1:]))
+    return Plan(tuple(sequences), (state,))
+
+
+def reference_choices(arcs):
+    singles = {key: value for key, value in arcs["rise"].items() if key != "all"}
+    return arcs["sides"], arcs["states"][measure.slowest(singles)[0]]
 
 
 # deck text
@@ -191,8 +256,9 @@ def settle_time(load):
 
 # arcs, energy and capacitance at one grid point
 
-def arcs_timeline(cell, vdd, slew, load, passive):
-    """Every data arc and every single-pin CLK arc in one run, with the data edges in precharge where passive."""
+def arcs_timeline(cell, vdd, slew, load, passive, plan=None):
+    """Every planned data arc and CLK arc in one run, with the data edges in precharge where passive."""
+    plan = plan or full_plan(cell)
     pins = [pin.lower() for pin in cell.pins]
     timeline = Timeline(["clk"] + pins, vdd)
     ramp = ramp_of(slew)
@@ -203,13 +269,22 @@ def arcs_timeline(cell, vdd, slew, load, passive):
     timeline.edge("clock_fall_warm", ["clk"], False, ramp, QUIET, "low", "precharge_low")
     timeline.edge("clock_rise_idle", ["clk"], True, ramp, QUIET, "low", "evaluate_low")
     timeline.edge("clock_fall_idle", ["clk"], False, ramp, QUIET, "low", "precharge_low")
-    for pin in pins:
-        timeline.edge(f"clock_rise_idle_{pin}", ["clk"], True, ramp, QUIET, "low", "evaluate_low")
-        timeline.edge(f"data_{pin}", [pin], True, ramp, long, "high", "evaluate_one")
-        timeline.edge(f"fall_{pin}", ["clk"], False, ramp, long, "low", "precharge_one")
-        timeline.edge(f"rise_{pin}", ["clk"], True, ramp, long, "high", "evaluate_one")
-        timeline.edge(f"fall_again_{pin}", ["clk"], False, ramp, long, "low", "precharge_one")
-        timeline.edge(f"data_fall_again_{pin}", [pin], False, ramp, QUIET, "low", "precharge_low")
+    waiting = list(plan.clock)
+    for pin, side in plan.sequences:
+        name = sequence_label(pin, side)
+        state = cell.ordered(side + (pin,))
+        if side:
+            timeline.edge(f"side_rise_{name}", [other.lower() for other in side], True, ramp, QUIET, "low", "precharge_low")
+        timeline.edge(f"clock_rise_idle_{name}", ["clk"], True, ramp, QUIET, "low", "evaluate_low")
+        timeline.edge(f"data_{name}", [pin.lower()], True, ramp, long, "high", "evaluate_one")
+        timeline.edge(f"fall_{name}", ["clk"], False, ramp, long, "low", "precharge_one")
+        if state in waiting:
+            waiting.remove(state)
+            timeline.edge(f"rise_{label(state)}", ["clk"], True, ramp, long, "high", "evaluate_one")
+            timeline.edge(f"fall_again_{label(state)}", ["clk"], False, ramp, long, "low", "precharge_one")
+        timeline.edge(f"data_fall_again_{name}", [high.lower() for high in state], False, ramp, QUIET, "low", "precharge_low")
+    if waiting:
+        raise CharacteriseError(f"{cell.name}: no data arc leaves {', '.join(label(state) for state in waiting)} high for a CLK arc")
     timeline.edge("data_rise_all", pins, True, ramp, QUIET, "low", "precharge_all")
     timeline.edge("rise_all", ["clk"], True, ramp, long, "high", "evaluate_all")
     timeline.edge("fall_all", ["clk"], False, ramp, long, "low", "precharge_all")
@@ -226,9 +301,9 @@ def arcs_timeline(cell, vdd, slew, load, passive):
     return timeline
 
 
-def arcs_deck(cell, corner, slew, load, passive=True):
+def arcs_deck(cell, corner, slew, load, passive=True, plan=None):
     vdd = spice.CORNERS[corner].vdd
-    timeline = arcs_timeline(cell, vdd, slew, load, passive)
+    timeline = arcs_timeline(cell, vdd, slew, load, passive, plan)
     sources = ["clk"] + [pin.lower() for pin in cell.pins]
     lines = [header(f"{cell.name} arcs at {corner}, slew {slew * 1e12:.1f} ps, load {load * 1e15:.1f} fF", cell, corner)]
     lines += [timeline.pwl(source) for source in sources]
@@ -259,26 +334,37 @@ def charge(waves, source, start, stop, rising):
     return -flowing if rising else flowing
 
 
-def measure_arcs(waves, timeline, cell, vdd, load, leakage):
-    """Delays, transitions, energies and pin charges; leakage maps each state to its power."""
-    check_settled(waves, timeline, vdd)
-    windows = {label: (start, stop) for label, start, stop, _ in timeline.windows}
-    x, clk = waves["v(x)"], waves["v(clk)"]
-    result = {"rise": {}, "fall": {}, "data": {}, "pin": {}}
+def measure_arcs(waves, timeline, cell, vdd, load, leakage, plan=None):
+    """Delays, transitions, energies and pin charges; leakage maps each state to its power.
 
-    def timing(source, rising_in, rising_out, label):
-        start, stop = windows[label]
+    A pin's data arc is its slowest over the side states run, and "sides" names that state.
+    """
+    plan = plan or full_plan(cell)
+    check_settled(waves, timeline, vdd)
+    windows = {name: (start, stop) for name, start, stop, _ in timeline.windows}
+    x, clk = waves["v(x)"], waves["v(clk)"]
+    result = {"rise": {}, "fall": {}, "data": {}, "pin": {}, "sides": {}, "states": {}, "side_arcs": {}}
+    evaluating = {}
+
+    def timing(source, rising_in, rising_out, name):
+        start, stop = windows[name]
         return (
             measure.delay(source, x, vdd, rising_in, rising_out, start, stop),
             measure.transition(x, vdd, rising_out, start, stop),
-            energy(waves, vdd, start, stop, rising_out, load, leakage[timeline.states[label]]),
+            energy(waves, vdd, start, stop, rising_out, load, leakage[timeline.states[name]]),
         )
 
-    for pin in (name.lower() for name in cell.pins):
-        result["data"][pin] = timing(waves[f"v({pin})"], True, True, f"data_{pin}")
-        result["rise"][pin] = timing(clk, True, True, f"rise_{pin}")
-        result["fall"][pin] = timing(clk, False, False, f"fall_{pin}")
-        result["fall"][f"{pin}_again"] = timing(clk, False, False, f"fall_again_{pin}")
+    for pin, side in plan.sequences:
+        name, key = sequence_label(pin, side), pin.lower()
+        arc = result["side_arcs"][name] = timing(waves[f"v({key})"], True, True, f"data_{name}")
+        if key not in result["data"] or arc[0] > result["data"][key][0]:
+            result["data"][key], result["sides"][pin], evaluating[key] = arc, side, name
+        result["fall"][name] = timing(clk, False, False, f"fall_{name}")
+    for state in plan.clock:
+        key = label(state)
+        result["states"][key] = state
+        result["rise"][key] = timing(clk, True, True, f"rise_{key}")
+        result["fall"][f"{key}_again"] = timing(clk, False, False, f"fall_again_{key}")
     result["rise"]["all"] = timing(clk, True, True, "rise_all")
     result["fall"]["all"] = timing(clk, False, False, "fall_all")
 
@@ -297,7 +383,7 @@ def measure_arcs(waves, timeline, cell, vdd, load, leakage):
         result["pin"][pin] = {
             "rise": passive(pin, f"data_rise_{pin}", True),
             "fall": passive(pin, f"data_fall_{pin}", False),
-            "rise_evaluating": passive(pin, f"data_{pin}", True),
+            "rise_evaluating": passive(pin, f"data_{evaluating[pin]}", True),
         }
     return result
 
@@ -305,13 +391,15 @@ def measure_arcs(waves, timeline, cell, vdd, load, leakage):
 # leakage per state, drawn from every source, inputs held high included
 
 def leakage_states(cell):
+    """Levels of each leakage state; "one" holds the first path high, so X is high in evaluation."""
     pins = [pin.lower() for pin in cell.pins]
+    first = {pin.lower(): 1 for pin in cell.paths[0]}
     return {
         "precharge_low": ({"clk": 0}, {}),
-        "precharge_one": ({"clk": 0}, {pins[0]: 1}),
+        "precharge_one": ({"clk": 0}, first),
         "precharge_all": ({"clk": 0}, {pin: 1 for pin in pins}),
         "evaluate_low": ({"clk": 1}, {}),
-        "evaluate_one": ({"clk": 1}, {pins[0]: 1}),
+        "evaluate_one": ({"clk": 1}, first),
         "evaluate_all": ({"clk": 1}, {pin: 1 for pin in pins}),
     }
 
@@ -437,10 +525,10 @@ def low_width_cycle(cell, vdd, clock_slew, setup, width):
     return timeline, True
 
 
-def high_width_cycle(cell, vdd, clock_slew, pin, width):
-    """CLK is high for the width with one pin high from the operating point."""
-    pin = pin.lower()
-    timeline = Timeline(["clk", pin], vdd, high=[pin])
+def high_width_cycle(cell, vdd, clock_slew, state, width):
+    """CLK is high for the width with the pins of state high from the operating point."""
+    state = [pin.lower() for pin in state]
+    timeline = Timeline(["clk", *state], vdd, high=state)
     ramp = ramp_of(clock_slew)
     if width <= ramp:
         return timeline, False
@@ -517,11 +605,11 @@ def run_low_width(cell, corner, clock_slew, setup, folder):
     return run_search(cell, corner, low, high, cycle, "CLK low width", folder)
 
 
-def run_high_width(cell, corner, clock_slew, pin, folder):
+def run_high_width(cell, corner, clock_slew, state, folder):
     vdd = spice.CORNERS[corner].vdd
     ramp = ramp_of(clock_slew)
     low, high = ramp / 2, ramp + 3e-9
-    cycle = lambda width: high_width_cycle(cell, vdd, clock_slew, pin, width)
+    cycle = lambda width: high_width_cycle(cell, vdd, clock_slew, state, width)
     return run_search(cell, corner, low, high, cycle, "CLK high width", folder)
 
 
@@ -532,15 +620,14 @@ def leakage_jobs(cells, corners):
 
 
 def first_jobs(cells, corners):
+    """Setup scans and the reference point, which runs every side state and chooses those of the other points."""
     jobs = []
     for corner in corners:
         for cell in cells:
             for data in range(len(CONSTRAINT_SLEWS)):
                 for clock in range(len(CONSTRAINT_SLEWS)):
                     jobs.append(Job(cell.name, corner, "setup", (data, clock)))
-            for slew in range(len(SLEWS)):
-                for load in range(len(LOADS)):
-                    jobs.append(Job(cell.name, corner, "arcs", (slew, load)))
+            jobs.append(Job(cell.name, corner, "arcs", liberty.REFERENCE))
     return jobs
 
 
@@ -548,6 +635,10 @@ def second_jobs(cells, corners):
     jobs = []
     for corner in corners:
         for cell in cells:
+            for slew in range(len(SLEWS)):
+                for load in range(len(LOADS)):
+                    if (slew, load) != liberty.REFERENCE:
+                        jobs.append(Job(cell.name, corner, "arcs", (slew, load)))
             for clock in range(len(CONSTRAINT_SLEWS)):
                 jobs.append(Job(cell.name, corner, "low_width", (clock,)))
                 jobs.append(Job(cell.name, corner, "high_width", (clock,)))
@@ -569,10 +660,14 @@ def run_job(job, cells, work, results):
     if job.kind == "arcs":
         slew, load = SLEWS[job.point[0]], LOADS[job.point[1]]
         passive = job.point[1] == 0 or job.point == liberty.REFERENCE
-        deck, timeline, names = arcs_deck(cell, job.corner, slew, load, passive)
+        if job.point == liberty.REFERENCE:
+            plan = full_plan(cell)
+        else:
+            plan = chosen_plan(cell, *reference_choices(result(results, Job(job.cell, job.corner, "arcs", liberty.REFERENCE))))
+        deck, timeline, names = arcs_deck(cell, job.corner, slew, load, passive, plan)
         spice.run(deck, folder)
         waves = measure.read_columns(folder / WAVES, names)
-        return measure_arcs(waves, timeline, cell, vdd, load, result(results, Job(job.cell, job.corner, "leakage")))
+        return measure_arcs(waves, timeline, cell, vdd, load, result(results, Job(job.cell, job.corner, "leakage")), plan)
     if job.kind == "leakage":
         return run_leakage(cell, job.corner, folder)
     if job.kind == "setup":
@@ -583,15 +678,9 @@ def run_job(job, cells, work, results):
         setup = result(results, Job(job.cell, job.corner, "setup", (clock, clock)))
         return run_low_width(cell, job.corner, CONSTRAINT_SLEWS[clock], setup, folder)
     if job.kind == "high_width":
-        pin = slowest_pin(results, job.cell, job.corner)
-        return run_high_width(cell, job.corner, CONSTRAINT_SLEWS[job.point[0]], pin, folder)
+        _, state = reference_choices(result(results, Job(job.cell, job.corner, "arcs", liberty.REFERENCE)))
+        return run_high_width(cell, job.corner, CONSTRAINT_SLEWS[job.point[0]], state, folder)
     raise CharacteriseError(f"unknown job kind {job.kind}")
-
-
-def slowest_pin(results, cell, corner):
-    arcs = result(results, Job(cell, corner, "arcs", liberty.REFERENCE))
-    singles = {pin: value for pin, value in arcs["rise"].items() if pin != "all"}
-    return measure.slowest(singles)[0]
 
 
 def run_pool(jobs, cells, work, results, workers, log=None):
@@ -644,6 +733,14 @@ def costliest(cases):
     return max(value[2] for value in cases.values())
 
 
+def data_conditions(cell):
+    """Liberty conditions for X low and X high in evaluation, without the clock."""
+    logic = cells.logic_of(cell.paths)
+    if all(len(path) == 1 for path in cell.paths):
+        return "&".join(f"!{pin}" for pin in cell.pins), f"({logic})"
+    return f"!({logic})", f"({logic})"
+
+
 def cell_tables(cell, corner, results):
     name = cell.name
     pins = [pin.lower() for pin in cell.pins]
@@ -688,8 +785,8 @@ def cell_tables(cell, corner, results):
         }
 
     states = result(results, Job(name, corner, "leakage"))
-    low = "&".join(f"!{pin}" for pin in cell.pins)
-    high = "(" + "|".join(cell.pins) + ")"
+    logic = cells.logic_of(cell.paths)
+    low, high = data_conditions(cell)
     leakage = {
         f"!CLK&{low}": states["precharge_low"],
         f"!CLK&{high}": (states["precharge_one"] + states["precharge_all"]) / 2,
@@ -699,6 +796,7 @@ def cell_tables(cell, corner, results):
     return {
         "name": name,
         "pins": list(cell.pins),
+        "logic": logic,
         "area": cell.area,
         "leakage": leakage,
         "clock": clock,

@@ -155,8 +155,8 @@ library ({corner.library}) {{
 """
 
 
-def function(pins):
-    return "(CLK&(" + "|".join(pins) + "))"
+def function(logic):
+    return f"(CLK&({logic}))"
 
 
 def idle(pins):
@@ -226,7 +226,7 @@ def cell(tables):
 
     output = [
         attribute("direction", "output", 6),
-        attribute("function", function(pins), 6, quoted=True),
+        attribute("function", function(tables.get("logic") or "|".join(pins)), 6, quoted=True),
         attribute("max_capacitance", number(LOAD_INDEX[-1], "load"), 6),
         attribute("min_capacitance", number(LOAD_INDEX[0], "load"), 6),
     ]

@@ -29,6 +29,7 @@ class Cell:
     output: str
     clock: str
     data: list
+    terms: list
     clock_rise: float
     clock_fall: float
     data_rise: dict
@@ -38,14 +39,32 @@ class Cell:
     low: float
 
 
-def function_pins(text, clock, what):
+def function_terms(text, clock, what):
+    """The products of a function CLK & (sum of products of data pins), each a list of pins."""
     bare = re.sub(r"\s+", "", text or "")
     while bare.startswith("(") and bare.endswith(")"):
         bare = bare[1:-1]
-    match = re.fullmatch(re.escape(clock) + r"&\(([A-Za-z0-9_|]+)\)", bare)
-    if not match:
-        raise VerilogError(f"{what}: function {text!r} is not {clock} & (OR of the data pins)")
-    return match.group(1).split("|")
+    match = re.fullmatch(re.escape(clock) + r"&\((.+)\)", bare)
+    terms = []
+    for term in split_sum(match.group(1)) if match else [None]:
+        product = re.fullmatch(r"\(?(\w+(?:&\w+)*)\)?", term or "")
+        if product is None or (term.startswith("(") != term.endswith(")")):
+            raise VerilogError(f"{what}: function {text!r} is not {clock} & (sum of products of the data pins)")
+        terms.append(product.group(1).split("&"))
+    return terms
+
+
+def split_sum(text):
+    """The terms of an OR at the outer level; None where the brackets do not pair."""
+    terms, depth, start = [], 0, 0
+    for place, mark in enumerate(text):
+        depth += {"(": 1, ")": -1}.get(mark, 0)
+        if depth < 0:
+            return [None]
+        if mark == "|" and depth == 0:
+            terms.append(text[start:place])
+            start = place + 1
+    return terms + [text[start:]] if depth == 0 else [None]
 
 
 def figures(library, name):
@@ -65,11 +84,12 @@ def figures(library, name):
         raise VerilogError(f"{what}: {len(clocks)} clock pins, one expected")
     output, clock = outputs[0], clocks[0]
     inputs = [pin for pin, group in found.items() if group.attribute("direction") == "input" and pin != clock]
-    data = function_pins(found[output].attribute("function"), clock, f"{what} pin {output}")
+    terms = function_terms(found[output].attribute("function"), clock, f"{what} pin {output}")
+    data = [pin for number, pin in enumerate(sum(terms, [])) if pin not in sum(terms, [])[:number]]
     for pin in data:
         if pin not in found:
             raise VerilogError(f"{what}: no pin {pin}, which the function of {output} uses")
-    if sorted(inputs) != sorted(data) or len(set(data)) != len(data):
+    if sorted(inputs) != sorted(data) or any(len(set(term)) != len(term) for term in terms):
         raise VerilogError(f"{what}: input pins {', '.join(inputs)} differ from the function's {', '.join(data)}")
 
     points = {SLEW_VARIABLE: REFERENCE_SLEW, LOAD_VARIABLE: REFERENCE_LOAD}
@@ -106,6 +126,7 @@ def figures(library, name):
         output=output,
         clock=clock,
         data=inputs,
+        terms=terms,
         clock_rise=delay(clock, "combinational", "cell_rise"),
         clock_fall=delay(clock, "combinational", "cell_fall"),
         data_rise={pin: delay(pin, "combinational_rise", "cell_rise") for pin in inputs},
@@ -126,7 +147,8 @@ def number(value):
 def model(cell, source):
     ports = [cell.output, cell.clock] + cell.data
     falls = " or ".join(f"negedge {pin}" for pin in cell.data)
-    logic = f"{cell.clock} & ({' | '.join(cell.data)})"
+    products = [" & ".join(term) if len(term) == 1 else f"({' & '.join(term)})" for term in cell.terms]
+    logic = f"{cell.clock} & ({' | '.join(products)})"
     paths = [f"    ({cell.clock} => {cell.output}) = ({number(cell.clock_rise)}, {number(cell.clock_fall)});"]
     paths += [f"    ({pin} => {cell.output}) = {number(cell.data_rise[pin])};" for pin in cell.data]
     checks = [f"    $setup(negedge {pin}, posedge {cell.clock}, {number(cell.setup[pin])});" for pin in cell.data]

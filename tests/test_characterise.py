@@ -260,6 +260,87 @@ def test_arcs_timeline_two_pins(passive):
     assert ends == sorted(ends)
 
 
+def and_or_cell():
+    return characterise.Cell("epidom_ao22_fb_1", ("A1", "A2", "B1", "B2"), REPO / "cells" / "epidom_ao22_fb_1.spice", 0.0)
+
+
+def test_side_states_of_an_or():
+    cell = fake_cell()
+    assert cell.paths == (("A0",), ("A1",))
+    assert characterise.data_sides(cell, "A1") == [()]
+    assert characterise.clock_states(cell) == [("A0",), ("A1",)]
+    plan = characterise.full_plan(cell)
+    assert plan.sequences == (("A0", ()), ("A1", ())) and plan.clock == (("A0",), ("A1",))
+
+
+def test_side_states_of_the_and_or():
+    cell = and_or_cell()
+    assert characterise.data_sides(cell, "A1") == [("A2",), ("A2", "B1"), ("A2", "B2")]
+    assert characterise.data_sides(cell, "B2") == [("B1",), ("A1", "B1"), ("A2", "B1")]
+    states = characterise.clock_states(cell)
+    assert len(states) == len(set(states)) == 6
+    assert ("A1", "A2", "B1", "B2") not in states and ("A1", "A2", "B1") in states
+
+
+def test_chosen_plan_adds_a_sequence_for_the_clock_state():
+    cell = and_or_cell()
+    sides = {"A1": ("A2",), "A2": ("A1",), "B1": ("B2",), "B2": ("B1",)}
+    assert characterise.chosen_plan(cell, sides, ("A1", "A2")).sequences == tuple(sides.items())
+    plan = characterise.chosen_plan(cell, sides, ("A1", "A2", "B1"))
+    assert plan.sequences[-1] == ("A1", ("A2", "B1")) and plan.clock == (("A1", "A2", "B1"),)
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+def test_reference_choices_pick_the_slowest_clock_state(order):
+    rise = {"a0": (134e-12, 0, 0), "a1": (136e-12, 0, 0), "all": (150e-12, 0, 0)}
+    if order == "reversed":
+        rise = dict(reversed(list(rise.items())))
+    arcs = {"rise": rise, "sides": {"A0": (), "A1": ()}, "states": {"a0": ("A0",), "a1": ("A1",)}}
+    assert characterise.reference_choices(arcs) == ({"A0": (), "A1": ()}, ("A1",))
+
+
+def test_chosen_timeline_runs_clock_arcs_once():
+    cell = fake_cell()
+    plan = characterise.chosen_plan(cell, {"A0": (), "A1": ()}, ("A1",))
+    timeline = characterise.arcs_timeline(cell, VDD, characterise.SLEWS[2], characterise.LOADS[3], False, plan)
+    labels = [name for name, _, _, _ in timeline.windows]
+    assert {"data_a0", "data_a1", "fall_a0", "fall_a1", "rise_a1", "fall_again_a1"} <= set(labels)
+    assert "rise_a0" not in labels and "fall_again_a0" not in labels
+
+
+def test_timeline_without_a_sequence_for_a_clock_state_raises():
+    cell = fake_cell()
+    plan = characterise.Plan((("A0", ()),), (("A1",),))
+    with pytest.raises(CharacteriseError, match="no data arc leaves a1 high"):
+        characterise.arcs_timeline(cell, VDD, characterise.SLEWS[1], characterise.LOADS[1], False, plan)
+
+
+def test_and_or_timeline_holds_side_pins_before_the_clock():
+    cell = and_or_cell()
+    timeline = characterise.arcs_timeline(cell, VDD, characterise.SLEWS[1], characterise.LOADS[1], False)
+    windows = {name: (start, stop) for name, start, stop, _ in timeline.windows}
+    assert windows["side_rise_a1_with_a2_b1"][1] <= windows["clock_rise_idle_a1_with_a2_b1"][0]
+    assert len([name for name in windows if name.startswith("data_a1")]) == 3
+    assert len([name for name in windows if name.startswith("rise_") and name != "rise_all"]) == 6
+
+
+def test_and_or_data_arc_is_its_slowest_side_state(tmp_path):
+    cell = and_or_cell()
+    slew, load = characterise.SLEWS[liberty.REFERENCE[0]], characterise.LOADS[liberty.REFERENCE[1]]
+    deck, timeline, names = characterise.arcs_deck(cell, "tt", slew, load, passive=False)
+    spice.run(deck, tmp_path)
+    waves = measure.read_columns(tmp_path / characterise.WAVES, names)
+    leakage = dict.fromkeys(characterise.leakage_states(cell), 0.0)
+    arcs = characterise.measure_arcs(waves, timeline, cell, VDD, load, leakage)
+    for pin in cell.pins:
+        runs = {name: arc for name, arc in arcs["side_arcs"].items() if name.split("_with_")[0] == pin.lower()}
+        assert len(runs) == 3
+        slowest = max(runs, key=lambda name: runs[name][0])
+        assert arcs["data"][pin.lower()] == runs[slowest]
+        assert characterise.sequence_label(pin, arcs["sides"][pin]) == slowest
+    assert len(arcs["rise"]) == 7
+
+
 # tables from fake results
 
 def shift(values, slew, load, energy_step=1e-18):
@@ -417,6 +498,14 @@ def test_leakage_states():
     }
 
 
+def test_conditions_and_function_of_the_and_or():
+    assert characterise.data_conditions(fake_cell()) == ("!A0&!A1", "(A0|A1)")
+    assert characterise.data_conditions(and_or_cell()) == ("!((A1&A2)|(B1&B2))", "((A1&A2)|(B1&B2))")
+    assert liberty.function("(A1&A2)|(B1&B2)") == "(CLK&((A1&A2)|(B1&B2)))"
+    states = characterise.leakage_states(and_or_cell())
+    assert states["evaluate_one"] == ({"clk": 1}, {"a1": 1, "a2": 1})
+
+
 def test_tables_make_a_library():
     tables = characterise.cell_tables(fake_cell(), "tt", fake_results())
     text = liberty.library(characterise.corner_of("tt"), [tables])
@@ -452,10 +541,11 @@ def test_pool_results_equal_with_one_and_four_workers(tmp_path):
     results, logs = {}, {}
     for workers in (1, 4):
         lines = []
-        found = characterise.run_pool(POOL_JOBS[2:], {REAL_CELL: cell}, tmp_path / f"workers{workers}",
-                                      {}, workers, log=lines.append)
-        results[workers] = characterise.run_pool(POOL_JOBS[:2], {REAL_CELL: cell}, tmp_path / f"workers{workers}",
-                                                 found, workers, log=lines.append)
+        found = {}
+        for stage in (POOL_JOBS[2:], POOL_JOBS[1:2], POOL_JOBS[:1]):
+            found = characterise.run_pool(stage, {REAL_CELL: cell}, tmp_path / f"workers{workers}",
+                                          found, workers, log=lines.append)
+        results[workers] = found
         logs[workers] = lines
     assert set(results[1]) == set(POOL_JOBS)
     assert results[1] == results[4]
@@ -463,6 +553,11 @@ def test_pool_results_equal_with_one_and_four_workers(tmp_path):
 
     arcs = results[1][POOL_JOBS[1]]
     assert sorted(arcs["fall"]) == ["a0", "a0_again", "a1", "a1_again", "a2", "a2_again", "a3", "a3_again", "all"]
+    # away from the reference point CLK rises only with the pin that was slowest there
+    _, state = characterise.reference_choices(arcs)
+    chosen = characterise.label(state)
+    assert sorted(results[1][POOL_JOBS[0]]["rise"]) == sorted([chosen, "all"])
+    assert sorted(results[1][POOL_JOBS[0]]["fall"]) == ["a0", "a1", "a2", "a3", f"{chosen}_again", "all"]
     for delay, transition, energy in list(arcs["rise"].values()) + list(arcs["fall"].values()):
         assert 10e-12 < delay < 1e-9 and 5e-12 < transition < 1e-9 and energy > 0
     assert all(power > 0 for power in results[1][POOL_JOBS[2]].values())
@@ -501,7 +596,7 @@ def test_garbled_waves_fail(tmp_path):
 
 def test_pool_failing_check_raises(tmp_path):
     cell = characterise.load_cell(TEST_CELL, CASES, CASES)
-    job = Job(TEST_CELL, "tt", "arcs", (0, 0))
+    job = Job(TEST_CELL, "tt", "arcs", liberty.REFERENCE)
     leakage = {Job(TEST_CELL, "tt", "leakage"): dict.fromkeys(characterise.leakage_states(cell), 1e-9)}
     with pytest.raises(CharacteriseError, match=f"{job.label}: X is at .* not settled high"):
         characterise.run_pool([job], {TEST_CELL: cell}, tmp_path, leakage, 1, log=lambda line: None)

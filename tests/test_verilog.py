@@ -123,6 +123,17 @@ def full_tables(pins):
     }
 
 
+def test_and_or_function(tmp_path):
+    corner = liberty.Corner("epidom_tt_1p20V_25C", 1.2, 25)
+    tables = full_tables(["A1", "A2", "B1", "B2"])
+    tables["logic"] = "(A1&A2)|(B1&B2)"
+    text = liberty.library(corner, [tables])
+    model = (generate(tmp_path, text) / f"{CELL}.v").read_text()
+    assert "assign value = lost ? 1'bx : CLK & ((A1 & A2) | (B1 & B2));" in model
+    assert "(B2 => X) = " in model
+    assert verilog.function_terms("(CLK&(A0|A1|A2))", "CLK", "or") == [["A0"], ["A1"], ["A2"]]
+
+
 def test_reads_the_liberty_writer(tmp_path):
     corner = liberty.Corner("epidom_tt_1p20V_25C", 1.2, 25)
     text = liberty.library(corner, [full_tables(["A0", "A1"])])
@@ -150,7 +161,10 @@ def test_reads_the_liberty_writer(tmp_path):
     ("related_pin : \"A1\";", "related_pin : \"A2\";", "no combinational_rise arc from A1"),
     ("pin (A1) {", "pin (A2) {", "no pin A1, which the function of X uses"),
     ("(CLK&(A0|A1))", "(CLK&(A0))", "input pins A0, A1 differ from the function's A0"),
-    ("(CLK&(A0|A1))", "(CLK|(A0|A1))", "is not CLK & (OR of the data pins)"),
+    ("(CLK&(A0|A1))", "(CLK|(A0|A1))", "is not CLK & (sum of products of the data pins)"),
+    ("(CLK&(A0|A1))", "(CLK&((A0|A1))", "is not CLK & (sum of products of the data pins)"),
+    ("(CLK&(A0|A1))", "(CLK&((A0&)|A1))", "is not CLK & (sum of products of the data pins)"),
+    ("(CLK&(A0|A1))", "(CLK&(A0&A0|A1))", "differ from the function's"),
     ("clock : true;", "clock : false;", "0 clock pins"),
     ("cell_fall (TIMING_DELAY_7x7ds1)", "cell_fell (TIMING_DELAY_7x7ds1)", "no cell_fall table"),
     ("timing_type : hold_falling;\n        fall_constraint (CONSTRAINT_4x4) {\n          values ( \\\n            \"-0.013",

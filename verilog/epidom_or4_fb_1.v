@@ -27,18 +27,18 @@ module epidom_or4_fb_1 (X, CLK, A0, A1, A2, A3);
     (A3 => X) = 0.200865;
 
     // largest entry of each setup and hold table
-    $setup(negedge A0, posedge CLK, -0.0975807);
-    $setup(negedge A1, posedge CLK, -0.0975807);
-    $setup(negedge A2, posedge CLK, -0.0975807);
-    $setup(negedge A3, posedge CLK, -0.0975807);
+    $setup(negedge A0, posedge CLK, -0.0972852);
+    $setup(negedge A1, posedge CLK, -0.0972852);
+    $setup(negedge A2, posedge CLK, -0.0972852);
+    $setup(negedge A3, posedge CLK, -0.0972852);
     $hold(negedge CLK, negedge A0, 0);
     $hold(negedge CLK, negedge A1, 0);
     $hold(negedge CLK, negedge A2, 0);
     $hold(negedge CLK, negedge A3, 0);
 
     // widths at 0.0966 ns CLK transition, interpolated
-    $width(posedge CLK, 0.273982);
-    $width(negedge CLK, 0.311509);
+    $width(posedge CLK, 0.274606);
+    $width(negedge CLK, 0.310615);
   endspecify
 endmodule
 `endcelldefine

@@ -811,7 +811,7 @@ def reference_delays(tables):
     return {
         "clk_rise": tables["clock"]["cell_rise"][slew][load],
         "clk_fall": tables["clock"]["cell_fall"][slew][load],
-        "a0_rise": tables["data"]["A0"]["cell_rise"][slew][load],
+        f"{tables['pins'][0].lower()}_rise": tables["data"][tables["pins"][0]]["cell_rise"][slew][load],
     }
 
 

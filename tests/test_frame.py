@@ -20,6 +20,7 @@ CELLS = table.load()
 FOOTER_FEEDBACK = "layout/or_fb.rb"
 CONDITIONAL_KEEPER = "layout/or_ck.rb"
 HS_DOMINO = "layout/or_hs.rb"
+AND_OR = "layout/ao_fb.rb"
 # macro, cell, fan-in, drive, and what the macro must say
 BAD_RUNS = {
     "fanin_3": (FOOTER_FEEDBACK, "epidom_or3_fb_1", "3", "1", "fan-in must be even"),
@@ -37,6 +38,11 @@ BAD_RUNS = {
     "hs_fanin_x": (HS_DOMINO, "epidom_orx_hs_1", "x", "1", "fan-in must be even and at least 4"),
     "hs_drive_2": (HS_DOMINO, "epidom_or8_hs_2", "8", "2", "only drive 1 is drawn"),
     "hs_name_ck": (HS_DOMINO, "epidom_or8_ck_1", "8", "1", "is not epidom_or8_hs_1"),
+    "ao_fanin_2": (AND_OR, "epidom_ao22_fb_1", "2", "1", "fan-in of 4, got \"2\""),
+    "ao_fanin_8": (AND_OR, "epidom_ao22_fb_1", "8", "1", "fan-in of 4, got \"8\""),
+    "ao_fanin_x": (AND_OR, "epidom_ao22_fb_1", "four", "1", "fan-in of 4, got \"four\""),
+    "ao_drive_2": (AND_OR, "epidom_ao22_fb_2", "4", "2", "only drive 1 is drawn"),
+    "ao_name_or4": (AND_OR, "epidom_or4_fb_1", "4", "1", "is not epidom_ao22_fb_1"),
 }
 HEIGHT = 3.78
 SITE = 0.48

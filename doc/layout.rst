@@ -228,3 +228,143 @@ epidom_or8_hs_1  18    8.64       32.659 two sg13g2_nor4_1, sg13g2_nand2_1 29.03
 
 Areas are in um2 and come from the lvs item of ``signoff run``. Both peers are
 three sites narrower than the footer-feedback OR8.
+
+AND-OR cell
+-----------
+
+``epidom_ao22_fb_1`` is the footer-feedback gate with two series pairs between
+DYN and FOOT in place of the OR4's four parallel input devices. It has the
+devices, rows and tracks of the OR cells, but the stack, the keeper side and
+the footer side are all drawn tighter than in ``layout/or_fb.rb``, so it has a
+macro of its own, ``layout/ao_fb.rb``, on the frame of ``layout/frame.rb``.
+The cell is 15 sites wide, two fewer than the OR4.
+
+Columns
+~~~~~~~
+
+The diagram gives the diffusion columns with x in um, and each device between
+its two columns. Nodes without an x have no contact. The nmos row has two
+diffusion strips, the second holding the clock inverters.
+
+::
+
+    nmos x     0.26  0.77              2.16  2.67        3.49        4.31  4.82  5.39  5.90  6.41  6.92
+    nmos col   X     VSS   N4          KG    F     NA    D     NB    F'    VSS   F''   CLKB  VSS   CLKD
+    nmos dev      MON   M5       M4       M1    MPA2  MPA1  MPB1  MPB2  MFB   MFT         MDN1  MDN2
+    pmos x     0.26  0.77  1.34  1.85        2.67  3.18                                5.90  6.41  6.92
+    pmos col   X     VDD   DYN   KG    NKP   VDD   DYN                                 CLKB  VDD   CLKD
+    pmos dev      MOP   MK          M3    M2    MPRE                                      MDP1  MDP2
+
+The stack runs F, MPA2, NA, MPA1, D, MPB1, NB, MPB2, F', so that MPA1 and MPB1
+are the devices next to DYN, as in the schematic. The two devices of a pair sit
+at the GatPoly space (0.31 um gate pitch), and the stack is 1.64 um from F to
+F', 0.40 um shorter than the OR4's. F is shared with M1 and F' with MFB. FOOT
+joins F and F' on the 0.95 um row, below the D contact, and climbs at F' to the
+1.29 um row, on which it passes MFB to the MFT drain F''.
+
+A contact head cannot sit beside the end cap of a gate 0.31 um away, so the
+heads of MPA2 and MPB2 step outwards below the stack, the head of MPA1 steps
+towards D below the stack, and MPB1 is contacted above the stack on track 1.
+A1, A2 and B2 are pin pads of 0.32 by 0.29 um on the pin row. B1 is a pad of
+0.41 by 0.22 um between the DYN row and track 2, the smallest that meets the
+Metal1 area rule there.
+
+The keeper side has the OR cells' devices and wiring, 0.14 um shorter. NKP has
+no contact, so M2 follows M3 at the GatPoly space and takes its contact head on
+the right. The VDD column that M2 shares with MPRE is full height only from
+0.04 um left of its centre, which keeps M2 at a contacted half-pitch from it
+and still gives MPRE its 0.23 um source. This pmos chain puts F at 2.67 um. On
+the nmos side the same F follows from the M4 gate, 0.07 um from the KG column
+and 0.18 um from the M5 head on track 1. The M4 head on track 2 then needs
+0.18 um to the MK head on track 3, so the MK contact sits 0.045 um right of
+its gate (0.085 um in the OR cells), as far left as the MON head allows, and
+the MOP source below the MK channel is narrowed to keep 0.07 um from that
+head.
+
+On the footer side, F', MFB, VSS, MFT and F'' end the first strip, and the
+clock inverters share a VSS column on the second, with MDP1 and MDP2 above them
+on the same gates. A GatPoly bar on track 2 joins the MFT and MDN1 gates and
+carries the CLK contact, and the CLK pin lies on the track 2 line above it,
+from the MFT gate to 0.24 um left of the CLKB jumper, clear of that jumper's
+pad on track 3. CLKB runs on track 3 from the MDN2 gate past its jumper to M2,
+and CLKD on track 1 from its jumper to the MFB gate. The VDD contact between
+MDP1 and MDP2 is raised by 0.03 um and has no wide pad, which keeps its line
+clear of CLKB and of the CLKD jumper.
+
+Rows and tracks
+~~~~~~~~~~~~~~~
+
+=========== ============ ===================================================================
+Height (um) Row or track Use
+=========== ============ ===================================================================
+0.40-0.69   pins         A2, A1 and B2 pads
+0.52        bottom       DYN to the gates of M4 and M1 (poly comb)
+0.70-1.44   nmos         0.74 um devices, MFT at the bottom of the first strip, clock inverters on the second
+0.85        low row      KG, VSS, F'', CLKB and CLKD contacts
+0.95        FOOT row     FOOT from F to F'
+1.29        DYN row      DYN from the comb to D, FOOT from F' to F''
+1.66        track 1      CLK from M5 to M1, DYN to the MPRE drain jumper, B1 pad, CLKD to MFB
+2.03        track 2      DYN from MON to the M4 head and the MK drain jumper, CLK from M1 to the CLK pin
+2.40        track 3      KG to the MK gate, CLKB from its jumper to MDN2 and M2
+2.62-3.30   pmos         MOP from 2.26
+2.77        pmos row     DYN to the MK and MPRE drains, KG, VDD and clock inverter contacts
+=========== ============ ===================================================================
+
+Stack nodes
+~~~~~~~~~~~
+
+NA and NB are each a 0.18 um length of diffusion between two gates, with no
+contact and no Metal1 of their own. Only the FOOT line crosses them. Their
+capacitance, which sets the charge-sharing droop of DYN, is almost all
+junction capacitance, which the device models add from the drain and source
+areas. The figures below are from ``build/extracted/epidom_ao22_fb_1.spice``
+(``signoff extract``). Wiring is the sum of the node's coupling capacitors,
+and the VSS share is included in it.
+
+===== ============================== ============= =============
+Node  Diffusion, AD + AS (um2)       Wiring (fF)   To VSS (fF)
+===== ============================== ============= =============
+NA    0.133                          0.010         0.000
+NB    0.133                          0.011         0.001
+DYN   0.586 (MPA1, MPB1, MPRE, MK)   2.80          0.51
+===== ============================== ============= =============
+
+Metal2
+~~~~~~
+
+Five vertical Metal2 jumpers carry the nets that cross a track, and the LEF
+blocks them.
+
+====== ======= ============ ====================================================
+Net    x (um)  y (um)       Joins
+====== ======= ============ ====================================================
+DYN    1.43    1.885-2.915  track 2 and the MK drain
+KG     2.16    0.705-2.915  the low row and the pmos row
+DYN    3.18    1.515-2.915  track 1, from the D contact, and the MPRE drain
+CLKB   5.82    0.705-2.545  the MDN1 drain and track 3, which joins the MDP1 drain
+CLKD   6.78    0.705-2.965  the MDN2 drain, track 1 and the MDP2 drain
+====== ======= ============ ====================================================
+
+The DYN jumper at 1.43 um and the CLKB and CLKD jumpers move towards the
+nearest track of the platform's 0.48 um Metal2 grid as far as their pads allow,
+and block one track each. The KG jumper lies between the DYN comb and the FOOT
+line on the low row, and the MPRE drain jumper between the VDD contact at F and
+the B1 pad, so each of them blocks two. Of the 16 tracks from x = 0 to 7.20 um,
+the two on the cell edges included, 9 stay free. On the router's 0.42 um grid
+from x = 0, 7 to 10 of the 17 or 18 tracks over the cell stay free, depending
+on where the cell is placed.
+
+Size
+~~~~
+
+================ ===== ========== ====== ============================ ========
+Cell             Sites Width (um) Area   Nearest kit gates            Kit area
+================ ===== ========== ====== ============================ ========
+epidom_ao22_fb_1 15    7.20       27.216 sg13g2_a22oi_1, sg13g2_inv_1 16.33
+================ ===== ========== ====== ============================ ========
+
+Areas are in um2 and come from the lvs item of ``signoff run``, and the kit
+area from the kit's LEF. Both diffusion strips are at their minimum pitches,
+and the pmos columns at the two ends keep 0.11 um from the cell edges, so that
+the frame's pSD encloses them by 0.18 um. That leaves 0.02 um to spare at 15
+sites.

@@ -1,5 +1,5 @@
-footer-feedback domino OR function
-* cycle 1 and 4 hold (every input low), cycle 2 A0 high, cycle 3 last data pin high
+footer-feedback domino function
+* cycle 1 and 4 hold (every input low), cycle 2 first path high, cycle 3 last path high
 
 .lib cornerMOSlv.lib ${models}
 .include "${netlist}"

@@ -5,7 +5,8 @@ module epidom_block (
   output reg  [7:0]  nibble_any,
   output reg  [3:0]  byte_any,
   output reg  [1:0]  half_any,
-  output reg         word_any
+  output reg         word_any,
+  output reg         pair_any
 );
 
   reg  [31:0] launch;
@@ -14,6 +15,7 @@ module epidom_block (
   wire [3:0]  byte_x;
   wire [1:0]  half_x;
   wire        word_x;
+  wire        pair_x;
 
   // launch on the falling edge of clk, where the precharge starts, so the
   // inputs settle while the gates precharge
@@ -93,6 +95,12 @@ module epidom_block (
     .A12(launch[28]), .A13(launch[29]), .A14(launch[30]), .A15(launch[31])
   );
 
+  // a bit pair of the low nibble all ones
+  epidom_ao22_fb_1 pair_gate (
+    .X(pair_x), .CLK(domino_clk),
+    .A1(launch[0]), .A2(launch[1]), .B1(launch[2]), .B2(launch[3])
+  );
+
   // second domino stage in the same evaluation
   epidom_or4_fb_1 word_gate (
     .X(word_x), .CLK(domino_clk),
@@ -106,6 +114,7 @@ module epidom_block (
     byte_any   <= byte_x;
     half_any   <= half_x;
     word_any   <= word_x;
+    pair_any   <= pair_x;
   end
 
 endmodule

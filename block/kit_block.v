@@ -5,7 +5,8 @@ module kit_block (
   output reg  [7:0]  nibble_any,
   output reg  [3:0]  byte_any,
   output reg  [1:0]  half_any,
-  output reg         word_any
+  output reg         word_any,
+  output reg         pair_any
 );
 
   reg [31:0] launch;
@@ -33,5 +34,8 @@ module kit_block (
 
   always @(negedge clk)
     word_any <= |launch;
+
+  always @(negedge clk)
+    pair_any <= (launch[0] & launch[1]) | (launch[2] & launch[3]);
 
 endmodule

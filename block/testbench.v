@@ -22,10 +22,12 @@ module testbench;
   wire [3:0]  byte_any;
   wire [1:0]  half_any;
   wire        word_any;
+  wire        pair_any;
 
   `DESIGN dut (
     .clk(clk), .word(word),
-    .nibble_any(nibble_any), .byte_any(byte_any), .half_any(half_any), .word_any(word_any)
+    .nibble_any(nibble_any), .byte_any(byte_any), .half_any(half_any), .word_any(word_any),
+    .pair_any(pair_any)
   );
 
   // Icarus applies the IOPATH and INTERCONNECT delays but no timing check, so
@@ -37,24 +39,25 @@ module testbench;
   // clock as in block.sdc, rising at 0 and falling at half period
   always #(PERIOD / 2) clk = ~clk;
 
-  // reference model, packed as {nibble_any, byte_any, half_any, word_any}
-  function [14:0] any_bits;
+  // reference model, packed as {nibble_any, byte_any, half_any, word_any, pair_any}
+  function [15:0] any_bits;
     input [31:0] value;
     integer i;
     begin
       for (i = 0; i < 8; i = i + 1)
-        any_bits[7 + i] = |value[4*i +: 4];
+        any_bits[8 + i] = |value[4*i +: 4];
       for (i = 0; i < 4; i = i + 1)
-        any_bits[3 + i] = |value[8*i +: 8];
+        any_bits[4 + i] = |value[8*i +: 8];
       for (i = 0; i < 2; i = i + 1)
-        any_bits[1 + i] = |value[16*i +: 16];
-      any_bits[0] = |value;
+        any_bits[2 + i] = |value[16*i +: 16];
+      any_bits[1] = |value;
+      any_bits[0] = (value[0] & value[1]) | (value[2] & value[3]);
     end
   endfunction
 
   reg [31:0] reference_launch = 32'b0;
-  reg [14:0] expected = 15'b0;
-  wire [14:0] seen = {nibble_any, byte_any, half_any, word_any};
+  reg [15:0] expected = 16'b0;
+  wire [15:0] seen = {nibble_any, byte_any, half_any, word_any, pair_any};
 
   always @(negedge clk) begin
     reference_launch <= word;
@@ -119,17 +122,17 @@ module testbench;
     for (cycle = 0; cycle < CYCLES; cycle = cycle + 1) begin
       #(PERIOD - OUTPUT_DELAY);
       wrong = 0;
-      for (bit_number = 0; bit_number < 15; bit_number = bit_number + 1)
+      for (bit_number = 0; bit_number < 16; bit_number = bit_number + 1)
         if (seen[bit_number] !== expected[bit_number] || ^seen[bit_number] === 1'bx
             || ^expected[bit_number] === 1'bx)
           wrong = wrong + 1;
       if (wrong > 0) begin
         mismatches = mismatches + wrong;
         if (shown < REPORTED) begin
-          $display("MISMATCH at %0.3f ns, word %0d %h: expected %b_%b_%b_%b, seen %b_%b_%b_%b",
+          $display("MISMATCH at %0.3f ns, word %0d %h: expected %b_%b_%b_%b_%b, seen %b_%b_%b_%b_%b",
                    $realtime, cycle, driven[cycle],
-                   expected[14:7], expected[6:3], expected[2:1], expected[0],
-                   seen[14:7], seen[6:3], seen[2:1], seen[0]);
+                   expected[15:8], expected[7:4], expected[3:2], expected[1], expected[0],
+                   seen[15:8], seen[7:4], seen[3:2], seen[1], seen[0]);
           shown = shown + 1;
         end
       end

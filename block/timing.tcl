@@ -37,7 +37,7 @@ set data_pins {}
 set output_pins {}
 set clock_pins {}
 if {[llength $domino]} {
-  set data_pins [get_pins -of_objects $domino -filter "direction == input && name =~ A*"]
+  set data_pins [get_pins -of_objects $domino -filter "direction == input && name != CLK"]
   set output_pins [get_pins -of_objects $domino -filter "direction == output"]
   set clock_pins [get_pins -of_objects $domino -filter "name == CLK"]
 }

@@ -147,20 +147,22 @@ VSS, after fingers and parallel devices are merged, whose gates share a
 dynamic node, and no dynamic node may be a pin.
 
 The ratios below were printed by ``make qa`` on the extracted netlists in the
-``.ci/run`` of commit 8dedc15 on a clean clone. The deck gives the same figures
+``.ci/run`` of commit 8dedc15 on a clean clone, and the AND-OR's by ``make qa`` at
+commit 8c72b25, which drew it. The deck gives the same figures
 on the schematics, and ``tests/test_qa.py`` holds the OR8 keeper and the two
 peers' keepers on the schematics to a hand calculation.
 
-================ ============= ====================== ======== ===== ===========
-Cell             Keeper        Weakest path           On from  Ratio Limit
-================ ============= ====================== ======== ===== ===========
-epidom_or4_fb_1  MK 0.15/0.13  one MPDi 0.74/0.13     start    0.203 0.05 to 0.5
-epidom_or8_fb_1  MK 0.15/0.13  one MPDi 0.74/0.13     start    0.203 0.05 to 0.5
-epidom_or16_fb_1 MK 0.30/0.13  one MPDi 0.74/0.13     start    0.405 0.05 to 0.5
-epidom_or8_ck_1  MK1 0.15/0.13 one MPDi 0.74/0.13     start    0.203 0.05 to 0.5
-epidom_or8_ck_1  MK2 0.31/0.13 MPDi and MFT 0.55/0.13 later    0.983 0.05 to 1.5
-epidom_or8_hs_1  MK 0.31/0.13  MPDi and MFT 0.35/0.13 later    1.305 0.05 to 1.5
-================ ============= ====================== ======== ===== ===========
+================ ============= ======================= ======= ===== ===========
+Cell             Keeper        Weakest path            On from Ratio Limit
+================ ============= ======================= ======= ===== ===========
+epidom_or4_fb_1  MK 0.15/0.13  one MPDi 0.74/0.13      start   0.203 0.05 to 0.5
+epidom_or8_fb_1  MK 0.15/0.13  one MPDi 0.74/0.13      start   0.203 0.05 to 0.5
+epidom_or16_fb_1 MK 0.30/0.13  one MPDi 0.74/0.13      start   0.405 0.05 to 0.5
+epidom_or8_ck_1  MK1 0.15/0.13 one MPDi 0.74/0.13      start   0.203 0.05 to 0.5
+epidom_or8_ck_1  MK2 0.31/0.13 MPDi and MFT 0.55/0.13  later   0.983 0.05 to 1.5
+epidom_or8_hs_1  MK 0.31/0.13  MPDi and MFT 0.35/0.13  later   1.305 0.05 to 1.5
+epidom_ao22_fb_1 MK 0.15/0.13  MPA1 and MPA2 0.74/0.13 start   0.405 0.05 to 0.5
+================ ============= ======================= ======= ===== ===========
 
 The deck judges each keeper on its own, so two keepers on the same dynamic node
 that are on at the same time are not added together. A keeper whose gate is
@@ -288,6 +290,38 @@ input device must overcome it, while in the footer-feedback gate the foot
 voltage weakens MK as soon as the stack conducts. The same shows in the data
 arcs of the Liberty files (README.md).
 
+AND-OR gate
+-----------
+
+epidom_ao22_fb_1 computes X = CLK & ((A1 & A2) | (B1 & B2)). It is the
+footer-feedback OR4 with the four parallel input devices replaced by two series
+pairs between DYN and FOOT. A1 and B1 sit next to DYN, and the inner stack
+nodes are NA and NB. Every other device, its size and its name are those of
+epidom_or4_fb_1, the keeper included (MK 0.15/0.13).
+
+====== ==== ===== ==== ====== ========= ====================================================
+Device Type Drain Gate Source W/L (um)  Reason for the size
+====== ==== ===== ==== ====== ========= ====================================================
+MPA1   nmos DYN   A1   NA     0.74      widest single finger, so the QA ratio stays at 0.405
+MPA2   nmos NA    A2   FOOT   0.74      as MPA1
+MPB1   nmos DYN   B1   NB     0.74      as MPA1
+MPB2   nmos NB    B2   FOOT   0.74      as MPA1
+====== ==== ===== ==== ====== ========= ====================================================
+
+With 0.5 um series devices the weakest path would give the QA deck a ratio of
+0.60, over its limit of 0.5 (design review B5). With 0.74 um the deck reads
+0.405 on the schematic and on the extracted netlist. The layout is 15 sites
+(27.216 um2) against 16.330 um2 for sg13g2_a22oi_1 and sg13g2_inv_1, and is
+described in doc/layout.rst. NA and NB carry no contact, so their capacitance
+is the shared diffusion between the series devices.
+
+A precharge with a path high leaves FOOT and KG charged, and their fall as CLK
+rises couples DYN down through the gate of M1, as in the OR4. DYN carries two
+input drains here against the OR4's four, so the dip is deeper. On the
+schematic the hold after such a precharge reaches 1.049 V at tt and 0.959 V at
+ss (87% and 89% of VDD), below the 90% that ``tests/test_schematic.py`` asks,
+which lists both corners as misses. X stays below 2 mV.
+
 Cell table
 ----------
 
@@ -300,7 +334,7 @@ Column   Contents
 ======== ===========================================================================
 cell     the cell name, epidom_FUNCTION_TOPOLOGY_DRIVE (epidom_FUNCTION_DRIVE for the clock buffer)
 topology footer_feedback, conditional_keeper, hs_domino or clock_buffer
-fanin    data inputs (1 for the clock buffer)
+fanin    data inputs (4 for the AND-OR, 1 for the clock buffer)
 drive    drive of the output inverter: 1, 2 or 4, which the name ends in
 macro    the KLayout macro that draws the cell
 kit      the nearest sg13g2_stdcell gates, one name per instance, comma-separated
@@ -317,7 +351,8 @@ A new cell is one row of the table and its own sources:
 
 1. the row in ``cells/cells.txt``;
 2. the schematic ``cells/NAME.spice``, with the ports in the order X, CLK, the
-   data pins from A0, VDD, VSS (X, A, VDD, VSS for the clock buffer);
+   data pins from A0, VDD, VSS (A1, A2, B1, B2 as the data pins of the AND-OR;
+   X, A, VDD, VSS for the clock buffer);
 3. the layout macro, if no existing macro draws the topology;
 4. the name in ``library.cells`` of ``signoff/epidom.toml``, in the order of the
    table, and its benches there;

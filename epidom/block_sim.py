@@ -57,6 +57,8 @@ SIM_TIMESCALE = "`timescale 1ns/1ps"
 ESCAPED = re.compile(r"\\(\S+)(?=\s)")
 PLAIN = re.compile(r"[A-Za-z_][\w$]*")
 SDF_ESCAPE = re.compile(r"\\(.)")
+PLAIN_PATH = re.compile(r"^\s*\(IOPATH (\S+) (\S+) \(([^()]*)\) \(([^()]*)\)\)$", re.M)
+CONDITIONAL_PATH = re.compile(r"^\s*\(COND ([^()\n]*)\n\s*\(IOPATH (\S+) (\S+) \(([^()]*)\) \(([^()]*)\)\)\)\n", re.M)
 
 
 class BlockSimError(Exception):
@@ -155,6 +157,46 @@ def undotted_netlist(text):
 
 def undotted_sdf(text):
     return SDF_ESCAPE.sub(lambda match: "_" if match.group(1) == "." else match.group(0), text)
+
+
+# Icarus skips a COND path with a warning. sta writes each conditional path
+# beside an unconditional one with the largest delay of its states, so such a
+# COND adds nothing to a run at the largest delays and is dropped; any other fails.
+def unconditional_sdf(text):
+    kept, dropped = [], 0
+    for cell in re.split(r"(?=^ \(CELL\b)", text, flags=re.M):
+        plain = {(match.group(1), match.group(2)): delays(match.group(3), match.group(4))
+                 for match in PLAIN_PATH.finditer(cell)}
+
+        def drop(match):
+            nonlocal dropped
+            path = (match.group(2), match.group(3))
+            ceiling = plain.get(path)
+            found = delays(match.group(4), match.group(5))
+            if ceiling is None or any(value is not None and (limit is None or value > limit)
+                                      for value, limit in zip(found, ceiling)):
+                raise BlockSimError(f"COND {match.group(1).strip()} of IOPATH {' '.join(path)} is not covered "
+                                    f"by an unconditional path with at least its delay")
+            dropped += 1
+            return ""
+
+        kept.append(CONDITIONAL_PATH.sub(drop, cell))
+    result = "".join(kept)
+    if "(COND" in result:
+        raise BlockSimError("the SDF holds a COND that is not a single IOPATH")
+    return result, dropped
+
+
+def delays(rise, fall):
+    """Largest value of each triple; None where SDF leaves the edge empty."""
+    values = []
+    for triple in (rise, fall):
+        parts = [part.strip() for part in triple.split(":") if part.strip()]
+        try:
+            values.append(max(float(part) for part in parts) if parts else None)
+        except ValueError:
+            raise BlockSimError(f"SDF delay ({triple}) is not a number") from None
+    return values
 
 
 # the kit models are written at 10 ps precision, which rounds every annotated
@@ -274,7 +316,8 @@ def simulate(design, corner, project=".", vcd=None, pdk_root=None, flow_home=Non
     began = time.monotonic()
     text, renamed = undotted_netlist(netlist.read_text())
     (folder / NETLIST).write_text(text)
-    (folder / ANNOTATED_SDF).write_text(undotted_sdf(sdf.read_text()))
+    annotated, _ = unconditional_sdf(undotted_sdf(sdf.read_text()))
+    (folder / ANNOTATED_SDF).write_text(annotated)
     (folder / KIT_CELLS).write_text(kit_cells(cells.read_text()))
     sources = [folder / NETLIST, *models, folder / KIT_CELLS, primitives]
     result = run_testbench(design, sources, folder, folder / ANNOTATED_SDF, cycles, vcd, testbench)

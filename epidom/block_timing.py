@@ -332,14 +332,24 @@ read_db $::env(BLOCK_ODB)
 set block [ord::get_db_block]
 set units [$block getDbUnitsPerMicron]
 set area 0.0
+set counts [dict create]
+set sizes [dict create]
 foreach instance [$block getInsts] {
   set master [$instance getMaster]
   if {![$master isFiller]} {
-    set area [expr {$area + double([$master getWidth]) * [$master getHeight] / ($units * $units)}]
+    set size [expr {double([$master getWidth]) * [$master getHeight] / ($units * $units)}]
+    set area [expr {$area + $size}]
+    dict incr counts [$master getName]
+    dict set sizes [$master getName] $size
   }
+}
+dict for {name count} $counts {
+  puts [format "odb_master %s %d %.4f" $name $count [dict get $sizes $name]]
 }
 puts [format "odb_area %.4f" $area]
 """
+ODB_MASTER = re.compile(r"^odb_master (\S+) (\d+) (\S+)$", re.MULTILINE)
+LIBERTY_AREA = r'^\s*cell\s*\(\s*"?{name}"?\s*\)\s*\{{[^{{}}]*?^\s*area\s*:\s*([^;\s]+)\s*;' 
 
 
 def odb_area(openroad, odb, folder):
@@ -352,7 +362,43 @@ def odb_area(openroad, odb, folder):
     found = re.search(r"^odb_area (\S+)$", run.stdout, re.MULTILINE)
     if run.returncode != 0 or found is None:
         raise TimingError(f"openroad could not sum the cell area of {odb}, see {folder / 'odb_area.log'}")
-    return number(found.group(1), f"{folder / 'odb_area.log'}")
+    where = f"{folder / 'odb_area.log'}"
+    masters = {name: (int(count), number(size, where)) for name, count, size in ODB_MASTER.findall(run.stdout)}
+    if not masters:
+        raise TimingError(f"openroad listed no cell masters of {odb}, see {where}")
+    return number(found.group(1), where), masters
+
+
+def liberty_areas(names, libraries):
+    """Each master's area from the first Liberty file that holds it."""
+    texts = [Path(library).read_text() for library in libraries]
+    areas = {}
+    for name in names:
+        for text in texts:
+            found = re.search(LIBERTY_AREA.format(name=re.escape(name)), text, re.MULTILINE)
+            if found:
+                areas[name] = number(found.group(1), f"the Liberty area of {name}")
+                break
+        else:
+            raise TimingError(f"no Liberty file of {', '.join(map(str, libraries))} gives an area for {name}")
+    return areas
+
+
+def area_problems(liberty_total, odb_total, masters, areas):
+    """The kit's own Liberty areas may differ from its LEF and are listed; the project's must agree, and so must the totals."""
+    problems, kit = [], []
+    for name, (count, size) in sorted(masters.items()):
+        if abs(areas[name] - size) > AREA_TOLERANCE / 10:
+            if name.startswith("epidom_"):
+                problems.append(f"{name}: Liberty area {areas[name]:.4f} um2 differs from its LEF's {size:.4f} um2")
+            else:
+                kit.append({"cell": name, "count": count, "liberty": areas[name], "lef": size})
+    expected = sum(count * areas[name] for name, (count, _) in masters.items())
+    if abs(expected - liberty_total) > AREA_TOLERANCE:
+        problems.append(f"Liberty cell area {liberty_total:.4f} um2 differs from {expected:.4f} um2 over the odb's cells")
+    if abs(sum(count * size for count, size in masters.values()) - odb_total) > AREA_TOLERANCE:
+        problems.append(f"the odb's cell area {odb_total:.4f} um2 is not the sum over its masters")
+    return problems, kit
 
 
 def shown(path):
@@ -402,10 +448,11 @@ def run(design, corner, vcd, out, sta="sta", openroad="openroad", project=ROOT):
 
     domino_cells = netlist_domino_cells(results / "6_final.v")
     summary, problems = evaluate(log.read_text(), domino_cells, design, corner, str(log))
-    area = odb_area(openroad_path, results / "6_final.odb", folder)
+    area, masters = odb_area(openroad_path, results / "6_final.odb", folder)
     summary["area"]["odb"] = area
-    if abs(area - summary["area"]["liberty"]) > AREA_TOLERANCE:
-        problems.append(f"Liberty cell area {summary['area']['liberty']:.4f} um2 differs from the odb's {area:.4f} um2")
+    found, kit = area_problems(summary["area"]["liberty"], area, masters, liberty_areas(masters, libraries))
+    problems += found
+    summary["area"]["kit_liberty_differs"] = kit
 
     record = {
         "design": design,
@@ -452,6 +499,9 @@ def text_table(record):
     area = record["area"]
     odb = f", odb {area['odb']:.4f}" if "odb" in area else ""
     lines.append(f"{'cell area':28} {area['liberty']:.4f} um2 over {area['cells']} cells{odb}")
+    for entry in area.get("kit_liberty_differs", []):
+        lines.append(f"{'':28} kit Liberty area of {entry['cell']} is {entry['liberty']:.4f} um2 against its LEF's "
+                     f"{entry['lef']:.4f} um2 ({entry['count']} placed)")
     power = record["power"]
     lines.append(f"{'total power':28} {power['total'] * 1e3:.4f} mW (internal {power['internal'] * 1e3:.4f}, "
                  f"switching {power['switching'] * 1e3:.4f}, leakage {power['leakage'] * 1e3:.6f}) from {power['vcd']}")

@@ -58,7 +58,7 @@ def test_wrong_edge_fails(tmp_path):
         run(tmp_path, design)
     message = str(failure.value)
     assert re.match(r"RESULT FAIL \d+ mismatches\n", message)
-    assert "MISMATCH at 8.600 ns, word 1 ffffffff: expected 11111111_1111_11_1, seen 00000000_0000_00_0" in message
+    assert "MISMATCH at 8.600 ns, word 1 ffffffff: expected 11111111_1111_11_1_1, seen 00000000_0000_00_0_0" in message
 
 
 def test_wrong_bit_fails(tmp_path):
@@ -66,7 +66,7 @@ def test_wrong_bit_fails(tmp_path):
     with pytest.raises(block_sim.BlockSimError, match=r"^RESULT FAIL 8 mismatches\n") as failure:
         run(tmp_path, edited_rtl(tmp_path, ".A3(byte_x[3])", ".A3(byte_x[2])", 1))
     assert str(failure.value).count("MISMATCH at") == 5
-    assert "word 26 01000000: expected 01000000_1000_10_1, seen 01000000_1000_10_0" in str(failure.value)
+    assert "word 26 01000000: expected 01000000_1000_10_1_0, seen 01000000_1000_10_0_0" in str(failure.value)
 
 
 def test_cycle_limit(tmp_path):
@@ -101,7 +101,7 @@ def test_routed_run_passes(project):
     result, renamed, _, _ = block_sim.simulate("epidom_block", "tt", project)
     assert result.line == f"RESULT PASS {block_sim.CYCLES} cycles"
     assert renamed == 14
-    assert result.ignored_checks == 62
+    assert result.ignored_checks == 64
     folder = project / "build" / "epidom_block" / "sim_tt"
     assert "\\nibble[0]_gate " in (folder / block_sim.NETLIST).read_text()
     assert "nibble\\[0\\]_gate" in (folder / block_sim.ANNOTATED_SDF).read_text()
@@ -228,6 +228,42 @@ def test_dotted_names_are_renamed():
     sdf = "(INTERCONNECT domino_clock.X nibble\\[0\\]\\.gate.CLK (0.0242::0.0242))\n(INSTANCE a\\\\.b)\n"
     assert block_sim.undotted_sdf(sdf) == \
         "(INTERCONNECT domino_clock.X nibble\\[0\\]_gate.CLK (0.0242::0.0242))\n(INSTANCE a\\\\.b)\n"
+
+
+def conditional_sdf():
+    return "\n".join((CASES / "conditional.sdf").read_text().splitlines()[1:]) + "\n"
+
+
+def test_covered_conditions_are_dropped():
+    text = conditional_sdf()
+    kept, dropped = block_sim.unconditional_sdf(text)
+    assert dropped == 6 and "COND" not in kept
+    assert kept.count("(IOPATH") == 4 and "(IOPATH B1 Y (0.0831::0.0831) (0.0629::0.0629))" in kept
+    empty = text.replace("(COND A1 == 1'b0 && A2 == 1'b1\n     (IOPATH B1 Y (0.0734::0.0734)",
+                         "(COND A1 == 1'b0 && A2 == 1'b1\n     (IOPATH B1 Y ()")
+    assert empty != text and block_sim.unconditional_sdf(empty)[1] == 6
+
+
+@pytest.mark.parametrize("old, new", [
+    ("(IOPATH B1 Y (0.0734::0.0734) (0.0624::0.0624))", "(IOPATH B1 Y (0.0734::0.0832) (0.0624::0.0624))"),
+    ("(IOPATH B1 Y (0.0734::0.0734) (0.0624::0.0624))", "(IOPATH B1 Y (0.0734::0.0734) (0.0624::0.0630))"),
+    ("    (IOPATH A2 Y (0.0870::0.0870) (0.0734::0.0734))\n", ""),
+    ("    (IOPATH A2 Y (0.0870::0.0870) (0.0734::0.0734))\n", "    (IOPATH A2 Y () (0.0734::0.0734))\n"),
+], ids=["rise_past_the_plain_path", "fall_past_the_plain_path", "no_plain_path", "empty_plain_edge"])
+def test_uncovered_condition_fails(old, new):
+    text = conditional_sdf()
+    assert old in text
+    with pytest.raises(block_sim.BlockSimError, match="is not covered"):
+        block_sim.unconditional_sdf(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("(COND A1 == 1'b0 && A2 == 1'b1", "(COND (A1 == 1'b0) && A2 == 1'b1", "COND that is not a single IOPATH"),
+    ("(IOPATH B2 Y (0.0750::0.0750)", "(IOPATH B2 Y (x::0.0750)", "is not a number"),
+], ids=["bracketed_condition", "empty_delay"])
+def test_garbled_condition_fails(old, new, message):
+    with pytest.raises(block_sim.BlockSimError, match=message):
+        block_sim.unconditional_sdf(conditional_sdf().replace(old, new, 1))
 
 
 @pytest.mark.parametrize("existing", ["\\nibble[0]_gate ", "nibble_gate "])

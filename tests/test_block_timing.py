@@ -228,10 +228,11 @@ def test_routed_block_passes(routed):
     record, _ = routed
     assert record["passed"], record["problems"]
     checks = record["checks"]
-    assert checks["domino data setup"]["count"] == 100
-    assert checks["domino data hold"]["count"] == 100
-    assert checks["domino capture setup"]["count"] == 15
-    assert checks["domino clock pulse width"]["count"] == 30
+    # nine OR4, four OR8, two OR16 and the AND-OR: 104 data pins, 16 CLK pins, 16 result flops
+    assert checks["domino data setup"]["count"] == 104
+    assert checks["domino data hold"]["count"] == 104
+    assert checks["domino capture setup"]["count"] == 16
+    assert checks["domino clock pulse width"]["count"] == 32
     assert record["domino_capture_path"]["clock"] == "clk"
     assert record["domino_capture_path"]["edge"] == "rise"
 
@@ -245,7 +246,7 @@ def test_result_path_launch_edges(routed, routed_kit):
     (epidom, log), (kit, _) = routed, routed_kit
     assert kit["passed"], kit["problems"]
     for record in (epidom, kit):
-        assert record["checks"]["result setup"]["count"] == 15
+        assert record["checks"]["result setup"]["count"] == 16
     assert (epidom["result_path"]["clock"], epidom["result_path"]["edge"]) == ("clk", "rise")
     assert (kit["result_path"]["clock"], kit["result_path"]["edge"]) == ("clk", "fall")
 
@@ -318,3 +319,44 @@ def test_missing_liberty_fails(tmp_path):
         (results / view).write_text("")
     with pytest.raises(TimingError, match="missing epidom Liberty file"):
         block_timing.run("epidom_block", "tt", CASES / "epidom.txt", tmp_path / "out", project=project)
+
+
+# area of the odb's masters against the Liberty files
+
+MASTERS = {"sg13g2_a22oi_1": (1, 10.8864), "sg13g2_inv_1": (3, 5.4432), "epidom_ao22_fb_1": (1, 27.216)}
+AREAS = {"sg13g2_a22oi_1": 10.8486, "sg13g2_inv_1": 5.4432, "epidom_ao22_fb_1": 27.216}
+ODB_TOTAL = 10.8864 + 3 * 5.4432 + 27.216
+LIBERTY_TOTAL = 10.8486 + 3 * 5.4432 + 27.216
+
+
+def test_kit_liberty_area_is_listed():
+    problems, kit = block_timing.area_problems(LIBERTY_TOTAL, ODB_TOTAL, MASTERS, AREAS)
+    assert problems == []
+    assert kit == [{"cell": "sg13g2_a22oi_1", "count": 1, "liberty": 10.8486, "lef": 10.8864}]
+
+
+@pytest.mark.parametrize("offset, fails", [(0.0009, False), (0.0011, True)], ids=["inside", "just_past"])
+def test_project_liberty_area_must_match_its_lef(offset, fails):
+    areas = dict(AREAS, epidom_ao22_fb_1=27.216 + offset)
+    problems, _ = block_timing.area_problems(LIBERTY_TOTAL + offset, ODB_TOTAL, MASTERS, areas)
+    assert bool(problems) == fails
+    if fails:
+        assert problems == ["epidom_ao22_fb_1: Liberty area 27.2171 um2 differs from its LEF's 27.2160 um2"]
+
+
+@pytest.mark.parametrize("liberty, odb, message", [
+    (LIBERTY_TOTAL + 0.011, ODB_TOTAL, "differs from 54.3942 um2 over the odb's cells"),
+    (LIBERTY_TOTAL - 0.011, ODB_TOTAL, "differs from 54.3942 um2 over the odb's cells"),
+    (LIBERTY_TOTAL, ODB_TOTAL + 0.011, "is not the sum over its masters"),
+], ids=["liberty_high", "liberty_low", "odb_total"])
+def test_area_totals_must_agree(liberty, odb, message):
+    problems, _ = block_timing.area_problems(liberty, odb, MASTERS, AREAS)
+    assert len(problems) == 1 and message in problems[0]
+
+
+def test_master_without_liberty_area_fails(tmp_path):
+    library = tmp_path / "one.lib"
+    library.write_text('library (one) {\n  cell (sg13g2_inv_1) {\n    area : 5.4432;\n  }\n}\n')
+    assert block_timing.liberty_areas(["sg13g2_inv_1"], [library]) == {"sg13g2_inv_1": 5.4432}
+    with pytest.raises(TimingError, match="gives an area for sg13g2_a22oi_1"):
+        block_timing.liberty_areas(["sg13g2_inv_1", "sg13g2_a22oi_1"], [library])

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from epidom import cells as table
 from epidom import liberty
 from epidom.liberty import LibertyError
 
@@ -460,8 +461,10 @@ def read_tables(library, name):
         power = group(pins[pin], "internal_power")
         return {kind: read(power, kind, liberty.ENERGY) for kind in ("rise_power", "fall_power")}
 
-    data = sorted((pin for pin in pins if pin not in ("X", "CLK")), key=lambda pin: int(pin[1:]))
+    data = sorted((pin for pin in pins if pin not in ("X", "CLK")), key=table.pin_order)
     output = pins["X"]
+    function = attribute(output, "function")
+    assert function.startswith("(CLK&(") and function.endswith("))"), function
     timing = liberty.arc(output, "CLK", "combinational", what)
     clock = {kind: read(timing, kind, liberty.TIME) for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
     power = related(output, "internal_power", "CLK")
@@ -486,7 +489,8 @@ def read_tables(library, name):
 
     leakage = {attribute(state, "when"): float(attribute(state, "value")) / liberty.LEAKAGE
                for state in cell.children("leakage_power")}
-    return {"name": name, "pins": data, "area": float(attribute(cell, "area")), "leakage": leakage,
+    return {"name": name, "pins": data, "logic": function[len("(CLK&("):-2], "area": float(attribute(cell, "area")),
+            "leakage": leakage,
             "clock": clock, "data": arcs, "clock_pin": clock_pin, "data_pins": data_pins}
 
 

@@ -210,3 +210,12 @@ def test_conditional_keeper_small_keeper_is_on_at_the_start(decks):
     found = keepers(decks["epidom_or8_ck_1"][1])["XMK1"]
     assert found["late"] is False
     assert found["ratio"] == pytest.approx(0.15 / 0.74, rel=0.01)
+
+
+def test_and_or_schematic_against_hand_calculation(decks):
+    # keeper 0.15/0.13 against two 0.74/0.13 devices in series: (0.15/0.13) * (2 * 0.13/0.74) = 0.4054
+    result, text = decks["epidom_ao22_fb_1"]
+    assert result.returncode == 0
+    found = keepers(text)["XMK"]
+    assert found["late"] is False
+    assert found["ratio"] == pytest.approx((0.15 / 0.13) * (2 * 0.13 / 0.74), rel=0.002)

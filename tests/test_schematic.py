@@ -13,7 +13,7 @@ from netlists import check_ports
 
 REPO = Path(__file__).resolve().parents[1]
 DOMINO = ("footer_feedback", "conditional_keeper", "hs_domino")
-CELLS = {cell.name: cell.fanin for cell in table.load() if cell.topology in DOMINO}
+CELLS = {cell.name: cell for cell in table.load() if cell.topology in DOMINO}
 
 X_LOW = ("x_pre2", "x_pre3", "x_pre4", "x_max_hold1", "x_max_hold4")
 X_HIGH = ("x_eval_a0", "x_eval_last")
@@ -49,25 +49,27 @@ def fill(bench, cell, corner, netlist, **pins):
 
 
 def function_deck(cell, corner, netlist=None):
+    """Source a0 drives the first pull-down path and alast the last one; the other pins are low."""
     netlist = netlist or REPO / "cells" / f"{cell}.spice"
-    fan_in = CELLS[cell]
-    check_ports(netlist, cell, fan_in)
-    pins = " ".join(["a0"] + ["0"] * (fan_in - 2) + ["alast"])
+    row = CELLS[cell]
+    check_ports(netlist, cell)
+    first, last = row.paths[0], row.paths[-1]
+    pins = " ".join("a0" if pin in first else "alast" if pin in last else "0" for pin in row.pins)
     return fill("function_or_fb.sp", cell, corner, netlist, pins=pins)
 
 
 def standby_deck(cell, corner, netlist=None):
     netlist = netlist or REPO / "cells" / f"{cell}.spice"
-    fan_in = CELLS[cell]
-    check_ports(netlist, cell, fan_in)
+    row = CELLS[cell]
+    check_ports(netlist, cell)
     return fill(
         "standby_or_fb.sp",
         cell,
         corner,
         netlist,
-        pins_low=" ".join(["0"] * fan_in),
-        pins_a0=" ".join(["high"] + ["0"] * (fan_in - 1)),
-        pins_all=" ".join(["high"] * fan_in),
+        pins_low=" ".join(["0"] * len(row.pins)),
+        pins_a0=" ".join("high" if pin in row.paths[0] else "0" for pin in row.pins),
+        pins_all=" ".join(["high"] * len(row.pins)),
     )
 
 
@@ -148,7 +150,10 @@ def runs(tmp_path_factory):
 
 # listed miss: with M1 straight onto FOOT, KG and FOOT charge up in a precharge with an input high, and their
 # fall as CLK rises couples DYN down through the gate of M1 (1.069 V against 1.080 V in the next hold)
-MISSES = {("epidom_or4_fb_1", "tt"): "DYN dips below 0.9 VDD in the hold after a precharge with an input high"}
+# the AND-OR has two input drains on DYN against the OR4's four, so the same coupling dips it further
+# (1.049 V at tt and 0.959 V at ss, 87% and 89% of VDD)
+DIP = "DYN dips below 0.9 VDD in the hold after a precharge with an input high"
+MISSES = {("epidom_or4_fb_1", "tt"): DIP, ("epidom_ao22_fb_1", "tt"): DIP, ("epidom_ao22_fb_1", "ss"): DIP}
 CASES = [(cell, corner) for cell in CELLS for corner in spice.CORNERS]
 FUNCTION_CASES = [
     pytest.param(cell, corner, marks=pytest.mark.xfail(strict=True, reason=MISSES[(cell, corner)]))

@@ -1,17 +1,19 @@
 // gates.v with twelve sg13g2_buf_1 ahead of the capture clock, so the capture flops sample the precharged domino outputs
-module epidom_block (clk, word, nibble_any, byte_any, half_any, word_any);
+module epidom_block (clk, word, nibble_any, byte_any, half_any, word_any, pair_any);
  input clk;
  input [31:0] word;
  output [7:0] nibble_any;
  output [3:0] byte_any;
  output [1:0] half_any;
  output word_any;
+ output pair_any;
 
  wire high;
  wire launch_clk;
  wire capture_clk;
  wire domino_clk;
  wire word_x;
+ wire pair_x;
  wire capture_delay_0;
  wire capture_delay_1;
  wire capture_delay_2;
@@ -133,6 +135,7 @@ module epidom_block (clk, word, nibble_any, byte_any, half_any, word_any);
  epidom_or8_fb_1 \bytes[3].gate  (.X(\byte_x[3] ), .CLK(domino_clk), .A0(\launch[24] ), .A1(\launch[25] ), .A2(\launch[26] ), .A3(\launch[27] ), .A4(\launch[28] ), .A5(\launch[29] ), .A6(\launch[30] ), .A7(\launch[31] ));
  epidom_or16_fb_1 \half[0].gate  (.X(\half_x[0] ), .CLK(domino_clk), .A0(\launch[0] ), .A1(\launch[1] ), .A2(\launch[2] ), .A3(\launch[3] ), .A4(\launch[4] ), .A5(\launch[5] ), .A6(\launch[6] ), .A7(\launch[7] ), .A8(\launch[8] ), .A9(\launch[9] ), .A10(\launch[10] ), .A11(\launch[11] ), .A12(\launch[12] ), .A13(\launch[13] ), .A14(\launch[14] ), .A15(\launch[15] ));
  epidom_or16_fb_1 \half[1].gate  (.X(\half_x[1] ), .CLK(domino_clk), .A0(\launch[16] ), .A1(\launch[17] ), .A2(\launch[18] ), .A3(\launch[19] ), .A4(\launch[20] ), .A5(\launch[21] ), .A6(\launch[22] ), .A7(\launch[23] ), .A8(\launch[24] ), .A9(\launch[25] ), .A10(\launch[26] ), .A11(\launch[27] ), .A12(\launch[28] ), .A13(\launch[29] ), .A14(\launch[30] ), .A15(\launch[31] ));
+ epidom_ao22_fb_1 pair_gate (.X(pair_x), .CLK(domino_clk), .A1(\launch[0] ), .A2(\launch[1] ), .B1(\launch[2] ), .B2(\launch[3] ));
  epidom_or4_fb_1 word_gate (.X(word_x), .CLK(domino_clk), .A0(\byte_x[0] ), .A1(\byte_x[1] ), .A2(\byte_x[2] ), .A3(\byte_x[3] ));
  sg13g2_dfrbpq_1 \nibble_any[0]$_DFF_N_  (.CLK(capture_clk), .D(\nibble_x[0] ), .Q(nibble_any[0]), .RESET_B(high));
  sg13g2_dfrbpq_1 \nibble_any[1]$_DFF_N_  (.CLK(capture_clk), .D(\nibble_x[1] ), .Q(nibble_any[1]), .RESET_B(high));
@@ -149,4 +152,5 @@ module epidom_block (clk, word, nibble_any, byte_any, half_any, word_any);
  sg13g2_dfrbpq_1 \half_any[0]$_DFF_N_  (.CLK(capture_clk), .D(\half_x[0] ), .Q(half_any[0]), .RESET_B(high));
  sg13g2_dfrbpq_1 \half_any[1]$_DFF_N_  (.CLK(capture_clk), .D(\half_x[1] ), .Q(half_any[1]), .RESET_B(high));
  sg13g2_dfrbpq_1 \word_any$_DFF_N_  (.CLK(capture_clk), .D(word_x), .Q(word_any), .RESET_B(high));
+ sg13g2_dfrbpq_1 \pair_any$_DFF_N_  (.CLK(capture_clk), .D(pair_x), .Q(pair_any), .RESET_B(high));
 endmodule

@@ -17,11 +17,12 @@ stays fully on.
 | epidom_or16_fb_1 | X = CLK & (A0 \| ... \| A15) | 29 | 52.618 | 54.43 | four sg13g2_nor4_1, sg13g2_nand4_1 | 54.43 |
 | epidom_or8_ck_1 | X = CLK & (A0 \| ... \| A7) | 18 | 32.659 | none | two sg13g2_nor4_1, sg13g2_nand2_1 | 29.03 |
 | epidom_or8_hs_1 | X = CLK & (A0 \| ... \| A7) | 18 | 32.659 | none | two sg13g2_nor4_1, sg13g2_nand2_1 | 29.03 |
+| epidom_ao22_fb_1 | X = CLK & ((A1 & A2) \| (B1 & B2)) | 15 | 27.216 | none | sg13g2_a22oi_1, sg13g2_inv_1 | 16.330 |
 
 The areas are printed by `signoff run` (item lvs, figure CELL.area_um2). The
 OR16 meets its goal, and the OR4 and OR8 are one site over theirs, which stays
 open in `signoff/pending`. Ports are, in this order in every view: X, CLK, the
-data pins A0 upwards, VDD and VSS.
+data pins A0 upwards (A1, A2, B1, B2 for the AND-OR), VDD and VSS.
 
 Every data input must obey the domino rule: while CLK is high it is either
 steady or makes a single rising transition. Inputs may change freely while CLK
@@ -38,8 +39,10 @@ The Liberty files `lib/epidom_tt_1p20V_25C.lib` (mos_tt, 1.20 V, 25 C) and
 values, thresholds and units, and the Verilog models in `verilog/` take their
 delays from the typical file. The delays below are at the reference point
 (input transition 96.6 ps, load 23.4 fF), as printed by `make lib` for the
-committed files. The CLK-to-X rise is taken with the slowest single data pin
-high, and the fall with every data pin held high through precharge.
+committed files. The CLK-to-X rise is taken with the slowest single path
+high, and the fall with every data pin held high through precharge. The
+AND-OR's data column is A1 to X, with A2 high and the slowest state of the B
+pair.
 
 | Cell | CLK to X rise, tt (ps) | A0 to X rise, tt (ps) | CLK to X fall, tt (ps) | CLK to X rise, ss (ps) | A0 to X rise, ss (ps) | CLK to X fall, ss (ps) |
 |---|---|---|---|---|---|---|
@@ -48,6 +51,7 @@ high, and the fall with every data pin held high through precharge.
 | epidom_or16_fb_1 | 349.2 | 258.9 | 435.8 | 560.2 | 402.2 | 674.9 |
 | epidom_or8_ck_1 | 282.9 | 376.3 | 295.5 | 432.2 | 598.5 | 450.2 |
 | epidom_or8_hs_1 | 284.0 | 345.6 | 288.6 | 442.3 | 584.6 | 438.9 |
+| epidom_ao22_fb_1 | 289.1 | 250.2 | 274.8 | 445.5 | 373.0 | 418.7 |
 
 How the tables, setup, hold and CLK pulse widths are measured is in
 doc/characterisation.rst.

@@ -3,7 +3,7 @@ import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from epidom import cells, measure, spice
@@ -29,6 +29,9 @@ LIFT_LOAD = 23.4e-15
 LIFT_FALL = 0.1
 DROOP_TIME = 1e-6
 KICK_SETTLE = 1e-9
+SHARE_EVALUATION = 1e-9
+SHARE_DELAY = KICK_SETTLE + 100e-12
+SHARE_TIME = 2.5e-9
 
 TIME_STEP = 10e-12
 MAX_STEP = 100e-12
@@ -111,14 +114,27 @@ class Search:
 
 
 @dataclass(frozen=True)
+class Case:
+    """Which data pins are held high while the pulse drives every other one."""
+
+    name: str
+    held: tuple = ()
+
+
+EVERY_INPUT = Case("all")
+
+
+@dataclass(frozen=True)
 class Condition:
     width: float
     position: float
     load: float
+    case: Case = EVERY_INPUT
 
     @property
     def label(self):
-        return f"{self.width * 1e12:g} ps at {self.position * 1e12:g} ps, {self.load * 1e15:g} fF"
+        text = f"{self.width * 1e12:g} ps at {self.position * 1e12:g} ps, {self.load * 1e15:g} fF"
+        return text if self.case == EVERY_INPUT else f"{text}, {self.case.name}"
 
 
 def conditions(reduced=False, positions=POSITIONS):
@@ -147,8 +163,20 @@ def lowest(results):
     found = {condition: value for condition, value in results.items() if value is not None}
     if not found:
         raise BenchError("no condition reached unity gain")
-    condition = min(sorted(found, key=lambda c: (c.width, c.position, c.load)), key=lambda c: found[c])
+    condition = min(sorted(found, key=lambda c: (c.width, c.position, c.load, c.case.name)), key=lambda c: found[c])
     return condition, found[condition]
+
+
+def lowest_by_case(results):
+    """The lowest UNG and its condition for each case, in the order the cases first appear."""
+    cases = list(dict.fromkeys(condition.case for condition in results))
+    found = {}
+    for case in cases:
+        try:
+            found[case] = lowest({c: v for c, v in results.items() if c.case == case})
+        except BenchError:
+            raise BenchError(f"no condition of case {case.name} reached unity gain") from None
+    return found
 
 
 # internal nets of each topology
@@ -207,10 +235,25 @@ class Setting:
     folder: Path
     vdd: float
     topology: str = "footer_feedback"
+    paths: tuple = ()
 
     @property
     def nets(self):
         return TOPOLOGIES[self.topology]
+
+    @property
+    def pull_downs(self):
+        """The series paths from DYN to FOOT, the pin next to DYN first; one pin each unless given."""
+        return self.paths or tuple((pin,) for pin in self.pins)
+
+    @property
+    def series(self):
+        return tuple(path for path in self.pull_downs if len(path) > 1)
+
+    @property
+    def cases(self):
+        """Every input pulsed, and for each series path its pin next to DYN held high with the rest pulsed."""
+        return (EVERY_INPUT, *(Case(f"{path[0]}_held", (path[0],)) for path in self.series))
 
 
 def setting_from(arguments):
@@ -239,7 +282,16 @@ def setting_from(arguments):
         raise BenchError(str(error)) from error
     topology = topology_of(arguments.cell, rows)
     check_nets(netlist, arguments.cell, topology)
-    return Setting(arguments.cell, pins, netlist.resolve(), header.resolve(), folder.resolve(), vdd, topology)
+    paths = cells.find(arguments.cell, rows).paths
+    check_paths(arguments.cell, pins, paths)
+    return Setting(arguments.cell, pins, netlist.resolve(), header.resolve(), folder.resolve(), vdd, topology, paths)
+
+
+def check_paths(cell, pins, paths):
+    listed = [pin for path in paths for pin in path]
+    if len(set(listed)) != len(listed) or set(listed) != set(pins):
+        raise BenchError(f"the pull-down paths {paths} of {cell} in the cell table do not match "
+                         f"its netlist pins {', '.join(pins)}")
 
 
 def deck_head(setting, title):
@@ -313,12 +365,19 @@ def pulse_points(cycles, parameters):
 
 
 class NoiseDeck:
-    """One instance per load, each with its own pulse source, driven by one CLK."""
+    """One instance per case and load, each with its own pulse source, driven by one CLK."""
 
     def __init__(self, setting, chosen, folder=None):
         self.setting = setting
         self.folder = Path(folder or setting.folder)
-        self.loads = sorted({condition.load for condition in chosen})
+        loads = sorted({condition.load for condition in chosen})
+        cases = list(dict.fromkeys(condition.case for condition in chosen))
+        present = {(condition.case, condition.load) for condition in chosen}
+        self.instances = [(case, load) for case in cases for load in loads if (case, load) in present]
+        for case in cases:
+            unknown = [pin for pin in case.held if pin not in setting.pins]
+            if unknown:
+                raise BenchError(f"case {case.name} holds {', '.join(unknown)}, which {setting.cell} does not have")
         shapes = []
         for condition in chosen:
             shape = (condition.width, condition.position)
@@ -329,16 +388,17 @@ class NoiseDeck:
         self.parameters = {}
         lines = [deck_head(setting, "noise bench"), pwl("vclk", "clk", clock)]
         names = []
-        for index, load in enumerate(self.loads):
+        for index, (case, load) in enumerate(self.instances):
             parameters = []
             for number, cycle in enumerate(self.cycles):
                 parameter = f"amp_{index}_{number}"
-                condition = Condition(cycle.condition.width, cycle.condition.position, load)
+                condition = Condition(cycle.condition.width, cycle.condition.position, load, case)
                 self.parameters[condition] = parameter
                 parameters.append(parameter)
             lines.append(".param " + " ".join(f"{parameter}=0" for parameter in parameters))
             lines.append(pwl(f"vin{index}", f"in{index}", pulse_points(self.cycles, parameters)))
-            lines.append(instance(setting, f"xdut{index}", f"x{index}", "clk", [f"in{index}"] * len(setting.pins)))
+            inputs = ["vdd" if pin in case.held else f"in{index}" for pin in setting.pins]
+            lines.append(instance(setting, f"xdut{index}", f"x{index}", "clk", inputs))
             lines.append(f"cload{index} x{index} 0 {load:.4g}")
             names += [f"x{index}", self.probe(index, setting.nets.dynamic)]
         self.columns = ["clk", self.probe(0, setting.nets.delayed_clock)] + names
@@ -360,13 +420,13 @@ class NoiseDeck:
     def peaks(self, waves, amplitudes):
         vdd = self.setting.vdd
         found = {}
-        for index, load in enumerate(self.loads):
+        for index, (case, load) in enumerate(self.instances):
             output, dynamic = waves[f"x{index}"], waves[self.probe(index, self.setting.nets.dynamic)]
             for cycle in self.cycles:
                 if output.at(cycle.rise) > SETTLED_SHARE * vdd or dynamic.at(cycle.rise) < (1 - SETTLED_SHARE) * vdd:
-                    raise BenchError(f"{self.setting.cell} is not precharged at {cycle.rise:.4g} s "
+                    raise BenchError(f"{self.setting.cell} ({case.name}) is not precharged at {cycle.rise:.4g} s "
                                      f"(X {output.at(cycle.rise):.3f} V, DYN {dynamic.at(cycle.rise):.3f} V)")
-                condition = Condition(cycle.condition.width, cycle.condition.position, load)
+                condition = Condition(cycle.condition.width, cycle.condition.position, load, case)
                 if condition in amplitudes:
                     first, last = output.window(cycle.pulse, cycle.fall)
                     found[condition] = max(output.value[first:last + 1])
@@ -430,11 +490,11 @@ def positions_for(setting, reduced, log):
 
 
 def table(searches, vdd):
-    lines = ["width_ps position_ps load_fF ung_V full_supply_x_peak_V"]
+    lines = ["width_ps position_ps load_fF ung_V full_supply_x_peak_V case"]
     for condition, search in searches.items():
         value = "above_vdd" if search.above else f"{search.result:.4f}"
         lines.append(f"{condition.width * 1e12:g} {condition.position * 1e12:g} {condition.load * 1e15:g} "
-                     f"{value} {search.top_peak:.4f}")
+                     f"{value} {search.top_peak:.4f} {condition.case.name}")
     return lines
 
 
@@ -456,7 +516,9 @@ def search_group(setting, chosen, folder, log):
 
 
 def noise(setting, reduced, gap, log, workers=None):
-    chosen = conditions(reduced, positions_for(setting, reduced, log))
+    # the held cases share each transient with the all-pulsed case, so they add no rounds
+    base = conditions(reduced, positions_for(setting, reduced, log))
+    chosen = [replace(condition, case=case) for case in setting.cases for condition in base]
     groups = groups_of(chosen, reduced)
     workers = max(1, min(len(groups), workers or os.cpu_count() or 1))
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -476,6 +538,10 @@ def noise(setting, reduced, gap, log, workers=None):
     log(f"clkd window {window * 1e12:.1f} ps")
 
     results = {condition: search.result for condition, search in searches.items()}
+    by_case = lowest_by_case(results)
+    if len(by_case) > 1:
+        for case, (condition, value) in by_case.items():
+            log(f"case {case.name}: UNG {value:.4f} V at {condition.label}")
     worst, ung = lowest(results)
     log(f"lowest: {worst.label}")
     figures = {"ung": ung}
@@ -486,7 +552,7 @@ def noise(setting, reduced, gap, log, workers=None):
         peak = max(search.top_peak for c, search in searches.items() if c.width == WIDTHS[0])
         figures["x_peak_30ps_pct"] = 100 * peak / setting.vdd
         if gap:
-            reduced_set = {c: results[c] for c in conditions(reduced=True)}
+            reduced_set = {c: v for c, v in results.items() if c.position == POSITIONS[0] and c.load == LOADS[0]}
             figures["reduced_gap_mv"] = 1000 * (lowest(reduced_set)[1] - ung)
     return figures
 
@@ -494,7 +560,8 @@ def noise(setting, reduced, gap, log, workers=None):
 # keeper lift and droop
 
 def lift(setting, log):
-    """KG at the moment DYN has fallen by 10% of VDD with A0 rising at the CLK edge, less KG with every input low."""
+    """KG at the moment DYN has fallen by 10% of VDD with the first pull-down path rising at the CLK edge,
+    less KG with every input low."""
     gate = setting.nets.lift_gate
     if gate is None:
         raise BenchError(f"keeper_lift is a footer-feedback figure, and {setting.cell} is {setting.topology}")
@@ -502,20 +569,20 @@ def lift(setting, log):
     vdd = setting.vdd
     rise = START
     stop = rise + 2e-9
+    rising = setting.pull_downs[0]
     clock = [(0.0, 0.0), (rise, 0.0), (rise + CLOCK_RAMP, vdd)]
-    lines = [deck_head(setting, "keeper lift"), pwl("vclk", "clk", clock), pwl("va0", "a0", clock)]
-    low = ["vss"] * (len(setting.pins) - 1)
-    lines.append(instance(setting, "xrise", "xr", "clk", ["a0", *low]))
-    lines.append(instance(setting, "xlow", "xl", "clk", ["vss", *low]))
+    lines = [deck_head(setting, "keeper lift"), pwl("vclk", "clk", clock), pwl("vrising", "rising", clock)]
+    lines.append(instance(setting, "xrise", "xr", "clk", ["rising" if pin in rising else "vss" for pin in setting.pins]))
+    lines.append(instance(setting, "xlow", "xl", "clk", ["vss"] * len(setting.pins)))
     lines += [f"cloadr xr 0 {LIFT_LOAD:.4g}", f"cloadl xl 0 {LIFT_LOAD:.4g}"]
     roles = {"xrise.dyn": f"xrise.{dynamic}", "xrise.kg": f"xrise.{gate.lower()}",
              "xlow.kg": f"xlow.{gate.lower()}", "xlow.dyn": f"xlow.{dynamic}"}
     text = "\n".join(lines) + "\n.end\n"
     waves = single_run(setting, text, stop + MAX_STEP, MAX_STEP, "lift.txt", list(roles.values()))
-    return lift_figure({role: waves[net] for role, net in roles.items()}, vdd, rise, stop, log)
+    return lift_figure({role: waves[net] for role, net in roles.items()}, vdd, rise, stop, log, rising)
 
 
-def lift_figure(waves, vdd, rise, stop, log):
+def lift_figure(waves, vdd, rise, stop, log, rising=("A0",)):
     start = waves["xrise.dyn"].at(rise)
     if start < (1 - SETTLED_SHARE) * vdd:
         raise BenchError(f"DYN is not precharged at the CLK edge ({start:.3f} V)")
@@ -523,12 +590,13 @@ def lift_figure(waves, vdd, rise, stop, log):
     switched = waves["xrise.kg"].at(moment)
     reference = waves["xlow.kg"].at(moment)
     log(f"DYN at {100 * (1 - LIFT_FALL):g}% of VDD {(moment - rise) * 1e12:.1f} ps after the CLK edge: "
-        f"KG {switched:.4f} V with A0 rising, {reference:.4f} V with every input low")
+        f"KG {switched:.4f} V with {' and '.join(rising)} rising, {reference:.4f} V with every input low")
     return {"keeper_lift": switched - reference}
 
 
 def droop(setting, log):
-    """Largest fall of DYN over 1 us of evaluation with every input low, as a share of VDD."""
+    """Largest fall of DYN over 1 us of evaluation with every input low, as a share of VDD, and the worse
+    charge-sharing droop where the cell has series paths."""
     vdd = setting.vdd
     rise = START
     stop = rise + CLOCK_RAMP + DROOP_TIME
@@ -539,10 +607,14 @@ def droop(setting, log):
     text = "\n".join(lines) + "\n.end\n"
     probe = f"xdut.{setting.nets.dynamic.lower()}"
     waves = single_run(setting, text, stop + MAX_STEP, 10 * MAX_STEP, "droop.txt", [probe])
-    return droop_figure(waves[probe], vdd, rise, stop, log)
+    figures = droop_figure(waves[probe], vdd, rise, stop, log)
+    if setting.series:
+        figures.update(share(setting, share_orders(setting.series), log))
+    return figures
 
 
-def droop_figure(dynamic, vdd, rise, stop, log):
+def dynamic_fall(dynamic, vdd, rise, stop):
+    """Fall of DYN after a CLK edge, and DYN at the edge, 1 ns after it, at its lowest and at its lowest after that."""
     start = dynamic.at(rise)
     if start < (1 - SETTLED_SHARE) * vdd:
         raise BenchError(f"DYN is not precharged at the CLK edge ({start:.3f} V)")
@@ -554,10 +626,94 @@ def droop_figure(dynamic, vdd, rise, stop, log):
     reference = dynamic.at(settled)
     first, last = dynamic.window(settled, stop)
     lowest_after = min(dynamic.value[first:last + 1])
-    fall = max(vdd - lowest_value, reference - lowest_after)
+    return max(vdd - lowest_value, reference - lowest_after), (start, reference, lowest_value, lowest_after)
+
+
+def droop_figure(dynamic, vdd, rise, stop, log):
+    fall, (start, reference, lowest_value, _) = dynamic_fall(dynamic, vdd, rise, stop)
     log(f"DYN {start:.4f} V at the CLK edge and {reference:.4f} V {KICK_SETTLE * 1e9:g} ns later, "
         f"lowest {lowest_value:.4f} V within {DROOP_TIME * 1e6:g} us")
     return {"droop_pct": 100 * fall / vdd}
+
+
+# charge sharing in the series paths
+
+@dataclass(frozen=True)
+class Order:
+    """Pins high through one evaluation and low from the next precharge, then pins rising after CLK in the
+    evaluation after that."""
+
+    name: str
+    early: tuple
+    late: tuple
+
+
+def share_orders(series):
+    """Inner pins first, which discharges the inner nodes and then joins them to DYN, and the mirror with the
+    pins next to DYN first, which does the same for a stack drawn the other way round."""
+    inner = tuple(pin for path in series for pin in path[1:])
+    outer = tuple(path[0] for path in series)
+    return [Order(f"{'+'.join(inner)} then {'+'.join(outer)}", inner, outer),
+            Order(f"{'+'.join(outer)} then {'+'.join(inner)}", outer, inner)]
+
+
+def share_timeline(vdd):
+    """CLK, early-pin and late-pin points, and the CLK edge of the measured evaluation."""
+    first = START
+    first_fall = first + CLOCK_RAMP + SHARE_EVALUATION
+    second = first_fall + CLOCK_RAMP + PRECHARGE
+    # the late pins rise once the CLK kick has settled, so a kept DYN shares from VDD, the lower start,
+    # and the fall from DYN 1 ns after the edge is the share alone, even where DYN floats
+    late = second + CLOCK_RAMP / 2 + SHARE_DELAY
+    clock = [(0.0, 0.0), (first, 0.0), (first + CLOCK_RAMP, vdd), (first_fall, vdd), (first_fall + CLOCK_RAMP, 0.0),
+             (second, 0.0), (second + CLOCK_RAMP, vdd)]
+    early_start = first / 2
+    early_fall = first_fall + CLOCK_RAMP + PRECHARGE / 2
+    early = [(0.0, 0.0), (early_start, 0.0), (early_start + CLOCK_RAMP, vdd),
+             (early_fall, vdd), (early_fall + CLOCK_RAMP, 0.0)]
+    rising = [(0.0, 0.0), (late - CLOCK_RAMP / 2, 0.0), (late + CLOCK_RAMP / 2, vdd)]
+    return clock, early, rising, second
+
+
+def share(setting, orders, log):
+    """The worse DYN fall over the orders, counted from the CLK edge of the evaluation where the late pins rise."""
+    vdd = setting.vdd
+    clock, early, rising, rise = share_timeline(vdd)
+    stop = rise + SHARE_TIME
+    lines = [deck_head(setting, "charge sharing"), pwl("vclk", "clk", clock),
+             pwl("vearly", "early", early), pwl("vlate", "late", rising)]
+    probes = []
+    for index, order in enumerate(orders):
+        unknown = [pin for pin in (*order.early, *order.late) if pin not in setting.pins]
+        if unknown:
+            raise BenchError(f"order {order.name} drives {', '.join(unknown)}, which {setting.cell} does not have")
+        inputs = ["early" if pin in order.early else "late" if pin in order.late else "vss" for pin in setting.pins]
+        lines += [instance(setting, f"xshare{index}", f"x{index}", "clk", inputs), f"cload{index} x{index} 0 {LOADS[0]:.4g}"]
+        probes.append(f"xshare{index}.{setting.nets.dynamic.lower()}")
+    text = "\n".join(lines) + "\n.end\n"
+    # a folder of its own, so that the hold droop's deck and log stay beside its waveforms
+    own = replace(setting, folder=setting.folder / "share")
+    waves = single_run(own, text, stop + MAX_STEP, MAX_STEP, "share.txt", probes)
+    return share_figure({order: waves[probe] for order, probe in zip(orders, probes)}, vdd, rise, stop, log)
+
+
+def share_figure(waves, vdd, rise, stop, log):
+    falls = {}
+    for order, dynamic in waves.items():
+        fall, (start, reference, lowest_value, lowest_after) = dynamic_fall(dynamic, vdd, rise, stop)
+        falls[order] = fall
+        log(f"charge sharing, {order.name}: DYN {start:.4f} V at the CLK edge, {reference:.4f} V "
+            f"{KICK_SETTLE * 1e9:g} ns later, lowest {lowest_value:.4f} V and {lowest_after:.4f} V after that, "
+            f"droop {100 * fall / vdd:.3f}% of VDD")
+    order = worse_order(falls)
+    log(f"charge sharing: {order.name} is the worse order")
+    return {"share_droop_pct": 100 * falls[order] / vdd}
+
+
+def worse_order(falls):
+    if not falls:
+        raise BenchError("no charge-sharing order to pick from")
+    return max(sorted(falls, key=lambda order: order.name), key=lambda order: falls[order])
 
 
 def main(argv=None):

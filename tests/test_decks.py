@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 from decimal import Decimal
 from pathlib import Path
 from string import Template
@@ -160,6 +161,13 @@ def noise_decks():
     decks["study searches"] = (noise.NoiseDeck(setting, study.search_conditions()).text, 0)
     decks["study 30 ps peaks"] = (noise.NoiseDeck(setting, study.short_conditions()).text, 0)
 
+    andor = "epidom_ao22_fb_1"
+    netlist = REPO / "cells" / f"{andor}.spice"
+    andor_setting = noise.Setting(andor, characterise.netlist_pins(netlist, andor), netlist, Path("header.spice"),
+                                  Path("run"), 1.2, "footer_feedback", (("A1", "A2"), ("B1", "B2")))
+    held = [replace(condition, case=case) for case in andor_setting.cases for condition in noise.conditions()]
+    decks["NoiseDeck held cases"] = (noise.NoiseDeck(andor_setting, noise.groups_of(held, False)[0]).text, 0)
+
     def single_run(setting, text, *arguments):
         raise DeckWritten(text)
 
@@ -169,6 +177,9 @@ def noise_decks():
             with pytest.raises(DeckWritten) as written:
                 bench(setting, print)
             decks[f"noise.{bench.__name__}"] = (written.value.args[0], 0)
+        with pytest.raises(DeckWritten) as written:
+            noise.share(andor_setting, noise.share_orders(andor_setting.series), print)
+        decks["noise.share"] = (written.value.args[0], 0)
     return decks
 
 

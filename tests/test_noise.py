@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -381,12 +382,12 @@ vvss vss 0 0
 """
 
 
-def single_pulse_peak(folder, netlist, amplitude, width=10e-9, cell=CELL):
-    """X peak of one evaluation with one pulse on every input, in a plain transient of its own."""
+def single_pulse_peak(folder, netlist, amplitude, width=10e-9, cell=CELL, inputs=("in",) * 8):
+    """X peak of one evaluation with one pulse on the inputs named in, in a plain transient of its own."""
     rise = 1e-9
     start = rise + noise.CLOCK_RAMP / 2
     fall = start + width + 10e-12 + 0.4e-9
-    inputs = " ".join(["in"] * 8)
+    inputs = " ".join(inputs)
     deck = plain_head("single pulse", netlist) + f"""vclk clk 0 pwl(0 0 {rise} 0 {rise + noise.CLOCK_RAMP} 1.2 {fall} 1.2 {fall + noise.CLOCK_RAMP} 0)
 vin in 0 pwl(0 0 {start} 0 {start + 10e-12} {amplitude} {start + width} {amplitude} {start + width + 10e-12} 0)
 xdut x clk {inputs} vdd vss {cell}
@@ -522,3 +523,406 @@ def test_peer_ung_point_against_plain_transients(tmp_path):
     print(f"\nHS draft at tt: UNG {ung:.4f} V, X peak {below:.4f} V below and {above:.4f} V above")
     assert below < ung - noise.RESOLUTION
     assert above >= ung + noise.RESOLUTION
+
+
+# the AND-OR gate: held inputs and charge sharing
+
+ANDOR = "epidom_ao22_fb_1"
+ANDOR_SCHEMATIC = REPO / "cells" / f"{ANDOR}.spice"
+ANDOR_PINS = ("A1", "A2", "B1", "B2")
+ANDOR_PATHS = (("A1", "A2"), ("B1", "B2"))
+
+
+def andor_setting(folder, netlist=ANDOR_SCHEMATIC):
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    return noise.Setting(ANDOR, ANDOR_PINS, netlist, write_header(folder), Path(folder), VDD, "footer_feedback",
+                         ANDOR_PATHS)
+
+
+def or_setting(folder):
+    return noise.Setting(CELL, tuple(f"A{index}" for index in range(8)), SCHEMATIC, write_header(folder), Path(folder), VDD)
+
+
+@pytest.fixture
+def andor_table(monkeypatch):
+    # the AND-OR row in the cell table comes with its layout, so the tests carry their own
+    rows = [row(CELL, "footer_feedback"),
+            cells.Cell(ANDOR, "footer_feedback", 4, 1, "layout/ao_fb.rb", ("sg13g2_a22oi_1", "sg13g2_inv_1"))]
+    monkeypatch.setattr(cells, "load", lambda: rows)
+    return rows
+
+
+def run_main(arguments, capsys):
+    code = noise.main(arguments)
+    captured = capsys.readouterr()
+    assert code == 0, captured.err[-2000:]
+    return figures_of(captured.out), captured.err
+
+
+def test_held_cases_follow_the_series_paths(tmp_path):
+    cases = andor_setting(tmp_path).cases
+    assert [case.name for case in cases] == ["all", "A1_held", "B1_held"]
+    assert [case.held for case in cases] == [(), ("A1",), ("B1",)]
+    assert or_setting(tmp_path).cases == (noise.EVERY_INPUT,)
+    assert or_setting(tmp_path).series == ()
+
+
+def test_held_pin_is_tied_high_in_its_own_instance(tmp_path):
+    setting = andor_setting(tmp_path)
+    chosen = [replace(condition, case=case) for case in setting.cases for condition in noise.conditions()]
+    deck = noise.NoiseDeck(setting, chosen)
+    lines = [line.split() for line in deck.text.splitlines() if line.startswith("xdut")]
+    assert len(lines) == len(setting.cases) * len(noise.LOADS)
+    assert [line[3:7] for line in lines[::2]] == [["in0"] * 4, ["vdd", "in2", "in2", "in2"], ["in4", "in4", "vdd", "in4"]]
+    assert len(deck.parameters) == len(chosen)
+
+
+def test_or_deck_has_one_instance_per_load(tmp_path):
+    deck = noise.NoiseDeck(or_setting(tmp_path), noise.groups_of(noise.conditions(), False)[0])
+    lines = [line.split() for line in deck.text.splitlines() if line.startswith("xdut")]
+    assert [line[0] for line in lines] == ["xdut0"]
+    assert "vdd" not in lines[0][3:11]
+
+
+def test_held_pin_the_cell_lacks_fails(tmp_path):
+    condition = replace(noise.conditions()[0], case=noise.Case("C1_held", ("C1",)))
+    with pytest.raises(noise.BenchError, match="holds C1"):
+        noise.NoiseDeck(andor_setting(tmp_path), [condition])
+
+
+@pytest.mark.parametrize("paths, good", [
+    (ANDOR_PATHS, True),
+    ((("A1", "A2"), ("B1",)), False),
+    ((("A1", "A2"), ("B1", "B2", "A1")), False),
+    ((("A1", "A2"), ("B1", "C2")), False),
+])
+def test_paths_must_name_the_netlist_pins(paths, good):
+    if good:
+        noise.check_paths(ANDOR, ANDOR_PINS, paths)
+    else:
+        with pytest.raises(noise.BenchError, match="do not match"):
+            noise.check_paths(ANDOR, ANDOR_PINS, paths)
+
+
+def test_netlist_with_other_pins_fails_in_the_command(tmp_path, capsys, andor_table):
+    # an OR4 schematic under the OR8's name has the right kind of pins, but four fewer than the table's paths
+    netlist = tmp_path / "short.spice"
+    netlist.write_text((REPO / "cells" / "epidom_or4_fb_1.spice").read_text().replace("epidom_or4_fb_1", CELL))
+    code = noise.main(["droop", "--cell", CELL, "--netlist", str(netlist), "--header", str(write_header(tmp_path)),
+                       "--dir", str(tmp_path / "run"), "--vdd", "1.2"])
+    assert code == 1
+    assert "do not match its netlist pins A0, A1, A2, A3" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [(0.72, 0.71), (0.71, 0.72)])
+def test_lowest_case_is_picked_in_both_orders(order):
+    held = noise.Case("A1_held", ("A1",))
+    first = noise.Condition(10e-9, 0.0, 1e-15)
+    second = noise.Condition(10e-9, 0.0, 1e-15, held)
+    results = {first: order[0], second: order[1], noise.Condition(1e-9, 0.0, 1e-15, held): 0.75}
+    by_case = noise.lowest_by_case(results)
+    assert by_case == {noise.EVERY_INPUT: (first, order[0]), held: (second, order[1])}
+    assert noise.lowest(results) == ((second, 0.71) if order[1] < order[0] else (first, 0.71))
+
+
+def test_case_without_any_crossing_fails_with_its_name():
+    held = noise.Case("B1_held", ("B1",))
+    with pytest.raises(noise.BenchError, match="case B1_held"):
+        noise.lowest_by_case({noise.Condition(10e-9, 0.0, 1e-15): 0.7, noise.Condition(30e-12, 0.0, 1e-15, held): None})
+
+
+def fake_searches(values):
+    def search_group(setting, group, folder, log):
+        found = {}
+        for condition in group:
+            search = noise.Search(setting.vdd)
+            search.top_peak = 1.2
+            value = values(condition)
+            search.result, search.above = value, value is None
+            found[condition] = search
+        return found, 50e-12
+    return search_group
+
+
+@pytest.mark.parametrize("held_value", [0.70, 0.73])
+def test_noise_logs_each_case_and_prints_the_lowest(tmp_path, monkeypatch, held_value):
+    def values(condition):
+        if condition.width == noise.WIDTHS[0]:
+            return None
+        if condition.width == noise.WIDTHS[-1] and condition.position == 0.0 and condition.load == noise.LOADS[0]:
+            return {"all": 0.72, "A1_held": held_value, "B1_held": held_value + 0.005}[condition.case.name]
+        return 0.8
+
+    monkeypatch.setattr(noise, "search_group", fake_searches(values))
+    lines = []
+    figures = noise.noise(andor_setting(tmp_path), False, False, lines.append, workers=2)
+    assert figures["ung"] == min(0.72, held_value)
+    assert "case all: UNG 0.7200 V at 10000 ps at 0 ps, 1 fF" in lines
+    assert f"case A1_held: UNG {held_value:.4f} V at 10000 ps at 0 ps, 1 fF, A1_held" in lines
+    assert f"case B1_held: UNG {held_value + 0.005:.4f} V at 10000 ps at 0 ps, 1 fF, B1_held" in lines
+    worst = "10000 ps at 0 ps, 1 fF" + (", A1_held" if held_value < 0.72 else "")
+    assert lines[-1] == f"lowest: {worst}"
+    table = (tmp_path / "ung_table.txt").read_text().splitlines()
+    assert table[0].split()[-1] == "case"
+    assert {line.split()[-1] for line in table[1:]} == {"all", "A1_held", "B1_held"}
+    assert len(table) == 1 + 3 * len(noise.conditions())
+
+
+def test_or_noise_logs_no_case(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise, "search_group", fake_searches(lambda condition: None if condition.width == 30e-12 else 0.6))
+    lines = []
+    noise.noise(or_setting(tmp_path), False, False, lines.append, workers=1)
+    assert not any(line.startswith("case ") for line in lines)
+    assert {line.split()[-1] for line in (tmp_path / "ung_table.txt").read_text().splitlines()[1:]} == {"all"}
+
+
+# lift along a whole series path
+
+def written_deck(monkeypatch, bench, setting):
+    def single_run(setting, text, *arguments):
+        raise RuntimeError(text)
+
+    monkeypatch.setattr(noise, "single_run", single_run)
+    with pytest.raises(RuntimeError) as written:
+        bench(setting, print)
+    return written.value.args[0]
+
+
+def test_lift_raises_the_whole_first_path(tmp_path, monkeypatch):
+    text = written_deck(monkeypatch, noise.lift, andor_setting(tmp_path))
+    rising = next(line.split() for line in text.splitlines() if line.startswith("xrise"))
+    assert rising[3:7] == ["rising", "rising", "vss", "vss"]
+    text = written_deck(monkeypatch, noise.lift, or_setting(tmp_path))
+    rising = next(line.split() for line in text.splitlines() if line.startswith("xrise"))
+    assert rising[3:11] == ["rising"] + ["vss"] * 7
+
+
+# charge-sharing sequence
+
+def test_share_orders_from_the_paths():
+    first, mirror = noise.share_orders(ANDOR_PATHS)
+    assert (first.early, first.late) == (("A2", "B2"), ("A1", "B1"))
+    assert (mirror.early, mirror.late) == (("A1", "B1"), ("A2", "B2"))
+    assert first.name == "A2+B2 then A1+B1"
+
+
+def test_share_timeline_keeps_the_sequence():
+    clock, early, late, rise = noise.share_timeline(VDD)
+    clock_wave = measure.Wave(*zip(*clock))
+    early_wave = measure.Wave(*zip(*early))
+    first = noise.START
+    # early pins high through the whole first evaluation, low again before the next CLK edge
+    assert early_wave.at(first) == VDD and early_wave.at(first + noise.CLOCK_RAMP + noise.SHARE_EVALUATION) == VDD
+    fall = measure.crossing(early_wave, VDD / 2, False, first, early[-1][0])
+    assert clock_wave.at(fall) == 0.0
+    assert early[-1] < (rise, 0.0)
+    # late pins rise after the CLK kick has settled, well before the end of the reading
+    late_start = late[1][0]
+    assert clock[-1] == (rise + noise.CLOCK_RAMP, VDD)
+    assert rise + noise.KICK_SETTLE < late_start < rise + noise.SHARE_TIME - 1e-9
+
+
+def share_wave(levels):
+    """DYN at the CLK edge, 1 ns later, and after the late pins rise, each held for a while."""
+    start, settled, shared = levels
+    time = (0.0, 1e-9, 1.05e-9, 2e-9, 2.2e-9, 2.5e-9, 3.5e-9)
+    return measure.Wave(time, (VDD, start, settled, settled, shared, shared + 0.01, shared + 0.02))
+
+
+@pytest.mark.parametrize("falls", [(0.05, 0.06), (0.06, 0.05)])
+def test_worse_order_is_picked_in_both_orders(falls):
+    orders = noise.share_orders(ANDOR_PATHS)
+    waves = {order: share_wave((VDD, VDD, VDD - fall)) for order, fall in zip(orders, falls)}
+    lines = []
+    figures = noise.share_figure(waves, VDD, 1e-9, 3.5e-9, lines.append)
+    assert figures["share_droop_pct"] == pytest.approx(100 * 0.06 / VDD)
+    worse = orders[falls.index(0.06)]
+    assert lines[-1] == f"charge sharing: {worse.name} is the worse order"
+    assert all(any(line.startswith(f"charge sharing, {order.name}:") for line in lines) for order in orders)
+
+
+def test_share_of_a_floating_node_counts_from_its_kicked_level():
+    # DYN kicked to 1.35 V by the CLK edge falls to 1.25 V when the late pins rise, still above VDD
+    order = noise.share_orders(ANDOR_PATHS)[0]
+    figures = noise.share_figure({order: share_wave((VDD, 1.35, 1.25))}, VDD, 1e-9, 3.5e-9, lambda line: None)
+    assert figures["share_droop_pct"] == pytest.approx(100 * 0.10 / VDD)
+
+
+@pytest.mark.parametrize("offset, good", [(0.001, True), (-0.001, False)])
+def test_share_needs_a_precharged_node(offset, good):
+    order = noise.share_orders(ANDOR_PATHS)[0]
+    start = (1 - noise.SETTLED_SHARE) * VDD + offset
+    waves = {order: share_wave((start, VDD, 1.1))}
+    if good:
+        noise.share_figure(waves, VDD, 1e-9, 3.5e-9, lambda line: None)
+    else:
+        with pytest.raises(noise.BenchError, match="not precharged"):
+            noise.share_figure(waves, VDD, 1e-9, 3.5e-9, lambda line: None)
+
+
+def test_no_order_fails():
+    with pytest.raises(noise.BenchError, match="no charge-sharing order"):
+        noise.worse_order({})
+
+
+def test_order_with_a_pin_the_cell_lacks_fails(tmp_path):
+    with pytest.raises(noise.BenchError, match="C1"):
+        noise.share(andor_setting(tmp_path), [noise.Order("C1 then A1", ("C1",), ("A1",))], print)
+
+
+def test_droop_prints_share_only_for_series_paths(tmp_path, monkeypatch):
+    flat = measure.Wave((0.0, 1e-6, 1.1e-6), (VDD, VDD, VDD))
+    monkeypatch.setattr(noise, "single_run", lambda setting, text, stop, step, name, nodes: {node: flat for node in nodes})
+    assert set(noise.droop(or_setting(tmp_path), print)) == {"droop_pct"}
+    assert set(noise.droop(andor_setting(tmp_path), print)) == {"droop_pct", "share_droop_pct"}
+
+
+def test_share_transient_leaves_the_step_to_the_tolerances(tmp_path, monkeypatch):
+    steps = []
+
+    def single_run(setting, text, stop, largest_step, name, nodes):
+        steps.append(largest_step)
+        raise spice.SpiceError("recorded")
+
+    monkeypatch.setattr(noise, "single_run", single_run)
+    with pytest.raises(spice.SpiceError):
+        noise.share(andor_setting(tmp_path), noise.share_orders(ANDOR_PATHS), print)
+    assert steps == [noise.MAX_STEP] and noise.MAX_STEP >= 100e-12
+
+
+# runs of the AND-OR schematic
+
+def test_share_orders_on_the_schematic(tmp_path, capsys, andor_table):
+    figures, log = run_main(["droop", "--cell", ANDOR, "--netlist", str(ANDOR_SCHEMATIC),
+                             "--header", str(write_header(tmp_path)), "--dir", str(tmp_path / "run"), "--vdd", "1.2"],
+                            capsys)
+    droops = {name: float(value) for name, value in re.findall(r"charge sharing, (.+?): .* droop ([\d.]+)% of VDD", log)}
+    assert set(droops) == {"A2+B2 then A1+B1", "A1+B1 then A2+B2"}
+    assert "charge sharing: A2+B2 then A1+B1 is the worse order" in log
+    assert figures["share_droop_pct"] == pytest.approx(max(droops.values()), abs=1e-3)
+    assert droops["A2+B2 then A1+B1"] > 2 * droops["A1+B1 then A2+B2"]
+    assert 0 < figures["droop_pct"] < 10
+
+
+def test_inner_nodes_never_discharged_read_lower(tmp_path):
+    setting = andor_setting(tmp_path)
+    real = noise.share_orders(ANDOR_PATHS)[0]
+    undischarged = noise.Order("never discharged", (), real.late)
+    lines = []
+    real_figure = noise.share(setting, [real], lines.append)["share_droop_pct"]
+    other = noise.share(replace(setting, folder=tmp_path / "other"), [undischarged], lines.append)["share_droop_pct"]
+    print(f"\nshare droop {real_figure:.3f}% discharged, {other:.3f}% never discharged")
+    assert other < real_figure / 2
+
+
+def keeperless_andor(folder, extra=0.0, probe=False):
+    """The AND-OR schematic with its keeper's gate on VDD and extra capacitance on NA and NB."""
+    text = ANDOR_SCHEMATIC.read_text()
+    changed = re.sub(r"^(XMK DYN) KG (VDD VDD)", r"\1 VDD \2", text, flags=re.M)
+    assert changed != text
+    if extra:
+        changed = changed.replace(".ends", f"CNA NA VSS {extra:g}\nCNB NB VSS {extra:g}\n.ends")
+    if probe:
+        # DYN, NA and NB brought out as ports for the capacitance decks
+        changed = re.sub(r"^(\.subckt .* VDD VSS)$", r"\1 DYN NA NB", changed, flags=re.M)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    path = Path(folder) / f"keeperless_{extra * 1e15:g}f{'_probe' if probe else ''}.spice"
+    path.write_text(changed)
+    return path
+
+
+def hand_share(folder, extra):
+    """VDD (CNA + CNB) / (CDYN + CNA + CNB) as a share of VDD, and the three capacitances."""
+    netlist = keeperless_andor(folder, extra, probe=True)
+    dynamic = step_capacitance(Path(folder) / "dyn", netlist, "dyn", 1.2, False)
+    inner = [step_capacitance(Path(folder) / node, netlist, node, 0.0, True) for node in ("na", "nb")]
+    return 100 * sum(inner) / (dynamic + sum(inner)), dynamic, inner
+
+
+def step_capacitance(folder, netlist, node, start, push):
+    """Capacitance of one node from the voltage it moves under 1 uA for 0.1 ns, every input low and CLK high."""
+    sign = "0 " + node if push else node + " 0"
+    deck = plain_head("capacitance", netlist) + f"""vclk clk 0 1.2
+xdut x clk 0 0 0 0 vdd vss dyn na nb {ANDOR}
+cload x 0 1f
+istep {sign} pwl(0 0 1n 0 1.001n 1e-6 1.101n 1e-6 1.102n 0)
+.ic v({node})={start}
+.control
+tran 1p 1.3n 0 100p
+meas tran before find v({node}) at=1n
+meas tran after find v({node}) at=1.2n
+.endc
+.end
+"""
+    found = spice.run(deck, folder, ["before", "after"])
+    return 1e-6 * 0.1005e-9 / abs(found["after"] - found["before"])
+
+
+def test_share_against_charge_sharing_by_hand(tmp_path):
+    # with the keeper off DYN and the two discharged inner nodes end at one level, so the droop is
+    # VDD (CNA + CNB) / (CDYN + CNA + CNB); 4 fF more on NA and NB keeps that level below VDD less
+    # the threshold of A1 and B1, and makes the charge that their rising gates couple in a small part
+    setting = andor_setting(tmp_path / "bench", keeperless_andor(tmp_path, 4e-15))
+    figure = noise.share(setting, noise.share_orders(ANDOR_PATHS), print)["share_droop_pct"]
+
+    # capacitances measured on the schematic, there being no extracted AND-OR yet
+    hand, dynamic, inner = hand_share(tmp_path, 4e-15)
+    print(f"\nDYN {dynamic * 1e15:.2f} fF, NA {inner[0] * 1e15:.2f} fF, NB {inner[1] * 1e15:.2f} fF, "
+          f"hand {hand:.1f} %, bench {figure:.1f} %")
+    assert 1e-15 < dynamic < 30e-15 and all(4e-15 < value < 10e-15 for value in inner)
+    assert figure == pytest.approx(hand, rel=0.25)
+
+
+def test_bare_schematic_shares_less_than_the_hand_bound(tmp_path):
+    # the rising A1 and B1 gates couple back most of the charge, and NA and NB stop a threshold below VDD
+    setting = andor_setting(tmp_path / "bench", keeperless_andor(tmp_path))
+    figure = noise.share(setting, noise.share_orders(ANDOR_PATHS), print)["share_droop_pct"]
+    bound, dynamic, inner = hand_share(tmp_path, 0.0)
+    print(f"\nDYN {dynamic * 1e15:.2f} fF, NA {inner[0] * 1e15:.2f} fF, NB {inner[1] * 1e15:.2f} fF, "
+          f"full share {bound:.1f} %, bench {figure:.1f} %")
+    assert 0 < figure < bound
+
+
+def test_held_case_ung_against_plain_transients(tmp_path, capsys, andor_table):
+    figures, log = run_main(["noise", "--reduced", "--cell", ANDOR, "--netlist", str(ANDOR_SCHEMATIC),
+                             "--header", str(write_header(tmp_path)), "--dir", str(tmp_path / "bench"), "--vdd", "1.2"],
+                            capsys)
+    rows = [line.split() for line in (tmp_path / "bench" / "ung_table.txt").read_text().splitlines()[1:]]
+    long_pulse = {row[5]: float(row[3]) for row in rows if row[:3] == ["10000", "0", "1"]}
+    assert set(long_pulse) == {"all", "A1_held", "B1_held"}
+    assert figures["ung"] == pytest.approx(min(long_pulse.values()), abs=1e-4)
+    assert long_pulse["A1_held"] < long_pulse["all"]
+    for case in ("all", "A1_held", "B1_held"):
+        assert f"case {case}: UNG {long_pulse[case]:.4f} V at 10000 ps at 0 ps, 1 fF" in log
+    ung = long_pulse["A1_held"]
+    held = ("vdd", "in", "in", "in")
+    below = single_pulse_peak(tmp_path / "below", ANDOR_SCHEMATIC, ung - noise.RESOLUTION, cell=ANDOR, inputs=held)
+    above = single_pulse_peak(tmp_path / "above", ANDOR_SCHEMATIC, ung + noise.RESOLUTION, cell=ANDOR, inputs=held)
+    print(f"\nAND-OR schematic at tt, 10 ns: UNG {long_pulse['all']:.4f} V every input, {ung:.4f} V with A1 held; "
+          f"X peak {below:.4f} V below and {above:.4f} V above")
+    assert below < ung - noise.RESOLUTION
+    assert above >= ung + noise.RESOLUTION
+
+
+def test_lift_along_the_series_path_against_waveform_reading(tmp_path, capsys, andor_table):
+    figures, log = run_main(["lift", "--cell", ANDOR, "--netlist", str(ANDOR_SCHEMATIC),
+                             "--header", str(write_header(tmp_path)), "--dir", str(tmp_path / "bench"), "--vdd", "1.2"],
+                            capsys)
+    assert "with A1 and A2 rising" in log
+    rise, ramp = 1e-9, noise.CLOCK_RAMP
+    deck = plain_head("keeper lift reading", ANDOR_SCHEMATIC) + f"""vclk clk 0 pwl(0 0 {rise} 0 {rise + ramp} 1.2)
+va a 0 pwl(0 0 {rise} 0 {rise + ramp} 1.2)
+xr xr clk a a vss vss vdd vss {ANDOR}
+xl xl clk vss vss vss vss vdd vss {ANDOR}
+cr xr 0 23.4f
+cl xl 0 23.4f
+.control
+tran 10p 3n 0 100p
+meas tran lifted find v(xr.kg) when v(xr.dyn)=1.08 fall=1
+meas tran quiet find v(xl.kg) when v(xr.dyn)=1.08 fall=1
+.endc
+.end
+"""
+    found = spice.run(deck, tmp_path / "plain", ["lifted", "quiet"])
+    assert figures["keeper_lift"] == pytest.approx(found["lifted"] - found["quiet"], abs=0.003)
+    assert found["lifted"] - found["quiet"] > 0.03

@@ -17,7 +17,7 @@ First review
 L1 UNG search closes on its top bound and prints about VDD          high     both ends checked first, no figure within one step of a bound           tests/test_noise.py (crossings at the first and top steps, no crossing at 1 ns and 10 ns); noise_or8_fb at ss
 L2 a gate with no keeper passes the UNG row                         high     fault keeper_removed must fail ung_or8_fb                               fault keeper_removed (faults item of signoff run)
 L3 jitter pooled over both edges                                    medium   each edge on its own, the worse edge is the figure                      fanin and clkbuf benches (not built, pending)
-L4 charge-sharing sequence not the worst                            medium   sequence defined exactly, mirrored order run too                        share_ao22_fb row (not built, pending)
+L4 charge-sharing sequence not the worst                            medium   sequence defined exactly, mirrored order run too                        droop_ao22_fb at commit a0f3e54 on the schematic and on the extracted netlist of commit 55482ba, both orders in its log (doc/noise.rst); tests/test_noise.py (both orders, the worse picked, an undischarged sequence reads lower, hand calculation); share_ao22_fb pending until the cell is in ``library.cells``
 L5 a locked pending reason stays 'not written' after a miss         medium   reasons reworded to the measured figure                                 lock item of every signoff run; the OR4 and OR8 goal rows carry their areas
 B1 the 2-core CI column does not close                              high     no forced time step, 20% margin, one transient for many arcs            .ci/run prints the wall time of each step; tests/test_decks.py reads every transient
 B2 widths estimated on a 0.50 um pitch, MFB too wide for one finger medium   fingers at most 0.74 um, OR8 stick diagram first, misses kept with area doc/layout.rst; goals item (OR16 met, OR4 and OR8 one site over, pending)
@@ -82,8 +82,8 @@ Fourth round
 ------------
 
 Before the peers and the remaining cells, a fourth review read the changed plan
-against the landed project. Its cases N1 and N3 belong to the power view and
-the AND-OR bench, and land with them. The three below are covered now.
+against the landed project. Its case N1 belongs to the power view and lands
+with it. The four below are covered now.
 
 == ====================================================================== ============ ======================================================================== ======================================================================================================
 #  Case                                                                   Outcome      Fix                                                                      Test or run
@@ -92,6 +92,11 @@ N2 the study could not report an HS UNG at the footer-feedback delay,     held, 
    since the HS keeper barely moves the reference delay, and a larger                  keepers that pass R2 at ss are swept; a sweep that misses the target     readings and give their nearest point in the other 7, with its own delay and an asterisk on
    keeper cannot evaluate a late input; no topology crosses at 30 ps                   delay is never extrapolated, its nearest point is given with its own     each ratio; tests/test_study.py (a target outside the sweep gives the nearest point, never an
                                                                                        delay and marked; the 30 ps column is the full-supply X peak             extrapolated value; nearest point and crossing picked in both orders)
+N3 the AND-OR noise bench pulsed every input with the others low, so      held, fixed  the AND-OR bench also pulses A2, B1 and B2 with A1 held high, and the    ``noise_ao22_fb`` at commit a0f3e54 on the schematic and on the extracted netlist of commit 55482ba,
+   each pair stayed a stack of two, while with A1 held high a pulse on                 mirror with B1 held high; ``ung`` is the lowest of the three cases       at tt, ss and tt at 125 C (doc/noise.rst), where the held cases read 43 to 58 mV below the
+   A2 faces a single device                                                                                                                                     all-pulsed case and give ``ung``; tests/test_noise.py (each case's UNG in the log, the lowest
+                                                                                                                                                                case picked in both orders, the held case's 10 ns UNG against plain transients);
+                                                                                                                                                                ``ung_ao22_fb`` pending until the cell is in ``library.cells``
 N4 the CI budget disagreed with itself, ignored serial steps on 2 cores,  held, fixed  budget per step in wall time, core-seconds and serial seconds; the       .ci/run prints each step's wall time and core-seconds and the 2-core estimate (epidom/ci_times.py,
    had a faults row too small for the logic rerun, printed no core-s                   2-core estimate is the sum of the larger of half the core-seconds and    tests/test_ci_times.py); block_cell_dropped damages copies of the routed views instead of routing again
                                                                                        the serial seconds; faults under 200 s

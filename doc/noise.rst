@@ -3,7 +3,8 @@ Noise benches
 
 The noise, keeper-lift and droop benches are commands of ``epidom/noise.py``
 that ``signoff run`` starts once per corner on each extracted netlist. Their
-figures feed the ``ung``, ``lift`` and ``hold`` rows of the specification.
+figures feed the ``ung``, ``lift``, ``hold`` and ``share`` rows of the
+specification.
 
 =============== ================ ================================================
 Bench           Cell             Figures
@@ -18,6 +19,9 @@ lift_orN_fb     epidom_orN_fb_1  keeper_lift (N = 4, 8, 16)
 droop_orN_fb    epidom_orN_fb_1  droop_pct, run at 125 C (N = 4, 8, 16)
 droop_or8_ck    epidom_or8_ck_1  droop_pct, run at 125 C
 droop_or8_hs    epidom_or8_hs_1  droop_pct, run at 125 C
+noise_ao22_fb   epidom_ao22_fb_1 as noise_or4_fb, over three input cases
+lift_ao22_fb    epidom_ao22_fb_1 keeper_lift
+droop_ao22_fb   epidom_ao22_fb_1 droop_pct, run at 125 C, and share_droop_pct
 isodelay        the three OR8    delay_mismatch_pct, ung_ratio_ck, ung_ratio_hs
 =============== ================ ================================================
 
@@ -108,20 +112,87 @@ all kept, and the log and ``ung_table.txt`` list every position used. The
 footer-feedback and conditional-keeper benches add no position, so there a
 missed window still fails the run.
 
+Held inputs
+-----------
+
+The AND-OR gate has two series paths from DYN to FOOT, A1 over A2 and B1 over
+B2, with A1 and B1 next to DYN. When every input is pulsed, two devices in
+series stand under the pulse. With A1 held high, which is a legal state, a
+pulse on A2 faces a single device and pulls DYN down harder. The noise bench
+of the AND-OR gate therefore searches three cases.
+
+======== =========== ==============
+Case     Held at VDD Pulsed
+======== =========== ==============
+all      \-          A1, A2, B1, B2
+A1_held  A1          A2, B1, B2
+B1_held  B1          A1, A2, B2
+======== =========== ==============
+
+The cases follow the pull-down paths that ``epidom/cells.py`` gives for the
+cell. Every path of more than one device adds a case that holds its pin next
+to DYN, so the OR gates run the first case alone and their figures are
+unchanged. Each case has its own instances and pulse sources in the same
+transients as the first case. The held cases therefore add no rounds to the
+search, but every transient carries three times as many instances. ``ung`` is
+the lowest UNG over every case, width, position and load, and
+``x_peak_30ps_pct`` is the highest peak over every case. The log gives the
+lowest UNG of each case with its condition, and the last column of
+``ung_table.txt`` names the case of each row.
+
+On the schematic at tt with two workers the AND-OR noise bench takes 163
+core-seconds against 52 for the OR4, and its lift and droop benches take 0.4
+and 0.8 core-seconds.
+
 Keeper lift and droop
 ---------------------
 
 ``keeper_lift`` is read from one transient with two instances and a 23.4 fF
-load on each. In one, A0 rises with CLK (both 18.6 ps edges, crossing VDD/2
-together). In the other, every input stays low. The figure is KG of the first
-at the moment its DYN has fallen by 10% of VDD, less KG of the second at the
-same moment, so that the clock feedthrough onto KG is not counted as lift.
+load on each. In one, the first pull-down path rises with CLK (both 18.6 ps
+edges, crossing VDD/2 together), which is A0 of an OR gate and A1 and A2
+together of the AND-OR gate. In the other, every input stays low. The figure
+is KG of the first at the moment its DYN has fallen by 10% of VDD, less KG of
+the second at the same moment, so that the clock feedthrough onto KG is not
+counted as lift.
 
 ``droop_pct`` is the fall of DYN over 1 us of evaluation with every input low
 and 1 fF on X, as a share of VDD. It is the larger of VDD less the lowest DYN,
 and the fall from DYN 1 ns after the CLK edge to the lowest DYN after it. The
 second term matters only for a floating DYN, which the CLK edge couples above
 VDD.
+
+Charge sharing
+--------------
+
+The droop bench of a cell with series paths also prints ``share_droop_pct``,
+the droop of DYN when discharged inner stack nodes (NA and NB) are joined to
+it. One transient of two evaluations holds two instances with 1 fF on X, one
+for each order below.
+
+================ ============================ =================================
+Order            High in the first evaluation Rising in the second evaluation
+================ ============================ =================================
+A2+B2 then A1+B1 A2, B2                       A1, B1
+A1+B1 then A2+B2 A1, B1                       A2, B2
+================ ============================ =================================
+
+The pins of the first evaluation rise in the precharge before it and fall in
+the middle of the 1 ns precharge after its 1 ns evaluation. In the first
+order NA and NB discharge through the footer and stay low once A2 and B2 are
+off. The falling CLK edge also couples FOOT, and with it the inner nodes, to
+about -0.28 V on the schematic at tt, which adds to the charge that they later
+take from DYN.
+The pins of the second evaluation rise with an 18.6 ps edge 1.1 ns after CLK
+crosses VDD/2. They wait until the CLK kick on DYN has settled, so that a kept
+DYN shares its charge from VDD and the fall from DYN 1 ns after the edge is
+the share alone. The fall of each instance is counted as for ``droop_pct``,
+over 2.5 ns from the CLK edge, and ``share_droop_pct`` is the larger fall of
+the two orders as a share of VDD. The log gives both orders and names the
+worse one.
+
+With A1 and B1 next to DYN, as in both the schematic and the drawn cell, the
+mirrored order joins no discharged node to DYN and reads below 1%. It covers a
+layout that places A2 or B2 next to DYN. A cell without series paths prints no ``share_droop_pct``.
 
 Figures
 -------
@@ -133,27 +204,41 @@ cells (M5 below M4, MFT 0.15 um, MK 0.30 um in the OR16), read from each run's l
 in V, and the X peak under a full-supply 30 ps pulse is a share of VDD. The
 30 ps pulse reaches unity gain nowhere ("above"), so ``ung_30ps`` is not
 printed, and ``x_peak_30ps_pct`` stands in for the paper's figure. The hot
-rows (``ung_*_hot``) run the same bench on typical devices at 125 C.
+rows (``ung_*_hot``) run the same bench on typical devices at 125 C. The
+AND-OR gate is not in ``library.cells`` yet, so its rows, one per case, are
+from its benches run outside signoff at commit a0f3e54, with the headers that
+``tests/test_noise.py`` writes. They were run on the netlist that ``signoff
+extract`` wrote from ``layout/ao_fb.rb`` of commit 55482ba, kept as
+``tests/fixtures/epidom_ao22_fb_1_extracted.spice``.
 
-================ ===== ====== ===== ===== ===============
-Cell, corner     30 ps 300 ps 1 ns  10 ns X peak at 30 ps
-================ ===== ====== ===== ===== ===============
-OR4, tt          above 0.638  0.607 0.604 63.7%
-OR4, tt at 125 C above 0.573  0.538 0.535 64.2%
-OR4, ss          above 0.615  0.556 0.546 2.9%
-OR8, tt          above 0.584  0.552 0.549 54.2%
-OR8, tt at 125 C above 0.513  0.477 0.474 54.9%
-OR8, ss          above 0.566  0.507 0.497 3.9%
-OR16, tt         above 0.563  0.532 0.529 7.2%
-OR16, tt at 125C above 0.499  0.463 0.462 10.2%
-OR16, ss         above 0.562  0.497 0.487 4.7%
-OR8 ck, tt       above 0.676  0.674 0.674 3.6%
-OR8 ck, tt 125 C above 0.632  0.630 0.630 4.0%
-OR8 ck, ss       above 0.626  0.601 0.601 4.6%
-OR8 hs, tt       above 0.710  0.688 0.680 2.8%
-OR8 hs, tt 125 C above 0.676  0.641 0.630 3.2%
-OR8 hs, ss       above 0.669  0.636 0.632 3.7%
-================ ===== ====== ===== ===== ===============
+====================== ===== ====== ===== ===== ===============
+Cell, corner           30 ps 300 ps 1 ns  10 ns X peak at 30 ps
+====================== ===== ====== ===== ===== ===============
+OR4, tt                above 0.638  0.607 0.604 63.7%
+OR4, tt at 125 C       above 0.573  0.538 0.535 64.2%
+OR4, ss                above 0.615  0.556 0.546 2.9%
+OR8, tt                above 0.584  0.552 0.549 54.2%
+OR8, tt at 125 C       above 0.513  0.477 0.474 54.9%
+OR8, ss                above 0.566  0.507 0.497 3.9%
+OR16, tt               above 0.563  0.532 0.529 7.2%
+OR16, tt at 125C       above 0.499  0.463 0.462 10.2%
+OR16, ss               above 0.562  0.497 0.487 4.7%
+OR8 ck, tt             above 0.676  0.674 0.674 3.6%
+OR8 ck, tt 125 C       above 0.632  0.630 0.630 4.0%
+OR8 ck, ss             above 0.626  0.601 0.601 4.6%
+OR8 hs, tt             above 0.710  0.688 0.680 2.8%
+OR8 hs, tt 125 C       above 0.676  0.641 0.630 3.2%
+OR8 hs, ss             above 0.669  0.636 0.632 3.7%
+AO22 all, tt           above 0.820  0.773 0.765 1.5%
+AO22 A1 held, tt       above 0.768  0.723 0.715 1.7%
+AO22 B1 held, tt       above 0.769  0.723 0.715 1.6%
+AO22 all, tt 125 C     above 0.774  0.720 0.712 2.0%
+AO22 A1 held, tt 125 C above 0.716  0.663 0.655 2.4%
+AO22 B1 held, tt 125 C above 0.716  0.663 0.655 2.4%
+AO22 all, ss           above 0.795  0.711 0.693 2.3%
+AO22 A1 held, ss       above 0.750  0.667 0.649 1.8%
+AO22 B1 held, ss       above 0.750  0.667 0.649 1.7%
+====================== ===== ====== ===== ===== ===============
 
 The lowest UNG is always the 10 ns pulse at the first position and 1 fF (for
 the conditional-keeper gate the 1 ns pulse ties with it), so
@@ -173,6 +258,16 @@ discharge is far longer than the pulse. The CLKD window, from CLK to CLKD at
 VDD/2, is 83, 90 and 104 ps at tt and 132, 145 and 171 ps at ss for the OR4,
 OR8 and OR16, so every position up to 40 ps lies inside it.
 
+Every case of the AND-OR gate has its lowest UNG at 10 ns, the first position
+and 1 fF. A held A1 or B1 lowers the UNG by 44 to 58 mV against the
+all-pulsed case at every width and corner, more than the 35 mV that review
+case N3 estimated (doc/design_review.rst), and the two held cases agree
+within 1 mV. ``ung`` is therefore the held case's, 0.715 V at tt, 0.649 V at
+ss and 0.655 V at 125 C. The same run on the schematic at commit a0f3e54
+gives the same 10 ns UNG in every case and corner, and up to 15 mV less at
+300 ps. The CLKD window of the drawn cell is 77.0 ps at tt and 121.4 ps at
+ss.
+
 ================ ============== ============== =============================
 Cell             keeper_lift tt keeper_lift ss droop_pct at 125 C, tt / ss
 ================ ============== ============== =============================
@@ -181,7 +276,30 @@ epidom_or8_fb_1  0.126 V        0.136 V        0.013 / 0.005
 epidom_or16_fb_1 0.111 V        0.121 V        0.177 / 0.239
 epidom_or8_ck_1  \-             \-             0.890 / 1.068
 epidom_or8_hs_1  \-             \-             0.014 / 0.013
+epidom_ao22_fb_1 0.144 V        0.127 V        0.006 / 0.002
 ================ ============== ============== =============================
+
+The AND-OR row is from the run at commit a0f3e54 on the extracted netlist of
+commit 55482ba, as for its UNG. With A1 and A2 rising together, DYN reaches
+90% of VDD 68 ps after the CLK edge at tt. The schematic gives a
+``keeper_lift`` of 0.146 V at tt and 0.128 V at ss, and a ``droop_pct`` of
+0.004 / 0.047. The charge-sharing droop of each order, as a share of VDD, is
+given below from the same two runs. ``share_droop_pct`` is that of the first
+order, against the 10% limit of ``share_ao22_fb``.
+
+=========================== ===== ===== ===========
+Netlist, order              tt    ss    tt at 125 C
+=========================== ===== ===== ===========
+extracted, A2+B2 then A1+B1 0.57% 0.56% 0.49%
+extracted, A1+B1 then A2+B2 0.24% 0.19% 0.27%
+schematic, A2+B2 then A1+B1 4.62% 5.59% 4.35%
+schematic, A1+B1 then A2+B2 0.74% 0.69% 0.78%
+=========================== ===== ===== ===========
+
+The drawn inner nodes are far smaller than the schematic's, whose area and
+perimeter values give A1 and A2 a full diffusion each at NA. Measured with a
+1 uA step, NA and NB are 0.90 fF each on the extracted netlist against
+1.50 fF on the schematic, and DYN is 8.01 fF against 6.74 fF.
 
 The peers have no keeper_lift row. The droop of the conditional-keeper gate is
 a dip 0.28 ns after the CLK edge at ss, as KG falls through the gate of MK2
@@ -281,6 +399,34 @@ schematic kept in ``tests/cases/noise_or8_hs.spice`` (an earlier sizing, MFT
 from CLK through 5 ps of RC has a window of 8.4 ps at tt, narrower than the
 first standard position's 10 ps, and the window reading adds a position at -5.8
 ps. A netlist that lacks NN, CLKD or DYN fails with the name of the net.
+
+The AND-OR figures are checked at tt. On the schematic, the 10 ns UNG of the
+``A1_held`` case on the reduced set lies between two plain transients with
+A1 on VDD, 2 mV below and above it, and ``keeper_lift`` with A1 and A2 rising
+matches a plain transient within 3 mV. With the keeper in place, a sequence
+that never discharges the inner nodes reads 0.3% against 4.7% for the real
+one.
+
+``share_droop_pct`` is compared with a hand calculation on the extracted
+netlist in ``tests/fixtures`` and on the schematic, each with its keeper's
+gate on VDD. DYN and the two inner nodes then end at one level, and the droop
+is VDD (CNA + CNB) / (CDYN + CNA + CNB), with each capacitance measured on the
+same netlist from a 1 uA step of 0.1 ns. The comparison is made with 4 fF
+added on NA and NB, and the test allows 25%.
+
+========= ========= ============= ======== ===================
+Netlist   CDYN (fF) CNA, CNB (fF) Hand (%) share_droop_pct (%)
+========= ========= ============= ======== ===================
+extracted 8.01      4.89          55.0     59.4
+schematic 6.74      5.49          62.0     64.3
+========= ========= ============= ======== ===================
+
+Without the added capacitance the formula gives 18.3% on the extracted
+netlist and 30.8% on the schematic, against 1.0% and 11.6% from the bench.
+On the schematic the rising gates of A1 and B1 couple about 1.4 fC back onto
+DYN and the inner nodes, against 2.9 fC that NA and NB take, and NA and NB
+stop near 0.81 V, a threshold below VDD. The test therefore holds the bare
+figure below the formula only.
 
 Two mismatch samples of ``noise_or8_fb_mc`` (seeds 1 and 2 on the extracted
 OR8 at tt) write different full-supply X peaks to their ``ung_table.txt``, so

@@ -529,6 +529,7 @@ def test_peer_ung_point_against_plain_transients(tmp_path):
 
 ANDOR = "epidom_ao22_fb_1"
 ANDOR_SCHEMATIC = REPO / "cells" / f"{ANDOR}.spice"
+ANDOR_EXTRACTED = REPO / "tests" / "fixtures" / f"{ANDOR}_extracted.spice"
 ANDOR_PINS = ("A1", "A2", "B1", "B2")
 ANDOR_PATHS = (("A1", "A2"), ("B1", "B2"))
 
@@ -815,10 +816,10 @@ def test_inner_nodes_never_discharged_read_lower(tmp_path):
     assert other < real_figure / 2
 
 
-def keeperless_andor(folder, extra=0.0, probe=False):
-    """The AND-OR schematic with its keeper's gate on VDD and extra capacitance on NA and NB."""
-    text = ANDOR_SCHEMATIC.read_text()
-    changed = re.sub(r"^(XMK DYN) KG (VDD VDD)", r"\1 VDD \2", text, flags=re.M)
+def keeperless_andor(folder, netlist, extra=0.0, probe=False):
+    """An AND-OR netlist with its keeper's gate on VDD and extra capacitance on NA and NB."""
+    text = netlist.read_text()
+    changed = re.sub(r"^(X\w* DYN) KG (VDD VDD)", r"\1 VDD \2", text, flags=re.M | re.I)
     assert changed != text
     if extra:
         changed = changed.replace(".ends", f"CNA NA VSS {extra:g}\nCNB NB VSS {extra:g}\n.ends")
@@ -826,14 +827,14 @@ def keeperless_andor(folder, extra=0.0, probe=False):
         # DYN, NA and NB brought out as ports for the capacitance decks
         changed = re.sub(r"^(\.subckt .* VDD VSS)$", r"\1 DYN NA NB", changed, flags=re.M)
     Path(folder).mkdir(parents=True, exist_ok=True)
-    path = Path(folder) / f"keeperless_{extra * 1e15:g}f{'_probe' if probe else ''}.spice"
+    path = Path(folder) / f"keeperless_{netlist.stem}_{extra * 1e15:g}f{'_probe' if probe else ''}.spice"
     path.write_text(changed)
     return path
 
 
-def hand_share(folder, extra):
+def hand_share(folder, netlist, extra):
     """VDD (CNA + CNB) / (CDYN + CNA + CNB) as a share of VDD, and the three capacitances."""
-    netlist = keeperless_andor(folder, extra, probe=True)
+    netlist = keeperless_andor(folder, netlist, extra, probe=True)
     dynamic = step_capacitance(Path(folder) / "dyn", netlist, "dyn", 1.2, False)
     inner = [step_capacitance(Path(folder) / node, netlist, node, 0.0, True) for node in ("na", "nb")]
     return 100 * sum(inner) / (dynamic + sum(inner)), dynamic, inner
@@ -858,26 +859,26 @@ meas tran after find v({node}) at=1.2n
     return 1e-6 * 0.1005e-9 / abs(found["after"] - found["before"])
 
 
-def test_share_against_charge_sharing_by_hand(tmp_path):
+@pytest.mark.parametrize("netlist", [ANDOR_EXTRACTED, ANDOR_SCHEMATIC], ids=["extracted", "schematic"])
+def test_share_against_charge_sharing_by_hand(tmp_path, netlist):
     # with the keeper off DYN and the two discharged inner nodes end at one level, so the droop is
     # VDD (CNA + CNB) / (CDYN + CNA + CNB); 4 fF more on NA and NB keeps that level below VDD less
     # the threshold of A1 and B1, and makes the charge that their rising gates couple in a small part
-    setting = andor_setting(tmp_path / "bench", keeperless_andor(tmp_path, 4e-15))
+    setting = andor_setting(tmp_path / "bench", keeperless_andor(tmp_path, netlist, 4e-15))
     figure = noise.share(setting, noise.share_orders(ANDOR_PATHS), print)["share_droop_pct"]
-
-    # capacitances measured on the schematic, there being no extracted AND-OR yet
-    hand, dynamic, inner = hand_share(tmp_path, 4e-15)
+    hand, dynamic, inner = hand_share(tmp_path, netlist, 4e-15)
     print(f"\nDYN {dynamic * 1e15:.2f} fF, NA {inner[0] * 1e15:.2f} fF, NB {inner[1] * 1e15:.2f} fF, "
           f"hand {hand:.1f} %, bench {figure:.1f} %")
     assert 1e-15 < dynamic < 30e-15 and all(4e-15 < value < 10e-15 for value in inner)
     assert figure == pytest.approx(hand, rel=0.25)
 
 
-def test_bare_schematic_shares_less_than_the_hand_bound(tmp_path):
+@pytest.mark.parametrize("netlist", [ANDOR_EXTRACTED, ANDOR_SCHEMATIC], ids=["extracted", "schematic"])
+def test_bare_cell_shares_less_than_the_hand_bound(tmp_path, netlist):
     # the rising A1 and B1 gates couple back most of the charge, and NA and NB stop a threshold below VDD
-    setting = andor_setting(tmp_path / "bench", keeperless_andor(tmp_path))
+    setting = andor_setting(tmp_path / "bench", keeperless_andor(tmp_path, netlist))
     figure = noise.share(setting, noise.share_orders(ANDOR_PATHS), print)["share_droop_pct"]
-    bound, dynamic, inner = hand_share(tmp_path, 0.0)
+    bound, dynamic, inner = hand_share(tmp_path, netlist, 0.0)
     print(f"\nDYN {dynamic * 1e15:.2f} fF, NA {inner[0] * 1e15:.2f} fF, NB {inner[1] * 1e15:.2f} fF, "
           f"full share {bound:.1f} %, bench {figure:.1f} %")
     assert 0 < figure < bound

@@ -927,3 +927,17 @@ meas tran quiet find v(xl.kg) when v(xr.dyn)=1.08 fall=1
     found = spice.run(deck, tmp_path / "plain", ["lifted", "quiet"])
     assert figures["keeper_lift"] == pytest.approx(found["lifted"] - found["quiet"], abs=0.003)
     assert found["lifted"] - found["quiet"] > 0.03
+
+
+# listed miss: the fault share_keeper_removed is not planted, because the charge-sharing row does not see it.
+# The inner nodes share their charge within picoseconds of A1 and B1 rising, before any keeper acts, so on the
+# extracted cell removing the keeper moves share_droop_pct from 0.57% to 1.05% at tt and from 0.56% to 1.27% at
+# ss, against the 10% limit.
+@pytest.mark.xfail(strict=True, reason="share_ao22_fb does not see the keeper removed: 1.27% at ss against 10%")
+def test_share_row_sees_the_keeper_removed(tmp_path):
+    netlist = keeperless_andor(tmp_path, ANDOR_EXTRACTED)
+    setting = noise.Setting(ANDOR, ANDOR_PINS, netlist, write_header(tmp_path, "ss"), tmp_path,
+                            spice.CORNERS["ss"].vdd, "footer_feedback", ANDOR_PATHS)
+    figure = noise.share(setting, noise.share_orders(ANDOR_PATHS), print)["share_droop_pct"]
+    print(f"\nshare droop with the keeper removed at ss: {figure:.3f}%")
+    assert figure > 10

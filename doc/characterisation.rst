@@ -281,7 +281,9 @@ from 64.277 to 64.331 ps in transition and by 0.01 ps in delay, within a
 quarter of its margins. The five cells at two corners took 1700 ngspice runs
 and 1338 core-seconds on 4 workers (1343 s of job time, of which the arcs take
 65%, the setup searches 23% and the width searches 13%, and the OR16 36%).
-The figures of the ``.ci/run`` are in the closing notes of each landing.
+With the AND-OR added, the characterisation step of the ``.ci/run`` of commit
+09588b4 on a clean clone took 193.9 s of wall time and 1502.7 core-seconds
+for six cells on 8 workers, inside the plan's 300 s and 1800 core-seconds.
 
 Checks of the figures
 ---------------------

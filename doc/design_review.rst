@@ -17,13 +17,13 @@ First review
 L1 UNG search closes on its top bound and prints about VDD          high     both ends checked first, no figure within one step of a bound           tests/test_noise.py (crossings at the first and top steps, no crossing at 1 ns and 10 ns); noise_or8_fb at ss
 L2 a gate with no keeper passes the UNG row                         high     fault keeper_removed must fail ung_or8_fb                               fault keeper_removed (faults item of signoff run)
 L3 jitter pooled over both edges                                    medium   each edge on its own, the worse edge is the figure                      fanin and clkbuf benches (not built, pending)
-L4 charge-sharing sequence not the worst                            medium   sequence defined exactly, mirrored order run too                        droop_ao22_fb at commit a0f3e54 on the schematic and on the extracted netlist of commit 55482ba, both orders in its log (doc/noise.rst); tests/test_noise.py (both orders, the worse picked, an undischarged sequence reads lower, hand calculation); share_ao22_fb pending until the cell is in ``library.cells``
+L4 charge-sharing sequence not the worst                            medium   sequence defined exactly, mirrored order run too                        droop_ao22_fb at commit a0f3e54 on the schematic and on the extracted netlist of commit 55482ba, both orders in its log (doc/noise.rst); tests/test_noise.py (both orders, the worse picked, an undischarged sequence reads lower, hand calculation); share_ao22_fb passes in the sign-off run of commit 09588b4 (0.568%)
 L5 a locked pending reason stays 'not written' after a miss         medium   reasons reworded to the measured figure                                 lock item of every signoff run; the OR4 and OR8 goal rows carry their areas
 B1 the 2-core CI column does not close                              high     no forced time step, 20% margin, one transient for many arcs            .ci/run prints the wall time of each step; tests/test_decks.py reads every transient
 B2 widths estimated on a 0.50 um pitch, MFB too wide for one finger medium   fingers at most 0.74 um, OR8 stick diagram first, misses kept with area doc/layout.rst; goals item (OR16 met, OR4 and OR8 one site over, pending)
 B3 keeper lift 0.099 V at ss with wide inputs                       medium   M1 widened from the start                                               M5 below M4 and MFT 0.15 um (doc/cells.rst); lift_or4_fb, lift_or8_fb, lift_or16_fb pass
 B4 UNG ceiling reported as a measured value                         medium   as L1, and every condition in ung_table.txt of each run                 as L1; every width, position and load in ung_table.txt of each run
-B5 AND-OR keeper ratio 0.60 with 0.5 um series devices              low      series devices at least 0.74 um                                         tests/test_qa.py gives 0.60 on a 0.5 um AND-OR case; epidom_ao22_fb_1 (not built, pending)
+B5 AND-OR keeper ratio 0.60 with 0.5 um series devices              low      series devices at least 0.74 um                                         tests/test_qa.py gives 0.60 on a 0.5 um AND-OR case; epidom_ao22_fb_1 reads 0.405 with 0.74 um devices (doc/cells.rst)
 O1 rising-edge launch and capture passes STA, captures wrong data   high     launch at precharge, capture before CLK falls, setup and hold arcs      setup and hold in lib/, tests/test_constraints.py; make block-timing, make block-sim, tests/test_block_sim.py (rising-edge copy fails)
 O2 the flow deletes an instantiated clock buffer                    high     set_dont_touch on every epidom instance in a floorplan hook             make block-cells, tests/test_block_cells.py, fault block_cell_dropped
 O3 HS keeper off during the reference edge                          medium   equalise with footer and evaluation widths first                        isodelay_match row (not built, pending)
@@ -96,7 +96,7 @@ N3 the AND-OR noise bench pulsed every input with the others low, so      held, 
    each pair stayed a stack of two, while with A1 held high a pulse on                 mirror with B1 held high; ``ung`` is the lowest of the three cases       at tt, ss and tt at 125 C (doc/noise.rst), where the held cases read 43 to 58 mV below the
    A2 faces a single device                                                                                                                                     all-pulsed case and give ``ung``; tests/test_noise.py (each case's UNG in the log, the lowest
                                                                                                                                                                 case picked in both orders, the held case's 10 ns UNG against plain transients);
-                                                                                                                                                                ``ung_ao22_fb`` pending until the cell is in ``library.cells``
+                                                                                                                                                                ``ung_ao22_fb`` passes in the sign-off run of commit 09588b4 (0.649 V at ss)
 N4 the CI budget disagreed with itself, ignored serial steps on 2 cores,  held, fixed  budget per step in wall time, core-seconds and serial seconds; the       .ci/run prints each step's wall time and core-seconds and the 2-core estimate (epidom/ci_times.py,
    had a faults row too small for the logic rerun, printed no core-s                   2-core estimate is the sum of the larger of half the core-seconds and    tests/test_ci_times.py); block_cell_dropped damages copies of the routed views instead of routing again
                                                                                        the serial seconds; faults under 200 s

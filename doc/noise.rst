@@ -205,11 +205,12 @@ in V, and the X peak under a full-supply 30 ps pulse is a share of VDD. The
 30 ps pulse reaches unity gain nowhere ("above"), so ``ung_30ps`` is not
 printed, and ``x_peak_30ps_pct`` stands in for the paper's figure. The hot
 rows (``ung_*_hot``) run the same bench on typical devices at 125 C. The
-AND-OR gate is not in ``library.cells`` yet, so its rows, one per case, are
-from its benches run outside signoff at commit a0f3e54, with the headers that
-``tests/test_noise.py`` writes. They were run on the netlist that ``signoff
-extract`` wrote from ``layout/ao_fb.rb`` of commit 55482ba, kept as
-``tests/fixtures/epidom_ao22_fb_1_extracted.spice``.
+AND-OR rows, one per case, were first run outside signoff at commit a0f3e54 on
+the netlist that ``signoff extract`` wrote from ``layout/ao_fb.rb`` of commit
+55482ba, kept as ``tests/fixtures/epidom_ao22_fb_1_extracted.spice``. The
+sign-off run of the ``.ci/run`` of commit 09588b4 on a clean clone gave the
+same 10 ns UNG of every case at every corner (0.7648, 0.7148 and 0.7148 V at
+tt).
 
 ====================== ===== ====== ===== ===== ===============
 Cell, corner           30 ps 300 ps 1 ns  10 ns X peak at 30 ps
@@ -280,7 +281,9 @@ epidom_ao22_fb_1 0.144 V        0.127 V        0.006 / 0.002
 ================ ============== ============== =============================
 
 The AND-OR row is from the run at commit a0f3e54 on the extracted netlist of
-commit 55482ba, as for its UNG. With A1 and A2 rising together, DYN reaches
+commit 55482ba, as for its UNG, and the sign-off run of commit 09588b4 gave
+0.1437 V and 0.1273 V of lift, a hold droop of 0.0055% and 0.0018%, and a
+``share_droop_pct`` of 0.568% at tt and 0.562% at ss. With A1 and A2 rising together, DYN reaches
 90% of VDD 68 ps after the CLK edge at tt. The schematic gives a
 ``keeper_lift`` of 0.146 V at tt and 0.128 V at ss, and a ``droop_pct`` of
 0.004 / 0.047. The charge-sharing droop of each order, as a share of VDD, is

@@ -286,6 +286,8 @@ def test_clock_to_output_delay_matches_liberty(routed):
     arc = verilog.arc(verilog.pins(library.cells[cell])["X"], "CLK", "combinational", cell)
     rise = interpolate(library.table(verilog.child(arc, "cell_rise", cell), "cell_rise"), slew, load)
     fall = interpolate(library.table(verilog.child(arc, "cell_fall", cell), "cell_fall"), slew, load)
+    print(f"\n{instance} CLK to X rise at {slew * 1e3:.1f} ps and {load * 1e3:.1f} fF: STA {delay:.4f} ns, "
+          f"Liberty {rise:.4f} ns")
     assert delay == pytest.approx(rise, rel=0.02)
     # the check must tell the edges apart
     assert abs(fall - delay) > 0.1 * delay

@@ -55,6 +55,10 @@ class Cell:
     def ordered(self, pins):
         return tuple(pin for pin in self.pins if pin in pins)
 
+    @property
+    def buffer(self):
+        return cells.function_of(self.name) == "clkbuf"
+
 
 @dataclass(frozen=True)
 class Plan:
@@ -78,6 +82,10 @@ class Job:
 # netlist and views
 
 def data_pins(ports, name):
+    if cells.function_of(name) == "clkbuf":
+        if ports != ["X", "A", "VDD", "VSS"]:
+            raise CharacteriseError(f"{name} ports are {' '.join(ports)}, expected X A VDD VSS")
+        return ("A",)
     pins = ports[2:-2]
     if cells.function_of(name) == "ao22":
         expected, shown = ["A1", "A2", "B1", "B2"], "A1 A2 B1 B2"
@@ -445,6 +453,96 @@ def run_leakage(cell, corner, folder):
     return result
 
 
+# the clock buffer: one static arc from A
+
+BUFFER_STATES = {"low": 0, "high": 1}
+
+
+def buffer_timeline(vdd, slew, load):
+    """A warm-up pulse from the operating point, then the measured rise and fall of A."""
+    timeline = Timeline(["a"], vdd)
+    ramp = ramp_of(slew)
+    long = settle_time(load)
+    timeline.edge("warm_rise", ["a"], True, ramp, long, "high", "high")
+    timeline.edge("warm_fall", ["a"], False, ramp, long, "low", "low")
+    timeline.edge("rise", ["a"], True, ramp, long, "high", "high")
+    timeline.edge("fall", ["a"], False, ramp, long, "low", "low")
+    return timeline
+
+
+def buffer_deck(cell, corner, slew, load):
+    vdd = spice.CORNERS[corner].vdd
+    timeline = buffer_timeline(vdd, slew, load)
+    lines = [header(f"{cell.name} arcs at {corner}, slew {slew * 1e12:.1f} ps, load {load * 1e15:.1f} fF", cell, corner),
+             timeline.pwl("a"), f"xdut x a vdd vss {cell.name}", f"cload x 0 {load:.6e}"]
+    names = ["v(x)", "v(a)", "i(vvdd)", "i(va)"]
+    lines.append(control(names, [([], timeline.stop + QUIET, WAVES)]))
+    return "\n".join(lines), timeline, names
+
+
+def measure_buffer(waves, timeline, vdd, load, leakage):
+    check_settled(waves, timeline, vdd)
+    windows = {name: (start, stop) for name, start, stop, _ in timeline.windows}
+    x, source = waves["v(x)"], waves["v(a)"]
+    result = {}
+    for edge, rising in (("rise", True), ("fall", False)):
+        start, stop = windows[edge]
+        result[edge] = (
+            measure.delay(source, x, vdd, rising, rising, start, stop),
+            measure.transition(x, vdd, rising, start, stop),
+            energy(waves, vdd, start, stop, rising, load, leakage[timeline.states[edge]]),
+        )
+        result[f"{edge}_charge"] = charge(waves, "a", start, stop, rising) / vdd
+    return result
+
+
+def buffer_leakage_deck(cell, corner):
+    vdd = spice.CORNERS[corner].vdd
+    lines = [header(f"{cell.name} leakage at {corner}", cell, corner), "va a 0 0", f"xdut x a vdd vss {cell.name}",
+             ".control"]
+    for state, level in BUFFER_STATES.items():
+        lines += [f"alter va dc = {level * vdd:g}", "op",
+                  f"let leak_{state} = -i(vvdd) * {vdd:g} - v(a) * i(va)", f"let level_{state} = v(x)",
+                  f"print leak_{state} level_{state}", "destroy all"]
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def run_buffer_leakage(cell, corner, folder):
+    vdd = spice.CORNERS[corner].vdd
+    names = [f"{kind}_{state}" for state in BUFFER_STATES for kind in ("leak", "level")]
+    figures = spice.run(buffer_leakage_deck(cell, corner), folder, names)
+    result = {}
+    for state, level in BUFFER_STATES.items():
+        if abs(figures[f"level_{state}"] - level * vdd) > SETTLED_SHARE * vdd:
+            raise CharacteriseError(f"{cell.name} at {corner}: X is {figures[f'level_{state}']:.3f} V with A {state}")
+        if figures[f"leak_{state}"] <= 0:
+            raise CharacteriseError(f"{cell.name} at {corner}: leakage with A {state} is {figures[f'leak_{state}']:g} W")
+        result[state] = figures[f"leak_{state}"]
+    return result
+
+
+def buffer_tables(cell, corner, results):
+    def pick(index, edge):
+        return grid(results, cell.name, corner, lambda arcs: arcs[edge][index])
+
+    reference = result(results, Job(cell.name, corner, "arcs", liberty.REFERENCE))
+    passive = [result(results, Job(cell.name, corner, "arcs", (slew, 0))) for slew in range(len(SLEWS))]
+    states = result(results, Job(cell.name, corner, "leakage"))
+    return {
+        "name": cell.name,
+        "pins": ["A"],
+        "logic": "A",
+        "buffer": True,
+        "area": cell.area,
+        "leakage": {"!A": states["low"], "A": states["high"]},
+        "arc": {"cell_rise": pick(0, "rise"), "rise_transition": pick(1, "rise"), "rise_power": pick(2, "rise"),
+                "cell_fall": pick(0, "fall"), "fall_transition": pick(1, "fall"), "fall_power": pick(2, "fall")},
+        "input": {"rise": reference["rise_charge"], "fall": reference["fall_charge"]},
+        "footprint": footprint(cell.name),
+    }
+
+
 # constraint scans
 
 def scan(trials, values, label):
@@ -624,9 +722,10 @@ def first_jobs(cells, corners):
     jobs = []
     for corner in corners:
         for cell in cells:
-            for data in range(len(CONSTRAINT_SLEWS)):
-                for clock in range(len(CONSTRAINT_SLEWS)):
-                    jobs.append(Job(cell.name, corner, "setup", (data, clock)))
+            if not cell.buffer:
+                for data in range(len(CONSTRAINT_SLEWS)):
+                    for clock in range(len(CONSTRAINT_SLEWS)):
+                        jobs.append(Job(cell.name, corner, "setup", (data, clock)))
             jobs.append(Job(cell.name, corner, "arcs", liberty.REFERENCE))
     return jobs
 
@@ -639,7 +738,7 @@ def second_jobs(cells, corners):
                 for load in range(len(LOADS)):
                     if (slew, load) != liberty.REFERENCE:
                         jobs.append(Job(cell.name, corner, "arcs", (slew, load)))
-            for clock in range(len(CONSTRAINT_SLEWS)):
+            for clock in range(len(CONSTRAINT_SLEWS) if not cell.buffer else 0):
                 jobs.append(Job(cell.name, corner, "low_width", (clock,)))
                 jobs.append(Job(cell.name, corner, "high_width", (clock,)))
     return jobs
@@ -657,6 +756,14 @@ def run_job(job, cells, work, results):
     cell = cells[job.cell]
     folder = Path(work) / job.corner / job.cell / job.label
     vdd = spice.CORNERS[job.corner].vdd
+    if job.kind == "arcs" and cell.buffer:
+        slew, load = SLEWS[job.point[0]], LOADS[job.point[1]]
+        deck, timeline, names = buffer_deck(cell, job.corner, slew, load)
+        spice.run(deck, folder)
+        waves = measure.read_columns(folder / WAVES, names)
+        return measure_buffer(waves, timeline, vdd, load, result(results, Job(job.cell, job.corner, "leakage")))
+    if job.kind == "leakage" and cell.buffer:
+        return run_buffer_leakage(cell, job.corner, folder)
     if job.kind == "arcs":
         slew, load = SLEWS[job.point[0]], LOADS[job.point[1]]
         passive = job.point[1] == 0 or job.point == liberty.REFERENCE
@@ -741,7 +848,14 @@ def data_conditions(cell):
     return f"!({logic})", f"({logic})"
 
 
+def footprint(name):
+    """The cells of one function and topology share a footprint, as the kit's drives do."""
+    return re.sub(r"_\d+$", "", name)
+
+
 def cell_tables(cell, corner, results):
+    if cell.buffer:
+        return buffer_tables(cell, corner, results)
     name = cell.name
     pins = [pin.lower() for pin in cell.pins]
     clock = {
@@ -797,6 +911,7 @@ def cell_tables(cell, corner, results):
         "name": name,
         "pins": list(cell.pins),
         "logic": logic,
+        "footprint": footprint(name),
         "area": cell.area,
         "leakage": leakage,
         "clock": clock,
@@ -808,6 +923,8 @@ def cell_tables(cell, corner, results):
 
 def reference_delays(tables):
     slew, load = liberty.REFERENCE
+    if tables.get("buffer"):
+        return {"a_rise": tables["arc"]["cell_rise"][slew][load], "a_fall": tables["arc"]["cell_fall"][slew][load]}
     return {
         "clk_rise": tables["clock"]["cell_rise"][slew][load],
         "clk_fall": tables["clock"]["cell_fall"][slew][load],

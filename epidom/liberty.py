@@ -202,22 +202,9 @@ def cell(tables):
     """Liberty text of one cell from its measured tables, in seconds, farads, joules and watts."""
     name, pins = tables["name"], tables["pins"]
     what = name
-    # instantiated on purpose, never mapped onto by synthesis or swapped in by a resizer
-    lines = [attribute("area", number(tables["area"], f"{what} area"), 4), attribute("dont_use", "true", 4)]
-
-    leakage = tables.get("leakage")
-    if not leakage:
-        raise LibertyError(f"{what}: leakage states are missing")
-    mean = sum(leakage.values()) / len(leakage)
-    lines.append(attribute("cell_leakage_power", number(mean * LEAKAGE, f"{what} leakage"), 4))
-    for when, value in leakage.items():
-        lines.append(block("leakage_power ()", [
-            attribute("value", number(value * LEAKAGE, f"{what} leakage {when}"), 6),
-            attribute("when", when, 6, quoted=True),
-        ], 4))
-
-    lines.append(block("pg_pin (VDD)", [attribute("pg_type", "primary_power", 6), attribute("voltage_name", "VDD", 6)], 4))
-    lines.append(block("pg_pin (VSS)", [attribute("pg_type", "primary_ground", 6), attribute("voltage_name", "VSS", 6)], 4))
+    lines = cell_head(tables)
+    if tables.get("buffer"):
+        return buffer_cell(tables, lines)
 
     clock = tables.get("clock")
     data = tables.get("data")
@@ -304,6 +291,63 @@ def cell(tables):
         lines.append(block(f"pin ({pin})", entry, 4))
 
     return block(f"cell ({name})", lines, 2)
+
+
+def cell_head(tables):
+    """Area, footprint, dont_use, leakage and the supply pins of any cell."""
+    what = tables["name"]
+    # instantiated on purpose, never mapped onto by synthesis or swapped in by a resizer
+    lines = [attribute("area", number(tables["area"], f"{what} area"), 4)]
+    if tables.get("footprint"):
+        lines.append(attribute("cell_footprint", tables["footprint"], 4, quoted=True))
+    lines.append(attribute("dont_use", "true", 4))
+
+    leakage = tables.get("leakage")
+    if not leakage:
+        raise LibertyError(f"{what}: leakage states are missing")
+    mean = sum(leakage.values()) / len(leakage)
+    lines.append(attribute("cell_leakage_power", number(mean * LEAKAGE, f"{what} leakage"), 4))
+    for when, value in leakage.items():
+        lines.append(block("leakage_power ()", [
+            attribute("value", number(value * LEAKAGE, f"{what} leakage {when}"), 6),
+            attribute("when", when, 6, quoted=True),
+        ], 4))
+
+    lines.append(block("pg_pin (VDD)", [attribute("pg_type", "primary_power", 6), attribute("voltage_name", "VDD", 6)], 4))
+    lines.append(block("pg_pin (VSS)", [attribute("pg_type", "primary_ground", 6), attribute("voltage_name", "VSS", 6)], 4))
+    return lines
+
+
+def buffer_cell(tables, lines):
+    """A non-inverting buffer X = A with one positive-unate arc."""
+    what = tables["name"]
+    arc = tables.get("arc")
+    if arc is None:
+        raise LibertyError(f"{what}: the arc from A is missing")
+    output = [
+        attribute("direction", "output", 6),
+        attribute("function", "A", 6, quoted=True),
+        attribute("max_capacitance", number(LOAD_INDEX[-1], "load"), 6),
+        attribute("min_capacitance", number(LOAD_INDEX[0], "load"), 6),
+        block("timing ()", [
+            attribute("related_pin", "A", 8, quoted=True),
+            attribute("timing_sense", "positive_unate", 8),
+            attribute("timing_type", "combinational", 8),
+            *[table(kind, DELAY_TEMPLATE, scaled(arc.get(kind), TIME), f"{what} A")
+              for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")],
+        ], 6),
+        block("internal_power ()", [
+            attribute("related_pin", "A", 8, quoted=True),
+            table("rise_power", POWER_TEMPLATE, scaled(arc.get("rise_power"), ENERGY), f"{what} A"),
+            table("fall_power", POWER_TEMPLATE, scaled(arc.get("fall_power"), ENERGY), f"{what} A"),
+        ], 6),
+    ]
+    lines.append(block("pin (X)", output, 4))
+    entry = [attribute("direction", "input", 6)]
+    entry += capacitances(tables.get("input") or {}, f"{what} A")
+    entry.append(attribute("max_transition", number(SLEW_INDEX[-1], "slew"), 6))
+    lines.append(block("pin (A)", entry, 4))
+    return block(f"cell ({what})", lines, 2)
 
 
 def library(corner, cells):

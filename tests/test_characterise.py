@@ -506,6 +506,51 @@ def test_conditions_and_function_of_the_and_or():
     assert states["evaluate_one"] == ({"clk": 1}, {"a1": 1, "a2": 1})
 
 
+def buffer_cell():
+    return characterise.Cell("epidom_clkbuf_4", ("A",), CASES / "characterise_clkbuf.spice", 5.443)
+
+
+def test_buffer_ports():
+    assert characterise.data_pins(["X", "A", "VDD", "VSS"], "epidom_clkbuf_4") == ("A",)
+    with pytest.raises(CharacteriseError, match="expected X A VDD VSS"):
+        characterise.data_pins(["X", "CLK", "A", "VDD", "VSS"], "epidom_clkbuf_4")
+    assert buffer_cell().buffer and not fake_cell().buffer
+
+
+def test_buffer_has_no_constraint_jobs():
+    kinds = {job.kind for job in characterise.first_jobs([buffer_cell()], ["tt"]) + characterise.second_jobs([buffer_cell()], ["tt"])}
+    assert kinds == {"arcs"}
+
+
+def test_buffer_arcs_leakage_and_library(tmp_path):
+    cell = buffer_cell()
+    results = {Job(cell.name, "tt", "leakage"): characterise.run_buffer_leakage(cell, "tt", tmp_path / "leakage")}
+    assert set(results[Job(cell.name, "tt", "leakage")]) == {"low", "high"}
+    slew, load = characterise.SLEWS[liberty.REFERENCE[0]], characterise.LOADS[liberty.REFERENCE[1]]
+    deck, timeline, names = characterise.buffer_deck(cell, "tt", slew, load)
+    spice.run(deck, tmp_path / "arcs")
+    waves = measure.read_columns(tmp_path / "arcs" / characterise.WAVES, names)
+    arcs = characterise.measure_buffer(waves, timeline, VDD, load, results[Job(cell.name, "tt", "leakage")])
+    for edge in ("rise", "fall"):
+        delay, transition, energy = arcs[edge]
+        assert 5e-12 < delay < 200e-12 and 5e-12 < transition < 200e-12 and energy > 0
+        assert 0.5e-15 < arcs[f"{edge}_charge"] < 5e-15
+    # every point of the grid takes the reference figures here, which is enough for the writer
+    for slew_index in range(SLEW_COUNT):
+        for load_index in range(LOAD_COUNT):
+            results[Job(cell.name, "tt", "arcs", (slew_index, load_index))] = arcs
+    tables = characterise.cell_tables(cell, "tt", results)
+    text = liberty.library(characterise.corner_of("tt"), [tables])
+    assert 'function : "A";' in text and 'cell_footprint : "epidom_clkbuf";' in text
+    assert 'related_pin : "A";' in text and "setup_rising" not in text
+    assert characterise.reference_delays(tables)["a_rise"] == arcs["rise"][0]
+
+
+def test_footprint_drops_the_drive():
+    assert characterise.footprint("epidom_or8_fb_4") == characterise.footprint("epidom_or8_fb_1") == "epidom_or8_fb"
+    assert characterise.footprint("epidom_or16_fb_2") == "epidom_or16_fb"
+
+
 def test_tables_make_a_library():
     tables = characterise.cell_tables(fake_cell(), "tt", fake_results())
     text = liberty.library(characterise.corner_of("tt"), [tables])

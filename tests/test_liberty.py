@@ -461,6 +461,18 @@ def read_tables(library, name):
         power = group(pins[pin], "internal_power")
         return {kind: read(power, kind, liberty.ENERGY) for kind in ("rise_power", "fall_power")}
 
+    leakage = {attribute(state, "when"): float(attribute(state, "value")) / liberty.LEAKAGE
+               for state in cell.children("leakage_power")}
+    footprint = cell.attribute("cell_footprint")
+    if "CLK" not in pins:
+        timing = liberty.arc(pins["X"], "A", "combinational", what)
+        arc = {kind: read(timing, kind, liberty.TIME)
+               for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+        power = related(pins["X"], "internal_power", "A")
+        arc.update({kind: read(power, kind, liberty.ENERGY) for kind in ("rise_power", "fall_power")})
+        return {"name": name, "pins": ["A"], "logic": "A", "buffer": True, "area": float(attribute(cell, "area")),
+                "footprint": footprint, "leakage": leakage, "arc": arc, "input": capacitances("A")}
+
     data = sorted((pin for pin in pins if pin not in ("X", "CLK")), key=table.pin_order)
     output = pins["X"]
     function = attribute(output, "function")
@@ -487,10 +499,8 @@ def read_tables(library, name):
                           "setup": read(setup, "fall_constraint", liberty.TIME),
                           "hold": read(hold, "fall_constraint", liberty.TIME)}
 
-    leakage = {attribute(state, "when"): float(attribute(state, "value")) / liberty.LEAKAGE
-               for state in cell.children("leakage_power")}
     return {"name": name, "pins": data, "logic": function[len("(CLK&("):-2], "area": float(attribute(cell, "area")),
-            "leakage": leakage,
+            "footprint": footprint, "leakage": leakage,
             "clock": clock, "data": arcs, "clock_pin": clock_pin, "data_pins": data_pins}
 
 

@@ -134,6 +134,36 @@ def test_and_or_function(tmp_path):
     assert verilog.function_terms("(CLK&(A0|A1|A2))", "CLK", "or") == [["A0"], ["A1"], ["A2"]]
 
 
+def buffer_tables():
+    def grid(base):
+        return [[(base + 20 * row + 3 * column) * 1e-12 for column in range(7)] for row in range(7)]
+
+    return {"name": "epidom_clkbuf_4", "pins": ["A"], "logic": "A", "buffer": True, "area": 5.443,
+            "footprint": "epidom_clkbuf", "leakage": {"!A": 1e-10, "A": 2e-10},
+            "arc": {"cell_rise": grid(50), "rise_transition": grid(20), "rise_power": grid(300),
+                    "cell_fall": grid(60), "fall_transition": grid(20), "fall_power": grid(300)},
+            "input": {"rise": 3e-15, "fall": 3.1e-15}}
+
+
+def test_buffer_model(tmp_path):
+    corner = liberty.Corner("epidom_tt_1p20V_25C", 1.2, 25)
+    text = liberty.library(corner, [buffer_tables()])
+    path = tmp_path / "buffer.lib"
+    path.write_text(text)
+    verilog.write(str(path), str(tmp_path / "out"))
+    model = (tmp_path / "out" / "epidom_clkbuf_4.v").read_text()
+    assert "  buf (X, A);" in model
+    assert "    (A => X) = (0.073, 0.083);" in model
+
+
+def test_buffer_with_another_function_fails(tmp_path):
+    corner = liberty.Corner("epidom_tt_1p20V_25C", 1.2, 25)
+    path = tmp_path / "buffer.lib"
+    path.write_text(liberty.library(corner, [buffer_tables()]).replace('function : "A";', 'function : "!A";'))
+    with pytest.raises(verilog.VerilogError, match="is not a buffer of one input"):
+        verilog.write(str(path), str(tmp_path / "out"))
+
+
 def test_reads_the_liberty_writer(tmp_path):
     corner = liberty.Corner("epidom_tt_1p20V_25C", 1.2, 25)
     text = liberty.library(corner, [full_tables(["A0", "A1"])])
@@ -165,7 +195,7 @@ def test_reads_the_liberty_writer(tmp_path):
     ("(CLK&(A0|A1))", "(CLK&((A0|A1))", "is not CLK & (sum of products of the data pins)"),
     ("(CLK&(A0|A1))", "(CLK&((A0&)|A1))", "is not CLK & (sum of products of the data pins)"),
     ("(CLK&(A0|A1))", "(CLK&(A0&A0|A1))", "differ from the function's"),
-    ("clock : true;", "clock : false;", "0 clock pins"),
+    ("clock : true;", "clock : false;", "no clock pin, and pin X is not a buffer of one input"),
     ("cell_fall (TIMING_DELAY_7x7ds1)", "cell_fell (TIMING_DELAY_7x7ds1)", "no cell_fall table"),
     ("timing_type : hold_falling;\n        fall_constraint (CONSTRAINT_4x4) {\n          values ( \\\n            \"-0.013",
      "timing_type : hold_rising;\n        fall_constraint (CONSTRAINT_4x4) {\n          values ( \\\n            \"-0.013",

@@ -64,6 +64,12 @@ was slowest for it at the reference point, and the CLK rise and the second CLK
 fall in the state whose CLK rise was slowest there. The CLK fall after each
 data arc is still run for every pin.
 
+Each cell carries a ``cell_footprint`` of its name without the drive
+(``epidom_or8_fb``), so that the drives of one function share it, as the kit's
+do. The clock buffer, once drawn, is written as a plain buffer: one
+positive-unate arc from A with rise and fall tables, A's capacitance, leakage
+with A low and high, and no constraints.
+
 Every cell is ``dont_use``, since it is instantiated on purpose, so that
 synthesis never maps ordinary logic onto a domino gate and a resizer never
 swaps one in (``tests/test_synthesis.py`` maps ``c & (a | b | d | e)`` with

@@ -259,13 +259,15 @@ class Setting:
 def setting_from(arguments):
     netlist = Path(arguments.netlist or os.environ.get("SIGNOFF_NETLIST", ""))
     header = Path(arguments.header or os.environ.get("SIGNOFF_HEADER", ""))
-    folder = Path(arguments.dir or os.environ.get("SIGNOFF_DIR", ""))
+    # Path("") is the working folder, so an empty setting is caught before it becomes a path
+    folder = arguments.dir or os.environ.get("SIGNOFF_DIR", "")
     vdd = arguments.vdd or os.environ.get("SIGNOFF_VDD")
     for name, path in (("netlist", netlist), ("header", header)):
         if not str(path) or not path.is_file():
             raise BenchError(f"no {name} file: give --{name} or set SIGNOFF_{name.upper()}")
-    if not str(folder):
+    if not folder:
         raise BenchError("no run folder: give --dir or set SIGNOFF_DIR")
+    folder = Path(folder)
     try:
         vdd = float(vdd)
     except (TypeError, ValueError):

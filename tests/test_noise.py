@@ -941,3 +941,13 @@ def test_share_row_sees_the_keeper_removed(tmp_path):
     figure = noise.share(setting, noise.share_orders(ANDOR_PATHS), print)["share_droop_pct"]
     print(f"\nshare droop with the keeper removed at ss: {figure:.3f}%")
     assert figure > 10
+
+
+def test_missing_run_folder_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.chdir(tmp_path)
+    code = noise.main(["droop", "--cell", CELL, "--netlist", str(SCHEMATIC),
+                       "--header", str(write_header(tmp_path)), "--vdd", "1.2"])
+    assert code == 1
+    assert "no run folder: give --dir or set SIGNOFF_DIR" in capsys.readouterr().err
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["header_tt_None_25.spice"]

@@ -41,7 +41,7 @@ class Cell:
 
     @property
     def pins(self):
-        return tuple(sorted({pin for path in self.paths for pin in path}, key=pin_order))
+        return pins_of(self.paths)
 
     @property
     def logic(self):
@@ -59,6 +59,10 @@ def paths_of(function, pins):
     if function == "ao22":
         return (("A1", "A2"), ("B1", "B2"))
     return tuple((pin,) for pin in pins)
+
+
+def pins_of(paths):
+    return tuple(sorted({pin for path in paths for pin in path}, key=pin_order))
 
 
 def logic_of(paths):

@@ -82,15 +82,14 @@ class Job:
 # netlist and views
 
 def data_pins(ports, name):
-    if cells.function_of(name) == "clkbuf":
+    function = cells.function_of(name)
+    if function == "clkbuf":
         if ports != ["X", "A", "VDD", "VSS"]:
             raise CharacteriseError(f"{name} ports are {' '.join(ports)}, expected X A VDD VSS")
         return ("A",)
     pins = ports[2:-2]
-    if cells.function_of(name) == "ao22":
-        expected, shown = ["A1", "A2", "B1", "B2"], "A1 A2 B1 B2"
-    else:
-        expected, shown = [f"A{index}" for index in range(len(pins))], "A0.."
+    expected = list(cells.pins_of(cells.paths_of(function, [f"A{index}" for index in range(len(pins))])))
+    shown = " ".join(expected) if function == "ao22" else "A0.."
     if ports[:2] != ["X", "CLK"] or ports[-2:] != ["VDD", "VSS"] or pins != expected or not pins:
         raise CharacteriseError(f"{name} ports are {' '.join(ports)}, expected X CLK {shown} VDD VSS")
     return tuple(pins)

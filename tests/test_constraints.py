@@ -28,6 +28,13 @@ PRECHARGE = 2e-9
 HIGH_TIME = 2.5e-9
 DATA_IN_EVALUATION = 1.2e-9
 
+# setup with a running clock, as in a block: an evaluation with every pin low grounds FOOT, CLK falls,
+# every pin rises 50 ps after the CLK ramp ends, and after the precharge CLK rises and the pins fall at
+# the published lead
+RUNNING_CELLS = ("epidom_or8_fb_1", "epidom_or8_hs_1")
+RUNNING_PRECHARGE = {SLEWS[0]: 1e-9, SLEWS[1]: 3e-9}
+RISE_AFTER_CLOCK = 50e-12
+
 # the characteriser's steps, whose wide largest step leaves the accuracy to the tolerances
 PRINT_STEP = 10e-12
 MAX_STEP = 100e-12
@@ -150,12 +157,16 @@ def cases(figures, vdd, ramp):
     return made
 
 
-def deck(corner, made, stop):
+def netlist_of(cell):
+    return NETLIST.parent / f"{cell}.spice"
+
+
+def deck(corner, made, stop, cell=CELL):
     setting = spice.CORNERS[corner]
     lines = [
-        f"* {CELL} constraint checks at {corner}",
+        f"* {cell} constraint checks at {corner}",
         f".lib cornerMOSlv.lib {setting.models}",
-        f'.include "{NETLIST}"',
+        f'.include "{netlist_of(cell)}"',
         f".temp {setting.temperature:g}",
         spice.OPTIONS,
         f"vvdd vdd 0 {setting.vdd:g}",
@@ -166,7 +177,7 @@ def deck(corner, made, stop):
         nodes = [f"data_{name}" if pin in case.pins else "0" for pin in PINS]
         lines.append(f"vclk_{name} clk_{name} 0 {source(case.clock)}")
         lines.append(f"vdata_{name} data_{name} 0 {source(case.data)}")
-        lines.append(f"x{name} x_{name} clk_{name} {' '.join(nodes)} vdd 0 {CELL}")
+        lines.append(f"x{name} x_{name} clk_{name} {' '.join(nodes)} vdd 0 {cell}")
         lines.append(f"cload_{name} x_{name} 0 {LOAD:g}")
         columns += [f"v(x_{name})", f"v(x{name}.dyn)"]
     lines += [
@@ -190,22 +201,26 @@ class Run:
     measured: dict
 
 
-def bench(corner, slew):
-    """Published figures, cases, deck and columns of one corner and slew."""
-    figures = published(LIBRARIES[corner], slew)
-    made = cases(figures, spice.CORNERS[corner].vdd, slew / 0.6 * 1e-9)
+def running_case(figures, vdd, ramp, precharge):
+    """The setup case of a block: the pins rise early in a precharge that follows an evaluation with every pin low."""
+    fall, rise = FIRST_EDGE, FIRST_EDGE + precharge
+    data_rise = fall + ramp + RISE_AFTER_CLOCK
+    lead = figures["setup"]
+    return Case("setup_running", toggles(True, [fall, rise], vdd, ramp), toggles(False, [data_rise, rise - lead], vdd, ramp), PINS,
+                (rise - ramp / 2, max(rise, rise - lead) + ramp / 2 + EVALUATION))
+
+
+def bench(corner, slew, cell=CELL):
+    """Published figures, cases, deck and columns of one cell, corner and slew; only the OR8 runs every case."""
+    figures = published(LIBRARIES[corner], slew, cell=cell)
+    vdd, ramp = spice.CORNERS[corner].vdd, slew / 0.6 * 1e-9
+    made = cases(figures, vdd, ramp) if cell == CELL else []
+    made.append(running_case(figures, vdd, ramp, RUNNING_PRECHARGE[slew]))
     stop = max(case.window[1] for case in made) + 0.2e-9
-    return (figures, made, *deck(corner, made, stop))
+    return (figures, made, *deck(corner, made, stop, cell))
 
 
-def simulate(corner, slew, folder):
-    if not NETLIST.is_file():
-        raise FileNotFoundError(f"missing netlist {NETLIST}: run signoff extract first")
-    figures, made, text, columns = bench(corner, slew)
-    vdd = spice.CORNERS[corner].vdd
-    spice.run(text, folder)
-    waves = measure.read_columns(Path(folder) / "waves.txt", columns)
-
+def measure_cases(made, waves, vdd):
     measured = {}
     for case in made:
         x, dyn = waves[f"v(x_{case.name})"], waves[f"v(x{case.name}.dyn)"]
@@ -223,18 +238,29 @@ def simulate(corner, slew, folder):
             except measure.MeasureError:
                 found["x_delay"] = None
         measured[case.name] = found
-    return Run(vdd, figures, measured)
+    return measured
+
+
+def simulate(corner, slew, folder, cell=CELL):
+    netlist = netlist_of(cell)
+    if not netlist.is_file():
+        raise FileNotFoundError(f"missing netlist {netlist}: run signoff extract first")
+    figures, made, text, columns = bench(corner, slew, cell)
+    vdd = spice.CORNERS[corner].vdd
+    spice.run(text, folder)
+    waves = measure.read_columns(Path(folder) / "waves.txt", columns)
+    return Run(vdd, figures, measure_cases(made, waves, vdd))
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     done = {}
 
-    def run(corner, slew):
-        key = (corner, slew)
+    def run(corner, slew, cell=CELL):
+        key = (corner, slew, cell)
         if key not in done:
             try:
-                done[key] = simulate(corner, slew, tmp_path_factory.mktemp(f"constraints_{corner}"))
+                done[key] = simulate(corner, slew, tmp_path_factory.mktemp(f"constraints_{corner}"), cell)
             except Exception as error:
                 done[key] = error
         if isinstance(done[key], Exception):
@@ -270,6 +296,16 @@ def test_setup_disturbed_when_short(runs, corner, slew):
     found = run.measured["setup_short"]
     assert not quiet(found["x_peak"], found["dyn_end"], run.vdd), (
         setup_detail(run, found, f"lead {run.figures['setup'] * 1e12:.1f} ps less 30%"))
+
+
+@pytest.mark.parametrize("slew", SLEWS)
+@pytest.mark.parametrize("cell", RUNNING_CELLS)
+def test_setup_works_at_published_lead_with_running_clock(runs, cell, slew):
+    run = runs("tt", slew, cell)
+    found = run.measured["setup_running"]
+    assert quiet(found["x_peak"], found["dyn_end"], run.vdd), (
+        setup_detail(run, found, f"tt, lead {run.figures['setup'] * 1e12:.1f} ps after a precharge of"
+                                 f" {RUNNING_PRECHARGE[slew] * 1e9:g} ns"))
 
 
 @pytest.mark.parametrize("corner, slew", POINTS)

@@ -96,26 +96,60 @@ check prints them as not simulated, since no allowed input sequence shows
 them), so ``tests/test_constraints.py`` stands in for it. It runs its own
 decks on the OR8 at both corners and at the 0.0186 ns and 0.51636 ns grid
 points, and checks that the cell works at each published figure and is
-disturbed 30% short of it.
+disturbed 30% short of it. At tt it also runs the OR8 and the HS OR8 as a
+block would, with every pin rising 50 ps after the CLK fall and a precharge of
+1 ns or 3 ns before the CLK rise, and checks that both work at the published
+setup.
 
 Setup (``setup_rising``, fall_constraint)
-   Every data pin is high through precharge, from the operating point, and all
-   fall together, as the second review asks. The lead is the time from the
-   data's 50% fall to the CLK 50% rise, and the cell works when X stays below
-   10% of VDD through 1 ns of evaluation and DYN is back above 90% of VDD at
-   its end. The table holds the least lead above which every scanned lead
-   works, from a scan of 8 steps and four scans of 4 steps, each within the
-   last bracket of the one before, which resolves 1/2048 of the first range
-   (0.65 ps at the fastest slews, 2.7 ps at the slowest). The ends of each
-   later scan are that bracket, whose verdicts are known, so only its inner
-   leads are simulated. A failing band narrower than a step of the first scan
-   (166 ps at the fastest slews) can be missed, and none was seen in the
-   24-step scans that came before. Most
-   entries are negative, because the footer and the input devices need time to
-   discharge DYN. At the published setup X
-   approaches its 10% bound and DYN dips to about half of VDD (OR8, 0.51636 ns
-   at both pins, tt: X 9.7% and DYN 54% of VDD), so the setup is a boundary and
-   not a margin.
+   The clock runs. A run starts at the end of an evaluation with every pin
+   low, in which the footer has grounded FOOT; the operating point is taken
+   from DYN high, since the keeper loop also holds with DYN low, and a run
+   whose X does not start low stops the characterisation. CLK falls, and
+   no sooner than 1 ns into the precharge every data pin rises and then falls
+   with the others, as the second review asks. The lead is the time from the data's
+   50% fall to the CLK 50% rise.
+
+   The pins rise as late as the domino rule allows. Their rise ends as CLK
+   starts to rise, or as their own fall starts if that comes first, so FOOT
+   has had the least time to charge through the input devices. The lower
+   FOOT is at the CLK rise, the sooner DYN discharges while the pins are still
+   high. At the fastest data transition (0.0186 ns) the rising pins also
+   couple DYN above VDD, which the precharge device removes over the next
+   100 ps or so, so there a lead must also work with the pins high 25, 50 and
+   100 ps before that moment. The cell works at a lead when X stays below 10%
+   of VDD through 1 ns of evaluation and DYN is back above 90% of VDD at its
+   end, in every one of these runs.
+
+   The table holds the least lead above which every scanned lead works, from
+   a scan of 8 steps and four scans of 4 steps, each within the last bracket
+   of the one before, which resolves 1/2048 of the first range (0.65 ps at the
+   fastest slews, 2.7 ps at the slowest). The ends of each later scan are that
+   bracket, whose verdicts are known, so only its inner leads are simulated,
+   and a lead runs with the pins high 25 ps ahead only once it has worked with
+   them high at once, and so on. A failing band narrower than a step of the
+   first scan (166 ps at the fastest slews) can be missed. Wider ones occur:
+   in a probe scan of 50 ps steps, the HS OR8 at tt with the fastest data and
+   slowest CLK transitions works from -1150 to -550 ps, fails from -500 to
+   -300 ps and works from -250 ps, and its entry (-288 ps) lies above that
+   band, since the search keeps every lead above the entry working. Most
+   entries are negative, because the footer and
+   the input devices need time to discharge DYN. At the published setup X
+   approaches its 10% bound and DYN dips to about half of VDD (OR8, 0.51636
+   ns at both pins, tt: X 9.4% and DYN 54% of VDD), so the setup is a
+   boundary and not a margin.
+
+   A probe beside the project (its scripts are not committed), run on
+   2026-12-24 on the extracted netlists of commit 3bd2f91, whose layouts
+   this commit keeps, searched every entry
+   of the six cells at both corners with the pins high 0, 25, 50, 100 and 200
+   ps ahead at the two faster data transitions and 0, 50 and 200 ps at the two
+   slower ones. The published entries are never more than 3.1 ps (0.6%) short
+   of the latest of these (OR8, tt, 0.51636 ns data and 2.5074 ns CLK, with
+   the pins high 200 ps ahead); at the fastest data transition they are the
+   latest. Run at the published entries with the pins rising 50 ps after the
+   CLK fall and high for 0.4, 1 or 3 ns, as a block with early data drives
+   them, all 576 cases work.
 
 Hold (``hold_falling``, fall_constraint)
    Zero at every point. It states the domino rule, under which no data pin
@@ -170,7 +204,10 @@ Runs
 
 The driver starts the leakage runs, then the setup runs and the reference
 point, then the other arcs points and the width runs, which use the setup and
-the side states chosen at the reference point. A pool of workers, one
+the side states chosen at the reference point. A setup job is one row of the
+table (one data transition) and a width job is one cell and corner; its four
+searches run in step, so that each scan pass, and each set of pins-high times
+within it, is one ngspice process. A pool of workers, one
 per core or as many as ``--workers`` gives, runs them, longest first, and
 prints a line as each one ends. Every run has its own folder under
 ``build/characterise`` and one ngspice thread, so the results do not depend on
@@ -284,12 +321,13 @@ those of commit a8848ba. The largest moves are 3.7 ps in a setup entry of
 -2.43 ns and 2.1 ps in a CLK rise of 2.70 ns. The entry with the least margin
 in the sign-off arcs check (OR16 CLK-to-X fall at ss, 0.174 ns and 1 fF) moved
 from 64.277 to 64.331 ps in transition and by 0.01 ps in delay, within a
-quarter of its margins. The five cells at two corners took 1700 ngspice runs
-and 1338 core-seconds on 4 workers (1343 s of job time, of which the arcs take
-65%, the setup searches 23% and the width searches 13%, and the OR16 36%).
-With the AND-OR added, the characterisation step of the ``.ci/run`` of commit
-09588b4 on a clean clone took 193.9 s of wall time and 1502.7 core-seconds
-for six cells on 8 workers, inside the plan's 300 s and 1800 core-seconds.
+quarter of its margins.
+
+The six cells at two corners took 1140 ngspice runs and 2001 core-seconds
+on 6 workers (``python -m epidom.characterise`` on this machine on
+2026-12-24; of the job time the arcs take 57%, the setup searches 33%, of
+which the fastest data transition takes 46%, and the width searches 10%).
+The closing note of each landing gives the step's figures in ``.ci/run``.
 
 Checks of the figures
 ---------------------

@@ -103,3 +103,13 @@ N4 the CI budget disagreed with itself, ignored serial steps on 2 cores,  held, 
 N5 the tolerance change rested on the OR16 at tt, where margins are wide  held         a tolerance changes only if the least-margin arcs and UNG items move     the options table in doc/characterisation.rst, run on the OR16 CLK-to-X fall slew and UNG at ss
                                                                                        by less than a quarter of their margin
 == ====================================================================== ============ ======================================================================== ======================================================================================================
+
+Found in use
+------------
+
+== ================================================================ =========== ================================================ =========================
+#  Case                                                             Outcome     Fix                                              Test or run
+== ================================================================ =========== ================================================ =========================
+U1 setup taken from the operating point, where FOOT sits near VDD;  held, fixed running clock, the pins rising late in precharge tests/test_constraints.py
+   with a running clock every cell glitched at its published setup
+== ================================================================ =========== ================================================ =========================

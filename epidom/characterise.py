@@ -2,6 +2,7 @@ import argparse
 import itertools
 import os
 import re
+import shutil
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -28,6 +29,12 @@ SETTLED_SHARE = 0.05
 SCAN_STEPS = (8, 4, 4, 4, 4)
 EVALUATION = 1.0e-9
 GLITCH_SHARE = 0.1
+# CLK low before the pins of a setup cycle start to rise, longer than every CLK low width of the tables
+SETUP_PRECHARGE = 1.0e-9
+# how long the pins of a setup cycle have been high when CLK starts to rise or their own fall starts, by
+# data transition: at once, which leaves FOOT lowest, and at the fastest data transition also 25 ps to
+# 100 ps, by when the precharge device has removed part or all of what the fast rise coupled onto DYN
+SETUP_AHEADS = ((0.0, 25e-12, 50e-12, 100e-12), (0.0,), (0.0,), (0.0,))
 
 # the tolerances set the step and the ceiling seldom binds (1% to 3% of the steps of an arcs run at 100 ps)
 TIME_STEP = 10e-12
@@ -210,9 +217,12 @@ class Timeline:
         target = self.vdd if rising else 0.0
         if self.level[source] == target:
             raise CharacteriseError(f"{source} is already at {target:g} V at {start:.4g} s")
-        if start <= self.points[source][-1][0]:
+        last = self.points[source][-1][0]
+        # an edge may start where the last one ended, as a pulse does that reaches its rail only once
+        if start < last or (start == last and len(self.points[source]) == 1):
             raise CharacteriseError(f"{source} edge at {start:.4g} s does not follow its last point")
-        self.points[source].append((start, self.level[source]))
+        if start > last:
+            self.points[source].append((start, self.level[source]))
         self.points[source].append((start + ramp, target))
         self.level[source] = target
         return start + ramp / 2
@@ -557,19 +567,27 @@ def scan(trials, values, label):
     return values[last_fail], values[last_fail + 1]
 
 
-def search(run_pass, low, high, label):
-    """Scan [low, high] once per entry of SCAN_STEPS, each within the last bracket; return the least value above every failure.
+def search_all(run_pass, ranges, label):
+    """Scan each range of ranges once per entry of SCAN_STEPS, each within its last bracket; return the least value above every failure, by key.
 
-    The ends of a later scan are the bracket of the one before, failing and passing, so only its inner values are run.
+    run_pass(asked, number) takes the values of one scan by key and returns their verdicts by key and
+    value, so that the searches of several keys share each pass. The ends of a later scan are the bracket
+    of the one before, failing and passing, so only its inner values are run.
     """
+    brackets = dict(ranges)
     for number, steps in enumerate(SCAN_STEPS):
-        values = [low + (high - low) * step / steps for step in range(steps + 1)]
-        if number == 0:
-            trials = run_pass(values, number)
-        else:
-            trials = {values[0]: False, **run_pass(values[1:-1], number), values[-1]: True}
-        low, high = scan(trials, values, label)
-    return high
+        scans = {key: [low + (high - low) * step / steps for step in range(steps + 1)] for key, (low, high) in brackets.items()}
+        found = run_pass({key: values if number == 0 else values[1:-1] for key, values in scans.items()}, number)
+        for key, values in scans.items():
+            trials = found[key] if number == 0 else {values[0]: False, **found[key], values[-1]: True}
+            brackets[key] = scan(trials, values, label(key))
+    return {key: high for key, (_, high) in brackets.items()}
+
+
+def search(run_pass, low, high, label):
+    """search_all for one range, with run_pass(values, number)."""
+    found = search_all(lambda asked, number: {None: run_pass(asked[None], number)}, {None: (low, high)}, lambda key: label)
+    return found[None]
 
 
 def stays_low(waves, vdd, start, stop):
@@ -587,16 +605,30 @@ def evaluates(waves, vdd, start, stop):
     return measure.extreme(waves["v(x)"], start, stop, highest=True) > (1 - GLITCH_SHARE) * vdd
 
 
-def setup_cycle(cell, vdd, data_slew, clock_slew, lead):
-    """Every pin high from the operating point falls lead before CLK rises (50% to 50%)."""
+def setup_cycle(cell, vdd, data_slew, clock_slew, lead, ahead):
+    """From an evaluation with every pin low, every pin rises late in the precharge and falls lead before CLK rises (50% to 50%).
+
+    The run starts at the end of that evaluation, its operating point with DYN high (scan_deck sets the
+    node, since the keeper loop also holds with DYN low, and scan_verdicts checks X). The evaluation has
+    grounded FOOT, and the footer holds it there until CLK falls. The pins' rise ends ahead of the start
+    of the CLK rise or of their own fall, whichever is first, so FOOT has little time to charge through
+    the input devices: the later the pins rise, the lower FOOT is at the CLK rise and the sooner DYN
+    discharges while the pins are still high.
+    """
     pins = [pin.lower() for pin in cell.pins]
-    timeline = Timeline(["clk"] + pins, vdd, high=pins)
+    timeline = Timeline(["clk"] + pins, vdd, high=["clk"])
     data_ramp, clock_ramp = ramp_of(data_slew), ramp_of(clock_slew)
-    clock_middle = timeline.now + max(data_ramp / 2 + lead, clock_ramp / 2)
+    fall_middle = timeline.ramp("clk", timeline.now, clock_ramp, False)
+    earliest_rise = fall_middle + clock_ramp / 2 + SETUP_PRECHARGE
+    # CLK starts to rise once the pins have been high for ahead, and their fall starts no earlier
+    clock_start = earliest_rise + data_ramp + ahead + max(0.0, lead + data_ramp / 2 - clock_ramp / 2)
+    clock_middle = clock_start + clock_ramp / 2
     data_start = clock_middle - lead - data_ramp / 2
+    rise_end = min(clock_start, data_start) - ahead
     for pin in pins:
-        timeline.ramp(pin, data_start, data_ramp, False)
-    clock_start = timeline.ramp("clk", clock_middle - clock_ramp / 2, clock_ramp, True) - clock_ramp / 2
+        timeline.ramp(pin, rise_end - data_ramp, data_ramp, True)
+        timeline.ramp(pin, max(data_start, timeline.points[pin][-1][0]), data_ramp, False)
+    timeline.ramp("clk", clock_start, clock_ramp, True)
     stop = max(clock_start + clock_ramp, data_start + data_ramp) + EVALUATION
     timeline.window("judged", clock_start, stop, "stays_low")
     timeline.now = stop
@@ -637,7 +669,12 @@ def high_width_cycle(cell, vdd, clock_slew, state, width):
 
 
 def scan_deck(cell, corner, cycles, title):
-    """One transient per cycle in one ngspice process, each from its own operating point."""
+    """One transient per cycle in one ngspice process, each from its own operating point.
+
+    The operating point starts from DYN high, which picks the precharged state where CLK is high and no
+    path conducts, since the keeper loop also holds with DYN low; where a path conducts or CLK is low the
+    state is unique.
+    """
     sources = ["clk"] + [pin.lower() for pin in cell.pins]
     names = ["v(x)", "v(xdut.dyn)", "v(clk)"]
     lines = [header(f"{cell.name} {title} at {corner}", cell, corner)]
@@ -646,10 +683,12 @@ def scan_deck(cell, corner, cycles, title):
         lines.append(first.pwl(source) if source in first.points else f"v{source} {source} 0 pwl(0 0 1 0)")
     lines.append(instance(cell))
     lines.append(f"cload x 0 {LOADS[0]:.6e}")
+    lines.append(f".nodeset v(xdut.dyn)={spice.CORNERS[corner].vdd:g}")
     runs = []
     for index, timeline in enumerate(cycles):
         alterations = [
-            f"alter @v{source}[pwl] = [ {timeline.pwl_values(source)} ]" for source in sources if source in timeline.points
+            f"alter @v{source}[pwl] = [ {timeline.pwl_values(source) if source in timeline.points else '0 0 1 0'} ]"
+            for source in sources
         ]
         runs.append((alterations, timeline.stop + QUIET, f"{index}.{WAVES}"))
     lines.append(control(names, runs))
@@ -671,43 +710,90 @@ def scan_verdicts(folder, cell, corner, cycles, title):
             continue
         waves = measure.read_columns(Path(folder) / f"{index}.{WAVES}", names)
         index += 1
+        check_start(waves, timeline, cell, vdd, f"{title}, run {index - 1}")
         (_, start, stop, kind), = timeline.windows
         verdicts.append(judges[kind](waves, vdd, start, stop))
     return verdicts
 
 
-def run_search(cell, corner, low, high, cycle, title, folder):
-    def run_pass(values, number):
-        cycles = [cycle(value) for value in values]
-        verdicts = scan_verdicts(Path(folder) / f"pass{number}", cell, corner, cycles, f"{title} pass {number}")
-        return dict(zip(values, verdicts))
-
-    return search(run_pass, low, high, f"{cell.name} {corner} {title}")
+def starting_level(timeline, cell, vdd):
+    """X at the operating point of a cycle: high when CLK is high with a whole path high."""
+    high = {source for source, points in timeline.points.items() if points[0][1] == vdd}
+    evaluating = "clk" in high and any(all(pin.lower() in high for pin in path) for path in cell.paths)
+    return vdd if evaluating else 0.0
 
 
-def run_setup(cell, corner, data_slew, clock_slew, folder):
+def check_start(waves, timeline, cell, vdd, what):
+    """A cycle whose operating point is not the state it stands for stops the search."""
+    expect = starting_level(timeline, cell, vdd)
+    found = waves["v(x)"].value[0]
+    if abs(found - expect) > SETTLED_SHARE * vdd:
+        raise CharacteriseError(f"{cell.name} {what}: X starts at {found:.3f} V, not {expect:g} V")
+
+
+def run_searches(cell, corner, ranges, cycles, title, folder):
+    """The searches of one cell and corner in step, one ngspice process per pass and stage.
+
+    cycles(key, value) lists the cycles that must all work for the value to pass, in stage order: a later
+    stage runs only the values that passed every earlier one.
+    """
+    def run_pass(asked, number):
+        waiting = {(key, value): cycles(key, value) for key, values in asked.items() for value in values}
+        verdicts = {}
+        stage = 0
+        while waiting:
+            items = list(waiting)
+            found = scan_verdicts(Path(folder) / f"pass{number}" / f"stage{stage}", cell, corner,
+                                  [waiting[item][stage] for item in items], f"{title} pass {number} stage {stage}")
+            stage += 1
+            for item, verdict in zip(items, found):
+                if not verdict or stage == len(waiting[item]):
+                    verdicts[item] = verdict
+                    del waiting[item]
+        return {key: {value: verdicts[key, value] for value in values} for key, values in asked.items()}
+
+    return search_all(run_pass, ranges, lambda key: f"{cell.name} {corner} {title} {key}")
+
+
+def run_setup(cell, corner, data, folder):
+    """The setup row of one data transition, at every CLK transition."""
     vdd = spice.CORNERS[corner].vdd
-    data_ramp, clock_ramp = ramp_of(data_slew), ramp_of(clock_slew)
-    low = -(clock_ramp / 2 + data_ramp / 2 + 1e-9)
-    high = data_ramp / 2 + clock_ramp / 2 + 0.3e-9
-    cycle = lambda lead: setup_cycle(cell, vdd, data_slew, clock_slew, lead)
-    return run_search(cell, corner, low, high, cycle, "setup", folder)
+    data_slew = CONSTRAINT_SLEWS[data]
+    ranges = {}
+    for clock, clock_slew in enumerate(CONSTRAINT_SLEWS):
+        data_ramp, clock_ramp = ramp_of(data_slew), ramp_of(clock_slew)
+        ranges[clock] = (-(clock_ramp / 2 + data_ramp / 2 + 1e-9), data_ramp / 2 + clock_ramp / 2 + 0.3e-9)
+
+    def cycles(clock, lead):
+        return [setup_cycle(cell, vdd, data_slew, CONSTRAINT_SLEWS[clock], lead, ahead) for ahead in SETUP_AHEADS[data]]
+
+    found = run_searches(cell, corner, ranges, cycles, f"setup {data}", folder)
+    return tuple(found[clock] for clock in range(len(CONSTRAINT_SLEWS)))
 
 
-def run_low_width(cell, corner, clock_slew, setup, folder):
+def run_low_widths(cell, corner, setups, folder):
+    """CLK low widths at every CLK transition, each with the setup at equal data and CLK transitions."""
     vdd = spice.CORNERS[corner].vdd
-    ramp = ramp_of(clock_slew)
-    low, high = ramp / 2, ramp + max(setup, 0.0) + 3e-9
-    cycle = lambda width: low_width_cycle(cell, vdd, clock_slew, setup, width)
-    return run_search(cell, corner, low, high, cycle, "CLK low width", folder)
+    ramps = [ramp_of(slew) for slew in CONSTRAINT_SLEWS]
+    ranges = {clock: (ramp / 2, ramp + max(setups[clock], 0.0) + 3e-9) for clock, ramp in enumerate(ramps)}
+
+    def cycles(clock, width):
+        return [low_width_cycle(cell, vdd, CONSTRAINT_SLEWS[clock], setups[clock], width)]
+
+    found = run_searches(cell, corner, ranges, cycles, "CLK low width", folder)
+    return tuple(found[clock] for clock in range(len(CONSTRAINT_SLEWS)))
 
 
-def run_high_width(cell, corner, clock_slew, state, folder):
+def run_high_widths(cell, corner, state, folder):
     vdd = spice.CORNERS[corner].vdd
-    ramp = ramp_of(clock_slew)
-    low, high = ramp / 2, ramp + 3e-9
-    cycle = lambda width: high_width_cycle(cell, vdd, clock_slew, state, width)
-    return run_search(cell, corner, low, high, cycle, "CLK high width", folder)
+    ramps = [ramp_of(slew) for slew in CONSTRAINT_SLEWS]
+    ranges = {clock: (ramp / 2, ramp + 3e-9) for clock, ramp in enumerate(ramps)}
+
+    def cycles(clock, width):
+        return [high_width_cycle(cell, vdd, CONSTRAINT_SLEWS[clock], state, width)]
+
+    found = run_searches(cell, corner, ranges, cycles, "CLK high width", folder)
+    return tuple(found[clock] for clock in range(len(CONSTRAINT_SLEWS)))
 
 
 # jobs and the pool
@@ -723,8 +809,7 @@ def first_jobs(cells, corners):
         for cell in cells:
             if not cell.buffer:
                 for data in range(len(CONSTRAINT_SLEWS)):
-                    for clock in range(len(CONSTRAINT_SLEWS)):
-                        jobs.append(Job(cell.name, corner, "setup", (data, clock)))
+                    jobs.append(Job(cell.name, corner, "setup", (data,)))
             jobs.append(Job(cell.name, corner, "arcs", liberty.REFERENCE))
     return jobs
 
@@ -737,23 +822,35 @@ def second_jobs(cells, corners):
                 for load in range(len(LOADS)):
                     if (slew, load) != liberty.REFERENCE:
                         jobs.append(Job(cell.name, corner, "arcs", (slew, load)))
-            for clock in range(len(CONSTRAINT_SLEWS) if not cell.buffer else 0):
-                jobs.append(Job(cell.name, corner, "low_width", (clock,)))
-                jobs.append(Job(cell.name, corner, "high_width", (clock,)))
+            if not cell.buffer:
+                jobs.append(Job(cell.name, corner, "low_width"))
+                jobs.append(Job(cell.name, corner, "high_width"))
     return jobs
 
 
 def cost(job, cells):
-    """Rough run time, so that the pool starts the longest runs first."""
-    slews = {"arcs": SLEWS, "setup": CONSTRAINT_SLEWS, "low_width": CONSTRAINT_SLEWS, "high_width": CONSTRAINT_SLEWS}
-    slew = slews[job.kind][job.point[0]] if job.kind in slews else 0.0
+    """Rough run time, so that the pool starts the longest runs first: the searches, which each run four
+    grid points, then the cells with more pins, then the slower transitions."""
+    search = job.kind in ("setup", "low_width", "high_width")
+    if job.kind == "arcs":
+        slew = SLEWS[job.point[0]]
+    elif job.kind == "setup":
+        slew = CONSTRAINT_SLEWS[job.point[0]] * len(SETUP_AHEADS[job.point[0]])
+    else:
+        slew = 0.0
     pins = len(cells[job.cell].pins) if job.cell in cells else 0
-    return (pins, slew, job.label)
+    return (search, pins, slew, job.label)
+
+
+def job_folder(work, job):
+    return Path(work) / job.corner / job.cell / job.label
 
 
 def run_job(job, cells, work, results):
+    """Run one job in its own folder, emptied first so that the folder holds this run's decks alone."""
     cell = cells[job.cell]
-    folder = Path(work) / job.corner / job.cell / job.label
+    folder = job_folder(work, job)
+    shutil.rmtree(folder, ignore_errors=True)
     vdd = spice.CORNERS[job.corner].vdd
     if job.kind == "arcs" and cell.buffer:
         slew, load = SLEWS[job.point[0]], LOADS[job.point[1]]
@@ -777,15 +874,13 @@ def run_job(job, cells, work, results):
     if job.kind == "leakage":
         return run_leakage(cell, job.corner, folder)
     if job.kind == "setup":
-        data, clock = job.point
-        return run_setup(cell, job.corner, CONSTRAINT_SLEWS[data], CONSTRAINT_SLEWS[clock], folder)
+        return run_setup(cell, job.corner, job.point[0], folder)
     if job.kind == "low_width":
-        clock = job.point[0]
-        setup = result(results, Job(job.cell, job.corner, "setup", (clock, clock)))
-        return run_low_width(cell, job.corner, CONSTRAINT_SLEWS[clock], setup, folder)
+        setups = [setup_entry(results, job.cell, job.corner, clock, clock) for clock in range(len(CONSTRAINT_SLEWS))]
+        return run_low_widths(cell, job.corner, setups, folder)
     if job.kind == "high_width":
         _, state = reference_choices(result(results, Job(job.cell, job.corner, "arcs", liberty.REFERENCE)))
-        return run_high_width(cell, job.corner, CONSTRAINT_SLEWS[job.point[0]], state, folder)
+        return run_high_widths(cell, job.corner, state, folder)
     raise CharacteriseError(f"unknown job kind {job.kind}")
 
 
@@ -825,6 +920,10 @@ def result(results, job):
     if job not in results:
         raise CharacteriseError(f"no result for {job.label}")
     return results[job]
+
+
+def setup_entry(results, cell, corner, data, clock):
+    return result(results, Job(cell, corner, "setup", (data,)))[clock]
 
 
 def grid(results, cell, corner, pick):
@@ -881,10 +980,10 @@ def cell_tables(cell, corner, results):
         "fall": reference["clk"]["fall"][0],
         "rise_power": [point["clk"]["rise"][1] for point in passive],
         "fall_power": [point["clk"]["fall"][1] for point in passive],
-        "high_width": [result(results, Job(name, corner, "high_width", (index,))) for index in widths],
-        "low_width": [result(results, Job(name, corner, "low_width", (index,))) for index in widths],
+        "high_width": list(result(results, Job(name, corner, "high_width"))),
+        "low_width": list(result(results, Job(name, corner, "low_width"))),
     }
-    setup = [[result(results, Job(name, corner, "setup", (data_index, clock_index))) for clock_index in widths] for data_index in widths]
+    setup = [[setup_entry(results, name, corner, data_index, clock_index) for clock_index in widths] for data_index in widths]
     hold = [[0.0 for _ in widths] for _ in widths]
     data_pins = {}
     for pin, key in zip(cell.pins, pins):
@@ -970,7 +1069,7 @@ def main(argv=None):
     except (CharacteriseError, measure.MeasureError, spice.SpiceError, liberty.LibertyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    runs = sum(1 if job.kind in ("arcs", "leakage") else len(SCAN_STEPS) for job in results)
+    runs = sum(1 for job in results for _ in job_folder(arguments.work, job).rglob(spice.DECK))
     print(
         f"characterised {len(arguments.cells)} cells at {len(arguments.corners)} corners in"
         f" {time.monotonic() - began:.0f} s, {runs} ngspice runs on {arguments.workers} workers"

@@ -136,6 +136,177 @@ def test_search_ignores_passing_band_below_edge():
     assert 0.6 <= result <= 0.6 + FINEST * (1 + 1e-9)
 
 
+@pytest.mark.parametrize("edges", [(0.37, 0.62), (0.62, 0.37)], ids=["first_lower", "first_higher"])
+def test_search_all_keeps_keys_apart_and_shares_passes(edges):
+    ranges = {"a": (LOW, HIGH), "b": (LOW - 0.5, HIGH + 0.5)}
+    calls = []
+
+    def run_pass(asked, number):
+        calls.append(number)
+        return {key: {value: value >= edge for value in values} for (key, values), edge in zip(asked.items(), edges)}
+
+    found = characterise.search_all(run_pass, ranges, lambda key: f"search {key}")
+    for (key, (low, high)), edge in zip(ranges.items(), edges):
+        alone, _ = fake_pass(edge)
+        assert found[key] == characterise.search(alone, low, high, "search")
+    assert calls == list(range(len(characterise.SCAN_STEPS)))
+
+
+def test_search_all_names_the_key_without_bracket():
+    def run_pass(asked, number):
+        return {key: {value: key == "a" and value >= 0.5 for value in values} for key, values in asked.items()}
+
+    with pytest.raises(CharacteriseError, match="search b: the scan from 0 to 1 s does not go from fail to pass"):
+        characterise.search_all(run_pass, {"a": (LOW, HIGH), "b": (LOW, HIGH)}, lambda key: f"search {key}")
+
+
+class StageCycle:
+    """A stand-in for one cycle of a search: its stage and its verdict."""
+
+    def __init__(self, stage, passes):
+        self.stage = stage
+        self.passes = passes
+
+
+def staged_search(monkeypatch, edges):
+    """run_searches over one key whose value passes stage i at or above edges[i]; the cycles each stage ran."""
+    ran = []
+
+    def scan_verdicts(folder, cell, corner, cycles, title):
+        stages = {cycle.stage for cycle in cycles}
+        assert len(stages) == 1 and f"stage {stages.pop()}" in title
+        ran.append(list(cycles))
+        return [cycle.passes for cycle in cycles]
+
+    monkeypatch.setattr(characterise, "scan_verdicts", scan_verdicts)
+    cycles = lambda key, value: [StageCycle(stage, value >= edge) for stage, edge in enumerate(edges)]
+    found = characterise.run_searches(fake_cell(), "tt", {0: (LOW, HIGH)}, cycles, "setup", "unused")
+    return found[0], ran
+
+
+@pytest.mark.parametrize("edges", [(0.3, 0.6), (0.6, 0.3), (0.45, 0.45)], ids=["second_later", "first_later", "equal"])
+def test_run_searches_takes_the_latest_stage(monkeypatch, edges):
+    found, _ = staged_search(monkeypatch, edges)
+    assert max(edges) <= found <= max(edges) + FINEST * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("edges", [(0.3, 0.6), (0.6, 0.3)], ids=["second_later", "first_later"])
+def test_run_searches_runs_a_stage_only_where_the_earlier_passed(monkeypatch, edges):
+    _, ran = staged_search(monkeypatch, edges)
+    for earlier, later in zip(ran, ran[1:]):
+        if later[0].stage == 1:
+            assert len(later) == sum(cycle.passes for cycle in earlier)
+    assert {cycles[0].stage for cycles in ran} == {0, 1}
+
+
+def test_run_searches_without_bracket_names_the_key(monkeypatch):
+    with pytest.raises(CharacteriseError, match="characterise_or2 tt setup 0: the scan from 0 to 1 s does not go from fail to pass"):
+        staged_search(monkeypatch, (0.3, HIGH + 0.1))
+
+
+# setup cycles
+
+SETUP_SLEW, SETUP_CLOCK = characterise.CONSTRAINT_SLEWS[0], characterise.CONSTRAINT_SLEWS[1]
+
+
+def setup_moments(lead, ahead):
+    timeline, feasible = characterise.setup_cycle(fake_cell(), VDD, SETUP_SLEW, SETUP_CLOCK, lead, ahead)
+    assert feasible
+    (_, start, stop, kind), = timeline.windows
+    return timeline, start, stop, kind
+
+
+def crossing_time(points, level, rising):
+    for (time0, value0), (time1, value1) in zip(points, points[1:]):
+        if (value0 < level <= value1) if rising else (value0 > level >= value1):
+            return time0 + (time1 - time0) * (level - value0) / (value1 - value0)
+    raise AssertionError(f"no crossing of {level} V in {points}")
+
+
+@pytest.mark.parametrize("ahead", [0.0, 100e-12])
+@pytest.mark.parametrize("lead", [-150e-12, 0.0, 400e-12, 600e-12], ids=["after_clock", "at_clock", "within_clock_ramp", "before_clock"])
+def test_setup_cycle_follows_an_evaluation_and_rises_late(lead, ahead):
+    timeline, start, stop, kind = setup_moments(lead, ahead)
+    data_ramp, clock_ramp = characterise.ramp_of(SETUP_SLEW), characterise.ramp_of(SETUP_CLOCK)
+    clock = timeline.points["clk"]
+    assert [level for _, level in clock] == [VDD, VDD, 0.0, 0.0, VDD]
+    clock_fall_end, clock_start = clock[2][0], clock[3][0]
+    clock_middle = crossing_time(clock[2:], VDD / 2, True)
+    assert start == pytest.approx(clock_start) and kind == "stays_low"
+    for pin in ("a0", "a1"):
+        points = timeline.points[pin]
+        assert points[0] == (0.0, 0.0)
+        rise_start, rise_end = points[1][0], points[2][0]
+        fall_start = points[-2][0]
+        assert points[2][1] == VDD and points[-1][1] == 0.0
+        assert rise_start >= clock_fall_end + characterise.SETUP_PRECHARGE - 1e-15
+        assert rise_end - rise_start == pytest.approx(data_ramp)
+        # the pins have been high for ahead when CLK starts to rise or their own fall starts
+        assert rise_end == pytest.approx(min(clock_start, fall_start) - ahead)
+        assert clock_middle - crossing_time(points[2:], VDD / 2, False) == pytest.approx(lead)
+    assert stop == pytest.approx(max(clock_start + clock_ramp, fall_start + data_ramp) + characterise.EVALUATION)
+
+
+def test_setup_cycle_without_ahead_before_clock_is_a_pulse():
+    timeline, *_ = setup_moments(600e-12, 0.0)
+    assert [level for _, level in timeline.points["a0"]] == [0.0, 0.0, VDD, 0.0]
+
+
+def test_setup_cycles_of_the_fastest_data_transition_come_first():
+    assert characterise.SETUP_AHEADS[0] == (0.0, 25e-12, 50e-12, 100e-12)
+    assert all(aheads == (0.0,) for aheads in characterise.SETUP_AHEADS[1:])
+    assert len(characterise.SETUP_AHEADS) == len(characterise.CONSTRAINT_SLEWS)
+
+
+# the starting state of a cycle
+
+ANDOR = characterise.Cell("epidom_ao22_fb_1", ("A1", "A2", "B1", "B2"), CASES / "characterise_or2.spice", 27.216)
+
+
+def start_waves(x_start):
+    return {"v(x)": measure.Wave((0.0, 1e-9), (x_start, x_start), "v(x)")}
+
+
+@pytest.mark.parametrize("clock, high, expect", [
+    (True, (), 0.0), (True, ("a0",), VDD), (False, ("a0", "a1"), 0.0), (True, ("a0", "a1"), VDD),
+], ids=["evaluation_pins_low", "evaluation_one_pin", "precharge", "evaluation_every_pin"])
+def test_starting_level_of_an_or(clock, high, expect):
+    timeline = characterise.Timeline(["clk", "a0", "a1"], VDD, high=(["clk"] if clock else []) + list(high))
+    assert characterise.starting_level(timeline, fake_cell(), VDD) == expect
+
+
+@pytest.mark.parametrize("high, expect", [(("a1",), 0.0), (("a1", "b2"), 0.0), (("b1", "b2"), VDD), (("a1", "a2", "b1"), VDD)],
+                         ids=["half_path", "two_halves", "b_path", "a_path_and_more"])
+def test_starting_level_of_an_and_or_needs_a_whole_path(high, expect):
+    timeline = characterise.Timeline(["clk", "a1", "a2", "b1", "b2"], VDD, high=["clk", *high])
+    assert characterise.starting_level(timeline, ANDOR, VDD) == expect
+
+
+@pytest.mark.parametrize("x_start, fails", [(0.0, False), (0.05 * VDD - 1e-6, False), (0.05 * VDD + 1e-6, True), (VDD, True)],
+                         ids=["low", "just_inside", "just_outside", "high"])
+def test_check_start_stops_a_cycle_from_the_wrong_state(x_start, fails):
+    # CLK high, every pin low: the keeper loop can also hold X high, which must stop the search
+    timeline = characterise.Timeline(["clk", "a0", "a1"], VDD, high=["clk"])
+    if fails:
+        with pytest.raises(CharacteriseError, match="characterise_or2 setup pass 0, run 3: X starts at"):
+            characterise.check_start(start_waves(x_start), timeline, fake_cell(), VDD, "setup pass 0, run 3")
+    else:
+        characterise.check_start(start_waves(x_start), timeline, fake_cell(), VDD, "setup pass 0, run 3")
+
+
+def test_check_start_expects_x_high_in_an_evaluation_with_a_path_high():
+    timeline = characterise.Timeline(["clk", "a0", "a1"], VDD, high=["clk", "a0", "a1"])
+    characterise.check_start(start_waves(VDD), timeline, fake_cell(), VDD, "low width")
+    with pytest.raises(CharacteriseError, match="X starts at 0.000 V, not 1.2 V"):
+        characterise.check_start(start_waves(0.0), timeline, fake_cell(), VDD, "low width")
+
+
+def test_scan_deck_starts_from_dyn_high():
+    timeline, _ = characterise.setup_cycle(fake_cell(), VDD, SETUP_SLEW, SETUP_CLOCK, -100e-12, 0.0)
+    deck, _ = characterise.scan_deck(fake_cell(), "tt", [timeline], "setup")
+    assert ".nodeset v(xdut.dyn)=1.2" in deck.splitlines()
+
+
 # netlist and LEF
 
 def test_netlist_pins_with_continuation():
@@ -240,10 +411,18 @@ def test_timeline_edge_out_of_order_raises():
     with pytest.raises(CharacteriseError, match="does not follow its last point"):
         timeline.ramp("clk", 0.0, RAMP, True)
     timeline.ramp("clk", 1e-9, RAMP, True)
-    for start in (0.5e-9, 1.05e-9, 1e-9 + RAMP):
+    for start in (0.5e-9, 1.05e-9, 1e-9 + RAMP - 1e-15):
         with pytest.raises(CharacteriseError, match="does not follow its last point"):
             timeline.ramp("clk", start, RAMP, False)
     assert timeline.ramp("clk", 1e-9 + RAMP + 1e-15, RAMP, False) == pytest.approx(1e-9 + 1.5 * RAMP + 1e-15)
+
+
+def test_timeline_edge_from_end_of_last_makes_pulse():
+    timeline = characterise.Timeline(["a0"], VDD)
+    timeline.ramp("a0", 1e-9, RAMP, True)
+    timeline.ramp("a0", 1e-9 + RAMP, RAMP, False)
+    assert [level for _, level in timeline.points["a0"]] == [0.0, 0.0, VDD, 0.0]
+    assert [moment for moment, _ in timeline.points["a0"]] == pytest.approx([0.0, 1e-9, 1e-9 + RAMP, 1e-9 + 2 * RAMP])
 
 
 @pytest.mark.parametrize("passive", [True, False], ids=["passive", "arcs_only"])
@@ -395,11 +574,9 @@ def fake_results(rise=RISE, fall=FALL, pins=PINS, corner="tt"):
             }
     results[Job(TEST_CELL, corner, "leakage")] = dict(STATES)
     for data in range(WIDTH_COUNT):
-        for clock in range(WIDTH_COUNT):
-            results[Job(TEST_CELL, corner, "setup", (data, clock))] = (50 + 10 * data + clock) * 1e-12
-    for clock in range(WIDTH_COUNT):
-        results[Job(TEST_CELL, corner, "low_width", (clock,))] = (300 + clock) * 1e-12
-        results[Job(TEST_CELL, corner, "high_width", (clock,))] = (200 + clock) * 1e-12
+        results[Job(TEST_CELL, corner, "setup", (data,))] = tuple((50 + 10 * data + clock) * 1e-12 for clock in range(WIDTH_COUNT))
+    results[Job(TEST_CELL, corner, "low_width")] = tuple((300 + clock) * 1e-12 for clock in range(WIDTH_COUNT))
+    results[Job(TEST_CELL, corner, "high_width")] = tuple((200 + clock) * 1e-12 for clock in range(WIDTH_COUNT))
     return results
 
 
@@ -560,8 +737,8 @@ def test_tables_make_a_library():
 
 def test_tables_missing_result_raise():
     results = fake_results()
-    del results[Job(TEST_CELL, "tt", "high_width", (2,))]
-    with pytest.raises(CharacteriseError, match="no result for characterise_or2_tt_high_width_2"):
+    del results[Job(TEST_CELL, "tt", "high_width")]
+    with pytest.raises(CharacteriseError, match="no result for characterise_or2_tt_high_width"):
         characterise.cell_tables(fake_cell(), "tt", results)
 
 

@@ -32,6 +32,9 @@ DATA_IN_EVALUATION = 1.2e-9
 # every pin rises 50 ps after the CLK ramp ends, and after the precharge CLK rises and the pins fall at
 # the published lead
 RUNNING_CELLS = ("epidom_or8_fb_1", "epidom_or8_hs_1")
+# the setup cases of the characteriser, by slew in ns: how long the pins have been high when CLK starts
+# to rise or their own fall starts
+AHEADS = {SLEWS[0]: (0.0, 25e-12, 50e-12, 100e-12), SLEWS[1]: (0.0,)}
 RUNNING_PRECHARGE = {SLEWS[0]: 1e-9, SLEWS[1]: 3e-9}
 RISE_AFTER_CLOCK = 50e-12
 
@@ -73,24 +76,30 @@ def published(path, slew, cell=CELL, pins=PINS):
 # sources
 
 def toggles(high, middles, vdd, ramp):
-    """PWL points from one rail through one or two full-swing edges placed by their 50% times."""
+    """PWL points from one rail through full-swing edges placed by their 50% times.
+
+    Two edges may be closer than the ramp, and then meet short of the rail; with more edges each one
+    must reach its rail before the next starts.
+    """
     first, second = (vdd, 0.0) if high else (0.0, vdd)
-    if not middles or len(middles) > 2:
-        raise ValueError(f"one or two edges expected, not {len(middles)}")
+    if not middles:
+        raise ValueError("no edge")
     if middles[0] - ramp / 2 <= 0:
         raise ValueError(f"an edge at {middles[0]:.4g} s starts before the run")
-    points = [(0.0, first), (middles[0] - ramp / 2, first)]
-    if len(middles) == 1:
-        return points + [(middles[0] + ramp / 2, second)]
-
-    width = middles[1] - middles[0]
-    if width <= 0:
-        raise ValueError(f"a pulse of {width:.4g} s has no width")
-    if width > ramp:
-        return points + [(middles[0] + ramp / 2, second), (middles[1] - ramp / 2, second), (middles[1] + ramp / 2, first)]
-    # edges closer than the ramp meet short of the rail, still 50% to 50% apart by the width
-    peak = first + (second - first) * (1 + width / ramp) / 2
-    return points + [((middles[0] + middles[1]) / 2, peak), (middles[1] + ramp / 2, first)]
+    widths = [later - earlier for earlier, later in zip(middles, middles[1:])]
+    if any(width <= 0 for width in widths):
+        raise ValueError(f"a pulse of {min(widths):.4g} s has no width")
+    if len(middles) == 2 and widths[0] <= ramp:
+        # edges closer than the ramp meet short of the rail, still 50% to 50% apart by the width
+        peak = first + (second - first) * (1 + widths[0] / ramp) / 2
+        return [(0.0, first), (middles[0] - ramp / 2, first), (sum(middles) / 2, peak), (middles[1] + ramp / 2, first)]
+    if any(width <= ramp for width in widths):
+        raise ValueError(f"edges {min(widths):.4g} s apart overlap their ramps of {ramp:.4g} s")
+    points = [(0.0, first)]
+    levels = (first, second)
+    for number, middle in enumerate(middles):
+        points += [(middle - ramp / 2, levels[number % 2]), (middle + ramp / 2, levels[(number + 1) % 2])]
+    return points
 
 
 def source(points):
@@ -121,15 +130,21 @@ class Case:
     rise: float = None
 
 
-def cases(figures, vdd, ramp):
+def cases(figures, vdd, ramp, aheads):
     setup, low, high, hold = figures["setup"], figures["low"], figures["high"], figures["hold"]
     made = []
 
-    # all pins high through precharge fall lead before the CLK rise
-    rise = FIRST_EDGE + max(setup, 0.0)
+    # from a precharge, an evaluation with every pin low; CLK falls, the pins rise late in the precharge
+    # and fall lead before the CLK rise; they have been high for ahead when CLK starts to rise or their
+    # fall starts
+    first, fall = FIRST_EDGE, FIRST_EDGE + EVALUATION
+    rise = fall + PRECHARGE
     for name, lead in (("setup_at", setup), ("setup_short", setup - SHORT * abs(setup))):
-        made.append(Case(name, toggles(False, [rise], vdd, ramp), toggles(True, [rise - lead], vdd, ramp), PINS,
-                         (rise - ramp / 2, max(rise, rise - lead) + ramp / 2 + EVALUATION)))
+        for ahead in aheads:
+            data_rise = min(rise - ramp / 2, rise - lead - ramp / 2) - ahead - ramp / 2
+            made.append(Case(f"{name}_{ahead * 1e12:.0f}ps", toggles(False, [first, fall, rise], vdd, ramp),
+                             toggles(False, [data_rise, rise - lead], vdd, ramp), PINS,
+                             (rise - ramp / 2, max(rise, rise - lead) + ramp / 2 + EVALUATION)))
 
     # from evaluation with all pins high, CLK low for the width, pins fall as late as the setup allows
     for name, width in (("low_at", low), ("low_short", (1 - SHORT) * low)):
@@ -202,19 +217,20 @@ class Run:
 
 
 def running_case(figures, vdd, ramp, precharge):
-    """The setup case of a block: the pins rise early in a precharge that follows an evaluation with every pin low."""
-    fall, rise = FIRST_EDGE, FIRST_EDGE + precharge
+    """The setup case of a block: from a precharge, an evaluation with every pin low, then the pins rise early in the next precharge."""
+    first, fall = FIRST_EDGE, FIRST_EDGE + EVALUATION
+    rise = fall + precharge
     data_rise = fall + ramp + RISE_AFTER_CLOCK
     lead = figures["setup"]
-    return Case("setup_running", toggles(True, [fall, rise], vdd, ramp), toggles(False, [data_rise, rise - lead], vdd, ramp), PINS,
-                (rise - ramp / 2, max(rise, rise - lead) + ramp / 2 + EVALUATION))
+    return Case("setup_running", toggles(False, [first, fall, rise], vdd, ramp), toggles(False, [data_rise, rise - lead], vdd, ramp),
+                PINS, (rise - ramp / 2, max(rise, rise - lead) + ramp / 2 + EVALUATION))
 
 
 def bench(corner, slew, cell=CELL):
     """Published figures, cases, deck and columns of one cell, corner and slew; only the OR8 runs every case."""
     figures = published(LIBRARIES[corner], slew, cell=cell)
     vdd, ramp = spice.CORNERS[corner].vdd, slew / 0.6 * 1e-9
-    made = cases(figures, vdd, ramp) if cell == CELL else []
+    made = cases(figures, vdd, ramp, AHEADS[slew]) if cell == CELL else []
     made.append(running_case(figures, vdd, ramp, RUNNING_PRECHARGE[slew]))
     stop = max(case.window[1] for case in made) + 0.2e-9
     return (figures, made, *deck(corner, made, stop, cell))
@@ -282,20 +298,27 @@ def setup_detail(run, found, what):
             f" DYN trough {volts(found['dyn_trough'], run.vdd)}")
 
 
+def setup_cases(run, prefix):
+    return {name: found for name, found in run.measured.items() if name.startswith(prefix)}
+
+
 @pytest.mark.parametrize("corner, slew", POINTS)
 def test_setup_works_at_published_lead(runs, corner, slew):
     run = runs(corner, slew)
-    found = run.measured["setup_at"]
-    assert quiet(found["x_peak"], found["dyn_end"], run.vdd), (
-        setup_detail(run, found, f"lead {run.figures['setup'] * 1e12:.1f} ps"))
+    found = setup_cases(run, "setup_at_")
+    assert len(found) == len(AHEADS[slew])
+    failing = [setup_detail(run, case, f"{name}, lead {run.figures['setup'] * 1e12:.1f} ps")
+               for name, case in found.items() if not quiet(case["x_peak"], case["dyn_end"], run.vdd)]
+    assert not failing, "; ".join(failing)
 
 
 @pytest.mark.parametrize("corner, slew", POINTS)
 def test_setup_disturbed_when_short(runs, corner, slew):
     run = runs(corner, slew)
-    found = run.measured["setup_short"]
-    assert not quiet(found["x_peak"], found["dyn_end"], run.vdd), (
-        setup_detail(run, found, f"lead {run.figures['setup'] * 1e12:.1f} ps less 30%"))
+    found = setup_cases(run, "setup_short_")
+    assert len(found) == len(AHEADS[slew])
+    assert not all(quiet(case["x_peak"], case["dyn_end"], run.vdd) for case in found.values()), "; ".join(
+        setup_detail(run, case, f"{name}, lead {run.figures['setup'] * 1e12:.1f} ps less 30%") for name, case in found.items())
 
 
 @pytest.mark.parametrize("slew", SLEWS)
@@ -467,12 +490,19 @@ def test_toggles_pulse_crosses_half_at_both_middles(share, high):
     assert abs(level(points, sum(middles) / 2) - rail) == pytest.approx(1.2 * (1 - min(share, 1.0)) / 2, abs=1e-9)
 
 
+def test_toggles_three_edges():
+    points = toggles(False, [1e-9, 2e-9, 3e-9], 1.2, ramp=0.2e-9)
+    assert [moment for moment, _ in points] == pytest.approx([0.0, 0.9e-9, 1.1e-9, 1.9e-9, 2.1e-9, 2.9e-9, 3.1e-9])
+    assert [value for _, value in points] == [0.0, 0.0, 1.2, 1.2, 0.0, 0.0, 1.2]
+
+
 @pytest.mark.parametrize("middles, message", [
     ([1e-9, 1e-9], "has no width"),
     ([1e-9, 0.9e-9], "has no width"),
     ([0.1e-9], "starts before the run"),
-    ([], "one or two edges"),
-    ([1e-9, 2e-9, 3e-9], "one or two edges"),
+    ([], "no edge"),
+    ([1e-9, 2e-9, 2.1e-9], "overlap their ramps"),
+    ([1e-9, 2e-9, 2e-9], "has no width"),
 ])
 def test_toggles_bad_edges_fail(middles, message):
     with pytest.raises(ValueError, match=message):

@@ -214,7 +214,8 @@ def characterise_decks(extracted=EXTRACTED):
         decks[f"leakage_deck {corner}"] = (characterise.leakage_deck(cell, corner), 0)
 
         scans = {
-            "setup": [characterise.setup_cycle(cell, vdd, slow, fast, lead) for lead in (-100e-12, 0.0, 300e-12)],
+            "setup": [characterise.setup_cycle(cell, vdd, slow, fast, lead, ahead)
+                      for lead in (-100e-12, 0.0, 300e-12) for ahead in (0.0, 100e-12)],
             "low width": [characterise.low_width_cycle(cell, vdd, fast, 50e-12, width) for width in (0.3e-9, 1e-9)],
             "high width": [characterise.high_width_cycle(cell, vdd, slow, "A0", width) for width in (2.2e-9, 3e-9)],
         }

@@ -27,10 +27,10 @@ module epidom_ao22_fb_1 (X, CLK, A1, A2, B1, B2);
     (B2 => X) = 0.25175;
 
     // largest entry of each setup and hold table
-    $setup(negedge A1, posedge CLK, -0.106596);
-    $setup(negedge A2, posedge CLK, -0.106596);
-    $setup(negedge B1, posedge CLK, -0.106596);
-    $setup(negedge B2, posedge CLK, -0.106596);
+    $setup(negedge A1, posedge CLK, -0.0893047);
+    $setup(negedge A2, posedge CLK, -0.0893047);
+    $setup(negedge B1, posedge CLK, -0.0893047);
+    $setup(negedge B2, posedge CLK, -0.0893047);
     $hold(negedge CLK, negedge A1, 0);
     $hold(negedge CLK, negedge A2, 0);
     $hold(negedge CLK, negedge B1, 0);

@@ -27,10 +27,10 @@ module epidom_or4_fb_1 (X, CLK, A0, A1, A2, A3);
     (A3 => X) = 0.200865;
 
     // largest entry of each setup and hold table
-    $setup(negedge A0, posedge CLK, -0.0972852);
-    $setup(negedge A1, posedge CLK, -0.0972852);
-    $setup(negedge A2, posedge CLK, -0.0972852);
-    $setup(negedge A3, posedge CLK, -0.0972852);
+    $setup(negedge A0, posedge CLK, -0.0706836);
+    $setup(negedge A1, posedge CLK, -0.0706836);
+    $setup(negedge A2, posedge CLK, -0.0706836);
+    $setup(negedge A3, posedge CLK, -0.0706836);
     $hold(negedge CLK, negedge A0, 0);
     $hold(negedge CLK, negedge A1, 0);
     $hold(negedge CLK, negedge A2, 0);

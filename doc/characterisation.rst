@@ -335,6 +335,9 @@ Checks of the figures
 The sign-off run compares every delay and transition table at one grid point
 and at sharp bends with its own ngspice runs, within 5% or 2 ps, and the pin
 capacitance, the leakage states and each pin's energy within a factor of 1.35.
+Those points are index points of the tables. Between the first two load
+points (1 fF and 23.4 fF) the delay is concave in load, so STA's
+interpolation reads the delay low at light loads.
 The energy and leakage are also compared at one point each with a second
 simulation of another kind (``tests/test_energy_leakage.py``):
 

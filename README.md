@@ -37,7 +37,10 @@ never maps ordinary logic onto it, and a resizer never swaps one in.
 The Liberty files `lib/epidom_tt_1p20V_25C.lib` (mos_tt, 1.20 V, 25 C) and
 `lib/epidom_ss_1p08V_125C.lib` (mos_ss, 1.08 V, 125 C) use the kit's index
 values, thresholds and units, and the Verilog models in `verilog/` take their
-delays from the typical file. The delays below are at the reference point
+delays from the typical file. Both files hold at their own temperature only.
+At 1.08 V on slow devices these cells are slower when cold, unlike the kit's,
+and the conditional-keeper and HS OR8 data arcs most, so the ss file does not
+bound them at low temperature. The delays below are at the reference point
 (input transition 96.6 ps, load 23.4 fF), as printed by `make lib` for the
 committed files. The CLK-to-X rise is taken with the slowest single path
 high, and the fall with every data pin held high through precharge. The

@@ -116,7 +116,7 @@ Setup (``setup_rising``, fall_constraint)
    FOOT is at the CLK rise, the sooner DYN discharges while the pins are still
    high. At the fastest data transition (0.0186 ns) the rising pins also
    couple DYN above VDD, which the precharge device removes over the next
-   100 ps or so, so there a lead must also work with the pins high 25, 50 and
+   100 ps or so, so there a lead must also work with the pins high 50 and
    100 ps before that moment. The cell works at a lead when X stays below 10%
    of VDD through 1 ns of evaluation and DYN is back above 90% of VDD at its
    end, in every one of these runs.
@@ -126,8 +126,8 @@ Setup (``setup_rising``, fall_constraint)
    of the one before, which resolves 1/2048 of the first range (0.65 ps at the
    fastest slews, 2.7 ps at the slowest). The ends of each later scan are that
    bracket, whose verdicts are known, so only its inner leads are simulated,
-   and a lead runs with the pins high 25 ps ahead only once it has worked with
-   them high at once, and so on. A failing band narrower than a step of the
+   and a lead runs with the pins high 50 ps ahead only once it has worked with
+   them high at once, and 100 ps ahead only once it has worked with both. A failing band narrower than a step of the
    first scan (166 ps at the fastest slews) can be missed. Wider ones occur:
    in a probe scan of 50 ps steps, the HS OR8 at tt with the fastest data and
    slowest CLK transitions works from -1150 to -550 ps, fails from -500 to
@@ -139,17 +139,19 @@ Setup (``setup_rising``, fall_constraint)
    ns at both pins, tt: X 9.4% and DYN 54% of VDD), so the setup is a
    boundary and not a margin.
 
-   A probe beside the project (its scripts are not committed), run on
-   2026-12-24 on the extracted netlists of commit 3bd2f91, whose layouts
-   this commit keeps, searched every entry
-   of the six cells at both corners with the pins high 0, 25, 50, 100 and 200
-   ps ahead at the two faster data transitions and 0, 50 and 200 ps at the two
-   slower ones. The published entries are never more than 3.1 ps (0.6%) short
-   of the latest of these (OR8, tt, 0.51636 ns data and 2.5074 ns CLK, with
-   the pins high 200 ps ahead); at the fastest data transition they are the
-   latest. Run at the published entries with the pins rising 50 ps after the
-   CLK fall and high for 0.4, 1 or 3 ns, as a block with early data drives
-   them, all 576 cases work.
+   Two probes beside the project (their scripts are not committed), run on
+   2026-12-24 on the extracted netlists of commit 3bd2f91, whose layouts this
+   commit keeps, tried other times. The first searched every entry of the six
+   cells at both corners with the pins high 0, 25, 50, 100 and 200 ps ahead at
+   the two faster data transitions and 0, 50 and 200 ps at the two slower
+   ones; the second ran every published entry with the pins high 25, 75, 150
+   and 200 ps ahead. The published entries are short of the latest of these
+   by at most 1.4 ps at the fastest data transition (OR8 at tt and AND-OR at
+   ss, 25 ps ahead) and by at most 3.1 ps (0.6%) at the slower ones (OR8 at
+   tt, 0.51636 ns data and 2.5074 ns CLK, 200 ps ahead), about a step of the
+   last scan there. Run at the published entries with the pins rising 50 ps
+   after the CLK fall and high for 0.4, 1 or 3 ns, as a block with early data
+   drives them, all 576 cases work.
 
 Hold (``hold_falling``, fall_constraint)
    Zero at every point. It states the domino rule, under which no data pin
@@ -323,11 +325,15 @@ in the sign-off arcs check (OR16 CLK-to-X fall at ss, 0.174 ns and 1 fF) moved
 from 64.277 to 64.331 ps in transition and by 0.01 ps in delay, within a
 quarter of its margins.
 
-The six cells at two corners took 1140 ngspice runs and 2001 core-seconds
-on 6 workers (``python -m epidom.characterise`` on this machine on
-2026-12-24; of the job time the arcs take 57%, the setup searches 33%, of
-which the fastest data transition takes 46%, and the width searches 10%).
-The closing note of each landing gives the step's figures in ``.ci/run``.
+On 2026-12-24 the six cells at two corners took 1080 ngspice runs and 1804
+core-seconds on 8 workers (``python -m epidom.characterise`` on this
+machine). Of the job time the arcs take 60%, the setup searches 31%, of which
+the fastest data transition takes 40%, and the width searches 9%. The
+characteriser of commit 3bd2f91, run the same hour on the same machine, took
+1668 core-seconds, so the setup from a running clock costs 8% more; on the
+machine of the ``.ci/run`` of commit 09588b4, where that characteriser took
+1503 core-seconds, the step would come to about 1630 of its 1800. The closing
+note of each landing gives the step's figures in ``.ci/run``.
 
 Checks of the figures
 ---------------------

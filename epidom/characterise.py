@@ -29,12 +29,13 @@ SETTLED_SHARE = 0.05
 SCAN_STEPS = (8, 4, 4, 4, 4)
 EVALUATION = 1.0e-9
 GLITCH_SHARE = 0.1
-# CLK low before the pins of a setup cycle start to rise, longer than every CLK low width of the tables
+# CLK low before the pins of a setup cycle start to rise, so that CLK stays low for longer than the
+# table's CLK low width at every transition (at most 0.6 ns beyond the full CLK ramp)
 SETUP_PRECHARGE = 1.0e-9
 # how long the pins of a setup cycle have been high when CLK starts to rise or their own fall starts, by
-# data transition: at once, which leaves FOOT lowest, and at the fastest data transition also 25 ps to
+# data transition: at once, which leaves FOOT lowest, and at the fastest data transition also 50 ps and
 # 100 ps, by when the precharge device has removed part or all of what the fast rise coupled onto DYN
-SETUP_AHEADS = ((0.0, 25e-12, 50e-12, 100e-12), (0.0,), (0.0,), (0.0,))
+SETUP_AHEADS = ((0.0, 50e-12, 100e-12), (0.0,), (0.0,), (0.0,))
 
 # the tolerances set the step and the ceiling seldom binds (1% to 3% of the steps of an arcs run at 100 ps)
 TIME_STEP = 10e-12
@@ -690,7 +691,9 @@ def scan_deck(cell, corner, cycles, title):
             f"alter @v{source}[pwl] = [ {timeline.pwl_values(source) if source in timeline.points else '0 0 1 0'} ]"
             for source in sources
         ]
-        runs.append((alterations, timeline.stop + QUIET, f"{index}.{WAVES}"))
+        # a run ends one print step after its window, since nothing later is judged
+        (_, _, stop, _), = timeline.windows
+        runs.append((alterations, stop + TIME_STEP, f"{index}.{WAVES}"))
     lines.append(control(names, runs))
     return "\n".join(lines), names
 

@@ -253,7 +253,7 @@ def test_setup_cycle_without_ahead_before_clock_is_a_pulse():
 
 
 def test_setup_cycles_of_the_fastest_data_transition_come_first():
-    assert characterise.SETUP_AHEADS[0] == (0.0, 25e-12, 50e-12, 100e-12)
+    assert characterise.SETUP_AHEADS[0] == (0.0, 50e-12, 100e-12)
     assert all(aheads == (0.0,) for aheads in characterise.SETUP_AHEADS[1:])
     assert len(characterise.SETUP_AHEADS) == len(characterise.CONSTRAINT_SLEWS)
 

@@ -34,7 +34,7 @@ DATA_IN_EVALUATION = 1.2e-9
 RUNNING_CELLS = ("epidom_or8_fb_1", "epidom_or8_hs_1")
 # the setup cases of the characteriser, by slew in ns: how long the pins have been high when CLK starts
 # to rise or their own fall starts
-AHEADS = {SLEWS[0]: (0.0, 25e-12, 50e-12, 100e-12), SLEWS[1]: (0.0,)}
+AHEADS = {SLEWS[0]: (0.0, 50e-12, 100e-12), SLEWS[1]: (0.0,)}
 RUNNING_PRECHARGE = {SLEWS[0]: 1e-9, SLEWS[1]: 3e-9}
 RISE_AFTER_CLOCK = 50e-12
 

@@ -128,18 +128,18 @@ epidom_ss_1p08V_125C). Both corners use the one SPEF. A negative slack, a
 missing report section or an empty domino section fails the command.
 
 The figures below come from ``make block-timing`` in the ``.ci/run`` on a
-clean clone of commit 09588b4. Slacks are in ns.
+clean clone of commit a9aa310. Slacks are in ns.
 
 ============================== ====== ======= ======= ==========================
 Check of epidom_block          Count  tt      ss      Worst at (tt and ss)
 ============================== ====== ======= ======= ==========================
-domino data setup              104    0.816   0.761   word_gate/A0
-domino data hold               104    0.164   0.289   word_gate/A3
-domino capture setup           16     0.528   0.248   word_any flip-flop
-domino capture hold            16     0.113   0.207   pair_any flip-flop
-domino CLK pulse width         32     0.558   0.314   half0/CLK low
-design setup                          0.528   0.248   word_any flip-flop
-design hold                           0.113   0.034   pair_any (tt), launch[21] (ss)
+domino data setup              104    0.798   0.730   word_gate/A0
+domino data hold               104    0.163   0.285   word_gate/A3
+domino capture setup           16     0.535   0.256   word_any flip-flop
+domino capture hold            16     0.110   0.202   pair_any flip-flop
+domino CLK pulse width         32     0.556   0.313   half1/CLK low
+design setup                          0.535   0.256   word_any flip-flop
+design hold                           0.110   0.030   pair_any (tt), launch[23] (ss)
 ============================== ====== ======= ======= ==========================
 
 The data-pin checks are the Liberty setup of a falling data pin before CLK
@@ -149,15 +149,15 @@ clock has fallen. The capture hold is the race between a capture flip-flop
 and the precharge that pulls the domino output low on the same edge. The worst
 setup path starts at the rise of clk, passes domino_clock, the CLK-to-X arc
 of byte0 and the data arc of word_gate, and ends at the word_any flip-flop
-0.592 ns later at tt and 0.951 ns later at ss, against the half period of
+0.587 ns later at tt and 0.944 ns later at ss, against the half period of
 1.0 ns in which the gates evaluate. The least data hold slack is at the word_gate
 pin driven by byte3, the HS peer, whose X falls about 55 ps sooner after CLK
 than that of the footer-feedback OR8.
 
 At one point the tests compare STA with the Liberty tables: the CLK-to-X rise
-of byte0 on that path is 0.2280 ns at the slew (78.1 ps) and load (10.9 fF)
+of byte0 on that path is 0.2262 ns at the slew (77.8 ps) and load (10.4 fF)
 that STA reports, and the Liberty table interpolated by the test at the same
-point gives 0.2285 ns. The kit twin holds one sg13g2_a22oi_1, whose area in
+point gives 0.2265 ns. The kit twin holds one sg13g2_a22oi_1, whose area in
 the kit's Liberty files (10.8486 um2) differs from its LEF size (10.8864 um2).
 The timing run lists that difference by cell and fails on any difference in
 an epidom cell or between the totals. The cell area of
@@ -196,23 +196,23 @@ Figure                          epidom_block   kit_block
 =============================== ============== ==============
 Cell area, fill excluded (um2)  4145.9         3734.0
 Cells                           221            226
-Result path delay, tt (ns)      0.592          0.894
-Result path delay, ss (ns)      0.951          1.418
-Worst path delay, tt (ns)       0.592          0.488
-Worst setup slack, tt (ns)      0.528          1.062
-Worst setup slack, ss (ns)      0.248          0.681
-Worst hold slack, tt (ns)       0.113          0.223
-Worst hold slack, ss (ns)       0.034          0.149
-Total power, tt (mW)            3.228          2.344
-Total power, ss (mW)            2.605          1.914
+Result path delay, tt (ns)      0.587          0.894
+Result path delay, ss (ns)      0.944          1.418
+Worst path delay, tt (ns)       0.587          0.488
+Worst setup slack, tt (ns)      0.535          1.062
+Worst setup slack, ss (ns)      0.256          0.681
+Worst hold slack, tt (ns)       0.110          0.223
+Worst hold slack, ss (ns)       0.030          0.149
+Total power, tt (mW)            3.230          2.344
+Total power, ss (mW)            2.606          1.914
 =============================== ============== ==============
 
-The domino result path is about 33% shorter than the static one at both corners,
+The domino result path is about a third shorter than the static one at both corners,
 but it starts at the rise of clk and must end within the evaluation half
 period, while the static path has the whole period. At 2.0 ns the domino block
 therefore has the smaller setup slack. The kit block's worst path at tt is a
 flip-flop to an output port, not the OR tree. The domino block takes 11% more
-cell area and 38% more power at tt, most of it internal power (2.595 against
+cell area and 38% more power at tt, most of it internal power (2.594 against
 1.987 mW). The two designs share the 48
 flip-flops, which hold 2351 um2 of either area. The kit twin's area is the
 odb's, from the LEF sizes.
@@ -229,9 +229,9 @@ Flow time
 ---------
 
 In the ``.ci/run`` named above, on the 8-core machine, the flow's own step
-times add up to 42 s for epidom_block and 16 s for kit_block. The ``block``
-step, which routed epidom_block and ran the cell check, took 69 s of wall
-time and the ``twin`` step 41 s. ``make block-sim`` and ``make block-timing``
+times add up to 49 s for epidom_block and 26 s for kit_block. The ``block``
+step, which routed epidom_block and ran the cell check, took 74 s of wall
+time and the ``twin`` step 50 s. ``make block-sim`` and ``make block-timing``
 took 3 s together. Routing of both blocks finished with no violation and the
 flow's antenna check found none.
 
@@ -244,7 +244,7 @@ Limits
   synthesis. The input of domino_clock is a leaf of the tree, so the domino
   CLK pins lag it by the buffer and its net (0.11 ns on the worst path at tt),
   which the tree does not balance. STA covers the skew, and the data-pin hold
-  slack at tt is 0.164 ns.
+  slack at tt is 0.163 ns.
 - dont_touch on an epidom instance also stops the resizer from buffering the
   nets at its pins, so a hold or slew fault at a domino pin cannot be repaired
   by the flow and must be met by the floorplan.

@@ -103,7 +103,7 @@ setup.
 
 Setup (``setup_rising``, fall_constraint)
    The clock runs. A run starts at the end of an evaluation with every pin
-   low, in which the footer has grounded FOOT; the operating point is taken
+   low, in which the footer has grounded FOOT. Its operating point is taken
    from DYN high, since the keeper loop also holds with DYN low, and a run
    whose X does not start low stops the characterisation. CLK falls, and
    no sooner than 1 ns into the precharge every data pin rises and then falls
@@ -144,7 +144,7 @@ Setup (``setup_rising``, fall_constraint)
    commit keeps, tried other times. The first searched every entry of the six
    cells at both corners with the pins high 0, 25, 50, 100 and 200 ps ahead at
    the two faster data transitions and 0, 50 and 200 ps at the two slower
-   ones; the second ran every published entry with the pins high 25, 75, 150
+   ones. The second ran every published entry with the pins high 25, 75, 150
    and 200 ps ahead. The published entries are short of the latest of these
    by at most 1.4 ps at the fastest data transition (OR8 at tt and AND-OR at
    ss, 25 ps ahead) and by at most 3.1 ps (0.6%) at the slower ones (OR8 at
@@ -207,8 +207,8 @@ Runs
 The driver starts the leakage runs, then the setup runs and the reference
 point, then the other arcs points and the width runs, which use the setup and
 the side states chosen at the reference point. A setup job is one row of the
-table (one data transition) and a width job is one cell and corner; its four
-searches run in step, so that each scan pass, and each set of pins-high times
+table (one data transition) and a width job is one cell and corner. The four
+searches of a job run in step, so that each scan pass, and each set of pins-high times
 within it, is one ngspice process. A pool of workers, one
 per core or as many as ``--workers`` gives, runs them, longest first, and
 prints a line as each one ends. Every run has its own folder under
@@ -330,7 +330,7 @@ core-seconds on 8 workers (``python -m epidom.characterise`` on this
 machine). Of the job time the arcs take 60%, the setup searches 31%, of which
 the fastest data transition takes 40%, and the width searches 9%. The
 characteriser of commit 3bd2f91, run the same hour on the same machine, took
-1668 core-seconds, so the setup from a running clock costs 8% more; on the
+1668 core-seconds, so the setup from a running clock costs 8% more. On the
 machine of the ``.ci/run`` of commit 09588b4, where that characteriser took
 1503 core-seconds, the step would come to about 1630 of its 1800. The closing
 note of each landing gives the step's figures in ``.ci/run``.

@@ -139,8 +139,9 @@ def cases(figures, vdd, ramp, aheads):
     # fall starts
     first, fall = FIRST_EDGE, FIRST_EDGE + EVALUATION
     rise = fall + PRECHARGE
-    for name, lead in (("setup_at", setup), ("setup_short", setup - SHORT * abs(setup))):
-        for ahead in aheads:
+    # 30% short, one disturbed case is enough, so only the pins high at once run there
+    for name, lead, times in (("setup_at", setup, aheads), ("setup_short", setup - SHORT * abs(setup), aheads[:1])):
+        for ahead in times:
             data_rise = min(rise - ramp / 2, rise - lead - ramp / 2) - ahead - ramp / 2
             made.append(Case(f"{name}_{ahead * 1e12:.0f}ps", toggles(False, [first, fall, rise], vdd, ramp),
                              toggles(False, [data_rise, rise - lead], vdd, ramp), PINS,
@@ -316,7 +317,7 @@ def test_setup_works_at_published_lead(runs, corner, slew):
 def test_setup_disturbed_when_short(runs, corner, slew):
     run = runs(corner, slew)
     found = setup_cases(run, "setup_short_")
-    assert len(found) == len(AHEADS[slew])
+    assert len(found) == 1
     assert not all(quiet(case["x_peak"], case["dyn_end"], run.vdd) for case in found.values()), "; ".join(
         setup_detail(run, case, f"{name}, lead {run.figures['setup'] * 1e12:.1f} ps less 30%") for name, case in found.items())
 

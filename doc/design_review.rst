@@ -107,12 +107,12 @@ N5 the tolerance change rested on the OR16 at tt, where margins are wide  held  
 Found in use
 ------------
 
-== =============================================================== =========== ================================================ ====================================
-#  Case                                                            Outcome     Fix                                              Test or run
-== =============================================================== =========== ================================================ ====================================
-U1 setup taken from the operating point, where FOOT sits near VDD; held, fixed running clock, the pins rising late in precharge tests/test_constraints.py
-   with a running clock every cell glitched at its published setup
-U2 the documents gave no temperature range for the Liberty files,  held, fixed a sentence each where a reader looks             README.md, doc/characterisation.rst,
-   no warning about interpolation at light loads, and an unbuilt                                                                signoff/pending
-   bench as the only reason for the fan-in jitter row
-== =============================================================== =========== ================================================ ====================================
+== ================================================================== =========== ================================================ ====================================
+#  Case                                                               Outcome     Fix                                              Test or run
+== ================================================================== =========== ================================================ ====================================
+U1 setup taken from the operating point, where FOOT sits near VDD,    held, fixed running clock, the pins rising late in precharge tests/test_constraints.py
+   so with a running clock every cell glitched at its published setup
+U2 the documents gave no temperature range for the Liberty files, no  held, fixed a sentence each                                  README.md, doc/characterisation.rst,
+   warning on light-load interpolation, and an unbuilt bench as the                                                                signoff/pending
+   fan-in jitter row's only reason
+== ================================================================== =========== ================================================ ====================================

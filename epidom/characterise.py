@@ -628,6 +628,7 @@ def setup_cycle(cell, vdd, data_slew, clock_slew, lead, ahead):
     rise_end = min(clock_start, data_start) - ahead
     for pin in pins:
         timeline.ramp(pin, rise_end - data_ramp, data_ramp, True)
+        # rounding can leave the rise ending a hair after data_start when the two meet
         timeline.ramp(pin, max(data_start, timeline.points[pin][-1][0]), data_ramp, False)
     timeline.ramp("clk", clock_start, clock_ramp, True)
     stop = max(clock_start + clock_ramp, data_start + data_ramp) + EVALUATION
@@ -758,6 +759,10 @@ def run_searches(cell, corner, ranges, cycles, title, folder):
     return search_all(run_pass, ranges, lambda key: f"{cell.name} {corner} {title} {key}")
 
 
+def clock_row(found):
+    return tuple(found[clock] for clock in range(len(CONSTRAINT_SLEWS)))
+
+
 def run_setup(cell, corner, data, folder):
     """The setup row of one data transition, at every CLK transition."""
     vdd = spice.CORNERS[corner].vdd
@@ -770,8 +775,7 @@ def run_setup(cell, corner, data, folder):
     def cycles(clock, lead):
         return [setup_cycle(cell, vdd, data_slew, CONSTRAINT_SLEWS[clock], lead, ahead) for ahead in SETUP_AHEADS[data]]
 
-    found = run_searches(cell, corner, ranges, cycles, f"setup {data}", folder)
-    return tuple(found[clock] for clock in range(len(CONSTRAINT_SLEWS)))
+    return clock_row(run_searches(cell, corner, ranges, cycles, f"setup {data}", folder))
 
 
 def run_low_widths(cell, corner, setups, folder):
@@ -783,8 +787,7 @@ def run_low_widths(cell, corner, setups, folder):
     def cycles(clock, width):
         return [low_width_cycle(cell, vdd, CONSTRAINT_SLEWS[clock], setups[clock], width)]
 
-    found = run_searches(cell, corner, ranges, cycles, "CLK low width", folder)
-    return tuple(found[clock] for clock in range(len(CONSTRAINT_SLEWS)))
+    return clock_row(run_searches(cell, corner, ranges, cycles, "CLK low width", folder))
 
 
 def run_high_widths(cell, corner, state, folder):
@@ -795,8 +798,7 @@ def run_high_widths(cell, corner, state, folder):
     def cycles(clock, width):
         return [high_width_cycle(cell, vdd, CONSTRAINT_SLEWS[clock], state, width)]
 
-    found = run_searches(cell, corner, ranges, cycles, "CLK high width", folder)
-    return tuple(found[clock] for clock in range(len(CONSTRAINT_SLEWS)))
+    return clock_row(run_searches(cell, corner, ranges, cycles, "CLK high width", folder))
 
 
 # jobs and the pool

@@ -134,18 +134,13 @@ def cases(figures, vdd, ramp, aheads):
     setup, low, high, hold = figures["setup"], figures["low"], figures["high"], figures["hold"]
     made = []
 
-    # from a precharge, an evaluation with every pin low; CLK falls, the pins rise late in the precharge
-    # and fall lead before the CLK rise; they have been high for ahead when CLK starts to rise or their
-    # fall starts
-    first, fall = FIRST_EDGE, FIRST_EDGE + EVALUATION
-    rise = fall + PRECHARGE
-    # 30% short, one disturbed case is enough, so only the pins high at once run there
+    # the pins rise late in the precharge; they have been high for ahead when CLK starts to rise or
+    # their fall starts. 30% short, one disturbed case is enough, so only the pins high at once run there
+    rise = FIRST_EDGE + EVALUATION + PRECHARGE
     for name, lead, times in (("setup_at", setup, aheads), ("setup_short", setup - SHORT * abs(setup), aheads[:1])):
         for ahead in times:
             data_rise = min(rise - ramp / 2, rise - lead - ramp / 2) - ahead - ramp / 2
-            made.append(Case(f"{name}_{ahead * 1e12:.0f}ps", toggles(False, [first, fall, rise], vdd, ramp),
-                             toggles(False, [data_rise, rise - lead], vdd, ramp), PINS,
-                             (rise - ramp / 2, max(rise, rise - lead) + ramp / 2 + EVALUATION)))
+            made.append(setup_case(f"{name}_{ahead * 1e12:.0f}ps", vdd, ramp, PRECHARGE, data_rise, lead))
 
     # from evaluation with all pins high, CLK low for the width, pins fall as late as the setup allows
     for name, width in (("low_at", low), ("low_short", (1 - SHORT) * low)):
@@ -217,14 +212,18 @@ class Run:
     measured: dict
 
 
-def running_case(figures, vdd, ramp, precharge):
-    """The setup case of a block: from a precharge, an evaluation with every pin low, then the pins rise early in the next precharge."""
-    first, fall = FIRST_EDGE, FIRST_EDGE + EVALUATION
+def setup_case(name, vdd, ramp, precharge, data_rise, lead):
+    """From a precharge, an evaluation with every pin low; CLK falls, the pins rise at data_rise and fall lead before CLK rises again."""
+    fall = FIRST_EDGE + EVALUATION
     rise = fall + precharge
-    data_rise = fall + ramp + RISE_AFTER_CLOCK
-    lead = figures["setup"]
-    return Case("setup_running", toggles(False, [first, fall, rise], vdd, ramp), toggles(False, [data_rise, rise - lead], vdd, ramp),
+    return Case(name, toggles(False, [FIRST_EDGE, fall, rise], vdd, ramp), toggles(False, [data_rise, rise - lead], vdd, ramp),
                 PINS, (rise - ramp / 2, max(rise, rise - lead) + ramp / 2 + EVALUATION))
+
+
+def running_case(figures, vdd, ramp, precharge):
+    """The setup case of a block: the pins rise early in the precharge."""
+    data_rise = FIRST_EDGE + EVALUATION + ramp + RISE_AFTER_CLOCK
+    return setup_case("setup_running", vdd, ramp, precharge, data_rise, figures["setup"])
 
 
 def bench(corner, slew, cell=CELL):
@@ -316,10 +315,9 @@ def test_setup_works_at_published_lead(runs, corner, slew):
 @pytest.mark.parametrize("corner, slew", POINTS)
 def test_setup_disturbed_when_short(runs, corner, slew):
     run = runs(corner, slew)
-    found = setup_cases(run, "setup_short_")
-    assert len(found) == 1
-    assert not all(quiet(case["x_peak"], case["dyn_end"], run.vdd) for case in found.values()), "; ".join(
-        setup_detail(run, case, f"{name}, lead {run.figures['setup'] * 1e12:.1f} ps less 30%") for name, case in found.items())
+    found = run.measured["setup_short_0ps"]
+    assert not quiet(found["x_peak"], found["dyn_end"], run.vdd), (
+        setup_detail(run, found, f"lead {run.figures['setup'] * 1e12:.1f} ps less 30%"))
 
 
 @pytest.mark.parametrize("slew", SLEWS)

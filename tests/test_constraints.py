@@ -38,6 +38,15 @@ AHEADS = {SLEWS[0]: (0.0, 50e-12, 100e-12), SLEWS[1]: (0.0,)}
 RUNNING_PRECHARGE = {SLEWS[0]: 1e-9, SLEWS[1]: 3e-9}
 RISE_AFTER_CLOCK = 50e-12
 
+# the characteriser's setup cycle at the slowest CLK transition, where the HS OR8 at ss fails in a band
+# of leads between -1.07 and -0.78 ns: data 0.51636 ns, CLK 2.5074 ns, leads in ns in and above it
+BAND_CELL = "epidom_or8_hs_1"
+BAND_CORNER = "ss"
+BAND_SLEWS = (liberty.CONSTRAINT_INDEX[1], liberty.CONSTRAINT_INDEX[3])
+BAND_LEADS = (-1.058e-9, -0.958e-9, -0.858e-9, -0.758e-9)
+# the characteriser's precharge: CLK low this long after its ramp ends before the pins rise
+SETUP_PRECHARGE = 1e-9
+
 # the characteriser's steps, whose wide largest step leaves the accuracy to the tolerances
 PRINT_STEP = 10e-12
 MAX_STEP = 100e-12
@@ -62,15 +71,35 @@ def published(path, slew, cell=CELL, pins=PINS):
     figures = {}
     both = {"constrained_pin_transition": slew, "related_pin_transition": slew}
     for kind, key in (("setup_rising", "setup"), ("hold_falling", "hold")):
-        values = {pin: value(pin, kind, "fall_constraint", both) for pin in pins}
-        # every pin falls at once in the setup runs, so the tables must agree
-        if len(set(values.values())) != 1:
-            raise liberty.LibertyError(f"{path}: {cell} {kind} differs between pins: {values}")
-        figures[key] = values[pins[0]]
+        figures[key] = every_pin(path, cell, kind, [value(pin, kind, "fall_constraint", both) for pin in pins], pins)
     width = {"constrained_pin_transition": slew}
     figures["high"] = value("CLK", "min_pulse_width", "rise_constraint", width)
     figures["low"] = value("CLK", "min_pulse_width", "fall_constraint", width)
     return figures
+
+
+def every_pin(path, cell, kind, values, pins):
+    """The one figure of every pin, since every pin falls at once in the setup runs."""
+    if len(set(values)) != 1:
+        raise liberty.LibertyError(f"{path}: {cell} {kind} differs between pins: {dict(zip(pins, values))}")
+    return values[0]
+
+
+def published_setup(path, cell, data_slew, clock_slew, pins=PINS):
+    """The setup of one cell at one data and one CLK transition, in seconds."""
+    library = liberty.Library(str(path))
+    if cell not in library.cells:
+        raise liberty.LibertyError(f"{path}: no cell {cell}")
+    found = liberty.pins(library.cells[cell])
+    points = {"constrained_pin_transition": data_slew, "related_pin_transition": clock_slew}
+    values = []
+    for pin in pins:
+        where = f"{path}: {cell} pin {pin} setup_rising fall_constraint"
+        if pin not in found:
+            raise liberty.LibertyError(f"{path}: {cell} has no pin {pin}")
+        group = liberty.child(liberty.arc(found[pin], "CLK", "setup_rising", where), "fall_constraint", where)
+        values.append(library.table(group, where).at(points, where) * 1e-9)
+    return every_pin(path, cell, "setup_rising", values, pins)
 
 
 # sources
@@ -220,6 +249,23 @@ def setup_case(name, vdd, ramp, precharge, data_rise, lead):
                 PINS, (rise - ramp / 2, max(rise, rise - lead) + ramp / 2 + EVALUATION))
 
 
+def characteriser_case(name, vdd, clock_ramp, data_ramp, lead):
+    """The characteriser's setup cycle, after a precharge and an evaluation with every pin low.
+
+    CLK falls, the pins rise 1 ns after its ramp ends, CLK starts to rise as their rise ends, and they fall
+    lead before the CLK 50% rise. Their fall must start after the CLK rise starts, as at the slow CLK
+    transitions.
+    """
+    if lead + data_ramp / 2 > clock_ramp / 2:
+        raise ValueError(f"at a lead of {lead:.4g} s the pins fall before CLK starts to rise")
+    first = FIRST_EDGE + clock_ramp / 2
+    fall = first + clock_ramp + EVALUATION
+    rise = fall + clock_ramp + SETUP_PRECHARGE + data_ramp
+    data_rise = rise - clock_ramp / 2 - data_ramp / 2
+    return Case(name, toggles(False, [first, fall, rise], vdd, clock_ramp), toggles(False, [data_rise, rise - lead], vdd, data_ramp),
+                PINS, (rise - clock_ramp / 2, max(rise + clock_ramp / 2, rise - lead + data_ramp / 2) + EVALUATION))
+
+
 def running_case(figures, vdd, ramp, precharge):
     """The setup case of a block: the pins rise early in the precharge."""
     data_rise = FIRST_EDGE + EVALUATION + ramp + RISE_AFTER_CLOCK
@@ -266,6 +312,30 @@ def simulate(corner, slew, folder, cell=CELL):
     spice.run(text, folder)
     waves = measure.read_columns(Path(folder) / "waves.txt", columns)
     return Run(vdd, figures, measure_cases(made, waves, vdd))
+
+
+def band_bench():
+    """The characteriser's setup cycle of the HS OR8 at ss at its published setup and at the leads of BAND_LEADS."""
+    data_slew, clock_slew = BAND_SLEWS
+    setup = published_setup(LIBRARIES[BAND_CORNER], BAND_CELL, data_slew, clock_slew)
+    vdd = spice.CORNERS[BAND_CORNER].vdd
+    clock_ramp, data_ramp = clock_slew / 0.6 * 1e-9, data_slew / 0.6 * 1e-9
+    leads = {"published": setup, **{f"lead_{lead * 1e12:.0f}ps": lead for lead in BAND_LEADS}}
+    made = [characteriser_case(name, vdd, clock_ramp, data_ramp, lead) for name, lead in leads.items()]
+    stop = max(case.window[1] for case in made) + 0.2e-9
+    return leads, made, *deck(BAND_CORNER, made, stop, BAND_CELL)
+
+
+@pytest.fixture(scope="module")
+def band_run(tmp_path_factory):
+    netlist = netlist_of(BAND_CELL)
+    if not netlist.is_file():
+        raise FileNotFoundError(f"missing netlist {netlist}: run signoff extract first")
+    leads, made, text, columns = band_bench()
+    folder = tmp_path_factory.mktemp("constraints_band")
+    vdd = spice.CORNERS[BAND_CORNER].vdd
+    spice.run(text, folder)
+    return leads, Run(vdd, {"setup": leads["published"]}, measure_cases(made, measure.read_columns(folder / "waves.txt", columns), vdd))
 
 
 @pytest.fixture(scope="module")
@@ -328,6 +398,17 @@ def test_setup_works_at_published_lead_with_running_clock(runs, cell, slew):
     assert quiet(found["x_peak"], found["dyn_end"], run.vdd), (
         setup_detail(run, found, f"tt, lead {run.figures['setup'] * 1e12:.1f} ps after a precharge of"
                                  f" {RUNNING_PRECHARGE[slew] * 1e9:g} ns"))
+
+
+def test_setup_works_above_published_lead_at_slowest_clock(band_run):
+    """Every lead above the published setup works, at leads in and above a band that once lay above it."""
+    leads, run = band_run
+    judged = {name: lead for name, lead in leads.items() if lead > leads["published"]}
+    assert judged, f"no lead of {BAND_LEADS} lies above the published setup {leads['published'] * 1e12:.1f} ps"
+    failing = [setup_detail(run, run.measured[name], f"{name}, lead {lead * 1e12:.1f} ps")
+               for name, lead in judged.items() if not quiet(run.measured[name]["x_peak"], run.measured[name]["dyn_end"], run.vdd)]
+    assert not failing, (f"{BAND_CELL} at {BAND_CORNER}, published setup {leads['published'] * 1e12:.1f} ps: "
+                         + "; ".join(failing))
 
 
 @pytest.mark.parametrize("corner, slew", POINTS)
@@ -455,6 +536,16 @@ def test_published_off_grid_fails(tmp_path):
         published(path, FLOOR_SLEW, cell="figures_or2", pins=("A0", "A1"))
 
 
+@pytest.mark.parametrize("slews, expected", [((0.51636, 2.5074), -0.4e-9), ((2.5074, 0.51636), 0.14e-9)], ids=["data_fast", "clock_fast"])
+def test_published_setup_reads_data_and_clock_transitions(slews, expected):
+    assert published_setup(CASES / "figures_or2.lib", "figures_or2", *slews, pins=("A0", "A1")) == pytest.approx(expected, rel=1e-12)
+
+
+def test_published_setup_missing_cell_fails():
+    with pytest.raises(liberty.LibertyError, match=f"no cell {BAND_CELL}"):
+        published_setup(CASES / "figures_or2.lib", BAND_CELL, *BAND_SLEWS)
+
+
 def test_published_missing_pin_fails():
     with pytest.raises(liberty.LibertyError, match="figures_or2 has no pin A2"):
         published(CASES / "figures_or2.lib", FLOOR_SLEW, cell="figures_or2", pins=("A0", "A1", "A2"))
@@ -506,6 +597,30 @@ def test_toggles_three_edges():
 def test_toggles_bad_edges_fail(middles, message):
     with pytest.raises(ValueError, match=message):
         toggles(True, middles, 1.2, ramp=0.2e-9)
+
+
+def test_characteriser_case_clock_rise_starts_as_data_rise_ends():
+    clock_ramp, data_ramp, lead = 4e-9, 0.8e-9, -1e-9
+    case = characteriser_case("band", 1.2, clock_ramp, data_ramp, lead)
+    clock_rise = [moment for moment, value in case.clock if value == 0.0][-1]
+    data_high = [moment for moment, value in case.data if value == 1.2]
+    assert data_high[0] == pytest.approx(clock_rise, abs=1e-18)
+    # the pins start to rise 1 ns after the CLK fall ends, and fall lead after the CLK 50% rise
+    clock_fall_end = [moment for moment, value in case.clock if value == 0.0][2]
+    assert data_high[0] - data_ramp - clock_fall_end == pytest.approx(SETUP_PRECHARGE, abs=1e-18)
+    assert (data_high[1] + data_ramp / 2) - (clock_rise + clock_ramp / 2) == pytest.approx(-lead, abs=1e-18)
+    # the CLK rise ends after the data fall here
+    assert case.window == pytest.approx((clock_rise, clock_rise + clock_ramp + EVALUATION), abs=1e-18)
+
+
+@pytest.mark.parametrize("lead, fails", [(1.6e-9 - 1e-12, False), (1.6e-9 + 1e-12, True)])
+def test_characteriser_case_pins_falling_before_clock_rise_fails(lead, fails):
+    # the data fall ends as the CLK rise starts at a lead of 2 ns, and starts there at 1.6 ns
+    if fails:
+        with pytest.raises(ValueError, match="fall before CLK starts to rise"):
+            characteriser_case("early", 1.2, 4e-9, 0.8e-9, lead)
+    else:
+        characteriser_case("early", 1.2, 4e-9, 0.8e-9, lead)
 
 
 def test_source_forms():

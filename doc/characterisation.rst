@@ -99,7 +99,10 @@ points, and checks that the cell works at each published figure and is
 disturbed 30% short of it. At tt it also runs the OR8 and the HS OR8 as a
 block would, with every pin rising 50 ps after the CLK fall and a precharge of
 1 ns or 3 ns before the CLK rise, and checks that both work at the published
-setup.
+setup. At ss it runs the HS OR8 with the characteriser's setup cycle at
+0.51636 ns data and 2.5074 ns CLK transitions, at leads in a band of failing
+leads and above it, and checks that every lead above the published setup
+works.
 
 Setup (``setup_rising``, fall_constraint)
    The clock runs. A run starts at the end of an evaluation with every pin
@@ -121,37 +124,59 @@ Setup (``setup_rising``, fall_constraint)
    of VDD through 1 ns of evaluation and DYN is back above 90% of VDD at its
    end, in every one of these runs.
 
-   The table holds the least lead above which every scanned lead works, from
-   a scan of 8 steps and four scans of 4 steps, each within the last bracket
-   of the one before, which resolves 1/2048 of the first range (0.65 ps at the
-   fastest slews, 2.7 ps at the slowest). The ends of each later scan are that
-   bracket, whose verdicts are known, so only its inner leads are simulated,
-   and a lead runs with the pins high 50 ps ahead only once it has worked with
-   them high at once, and 100 ps ahead only once it has worked with both. A failing band narrower than a step of the
-   first scan (166 ps at the fastest slews) can be missed. Wider ones occur:
-   in a probe scan of 50 ps steps, the HS OR8 at tt with the fastest data and
-   slowest CLK transitions works from -1150 to -550 ps, fails from -500 to
-   -300 ps and works from -250 ps, and its entry (-288 ps) lies above that
-   band, since the search keeps every lead above the entry working. Most
-   entries are negative, because the footer and
-   the input devices need time to discharge DYN. At the published setup X
-   approaches its 10% bound and DYN dips to about half of VDD (OR8, 0.51636
-   ns at both pins, tt: X 9.4% and DYN 54% of VDD), so the setup is a
-   boundary and not a margin.
+   The table holds the least lead above which every lead that was run
+   works. The search of an entry scans its range in 4 steps, from the pins
+   falling 1 ns after the CLK rise ends, where the cell fails, to their fall
+   ending 0.3 ns before the CLK rise starts, where it works. Then every lead
+   from the scan's last failing lead to the top of the range runs, at most
+   200 ps apart: each step of the first scan is split evenly, and its own
+   leads keep their verdicts. Bisection of the last bracket stops once it is
+   no wider than 2 ps or 1% of the entry, whichever is larger, and the entry
+   is the bracket's upper end. The ends of each bracket have known verdicts,
+   so only its inner leads are simulated. A lead runs with the pins high
+   50 ps ahead only once it has worked with them high at once, and 100 ps
+   ahead only once it has worked with both.
 
-   Two probes beside the project (their scripts are not committed), run on
-   2026-12-24 on the extracted netlists of commit 3bd2f91, whose layouts this
-   commit keeps, tried other times. The first searched every entry of the six
-   cells at both corners with the pins high 0, 25, 50, 100 and 200 ps ahead at
-   the two faster data transitions and 0, 50 and 200 ps at the two slower
-   ones. The second ran every published entry with the pins high 25, 75, 150
-   and 200 ps ahead. The published entries are short of the latest of these
-   by at most 1.4 ps at the fastest data transition (OR8 at tt and AND-OR at
-   ss, 25 ps ahead) and by at most 3.1 ps (0.6%) at the slower ones (OR8 at
-   tt, 0.51636 ns data and 2.5074 ns CLK, 200 ps ahead), about a step of the
-   last scan there. Run at the published entries with the pins rising 50 ps
-   after the CLK fall and high for 0.4, 1 or 3 ns, as a block with early data
-   drives them, all 576 cases work.
+   A band of failing leads above the entry that is 200 ps wide or wider is
+   always found. A narrower one can be stepped over. Bands occur. A probe
+   beside the project mapped every entry of the six cells at both corners,
+   with leads 25 ps apart over the whole range and with each of the
+   characteriser's pins-high times. Its script is not committed. It ran on
+   2026-12-24 on the extracted netlists of commit 865386c, whose layouts this
+   commit keeps. It found three bands, all in the HS OR8 at the slowest CLK
+   transition. The leads that fail lie between:
+
+   ====== =============== ================== ==========
+   Corner Data transition Failing leads (ps) Entry (ps)
+   ====== =============== ================== ==========
+   tt     0.0186 ns       -520 to -295       -290
+   ss     0.0186 ns       -1120 to -570      -559
+   ss     0.51636 ns      -1055 to -805      -783
+   ====== =============== ================== ==========
+
+   So the narrowest band is between 225 and 275 ps wide. Every band now lies
+   below its entry. On the map, none of the 26881 leads above the entries of
+   the committed Liberty files fails. Most entries are negative, because the
+   footer and the input devices need time to discharge DYN. At the published
+   setup X approaches its 10% bound and DYN dips to about half of VDD (OR8,
+   0.51636 ns at both pins, tt: X 8.2% and DYN 54% of VDD in
+   ``tests/test_constraints.py``), so the setup is a boundary and not a
+   margin.
+
+   The same probe ran every published entry with other cycles:
+
+   - **Other pins-high times:** the pins high 25, 75, 150 and 200 ps ahead,
+     768 cases. 4 of them fail, with X at 10.0% to 10.5% of VDD.
+   - **Early data:** the pins start to rise 50 ps after the CLK fall ends, and
+     CLK stays low for 0.4, 1 or 3 ns between its ramps, or longer where the
+     pins' rise needs it. The pins are high before CLK starts to rise, and
+     fall at the lead. 576 cases. 3 of them fail, with X at 10.0% or 10.1%.
+
+   Each failing case works once its lead is raised by at most 0.89 ps, about
+   a step of the last bisection. The largest shares of the entry are 0.64%
+   (AND-OR at ss) and 1.06% (OR8 at tt), both with 0.0186 ns at both pins and
+   the pins high 25 ps ahead. Both are within the 2 ps or 5% of the
+   requirements.
 
 Hold (``hold_falling``, fall_constraint)
    Zero at every point. It states the domino rule, under which no data pin
@@ -298,7 +323,7 @@ ngspice's time is spent evaluating the device models (1.95 of 2.16 s in one
 OR8 arcs run at tt), four Newton iterations per time point, so the step costs
 what the tolerances and the number of edges ask for. The work was therefore
 cut in the number of edges. Away from the reference point the CLK rise and the
-second CLK fall run in one side state instead of one per pin, and a constraint
+second CLK fall run in one side state instead of one per pin, and a width
 search runs 21 transients instead of 43.
 
 The chosen side state was checked against the waveforms of the ``.ci/run`` of
@@ -325,15 +350,17 @@ in the sign-off arcs check (OR16 CLK-to-X fall at ss, 0.174 ns and 1 fF) moved
 from 64.277 to 64.331 ps in transition and by 0.01 ps in delay, within a
 quarter of its margins.
 
-On 2026-12-24 the six cells at two corners took 1080 ngspice runs and 1804
-core-seconds on 8 workers (``python -m epidom.characterise`` on this
-machine). Of the job time the arcs take 60%, the setup searches 31%, of which
-the fastest data transition takes 40%, and the width searches 9%. The
-characteriser of commit 3bd2f91, run the same hour on the same machine, took
-1668 core-seconds, so the setup from a running clock costs 8% more. On the
-machine of the ``.ci/run`` of commit 09588b4, where that characteriser took
-1503 core-seconds, the step would come to about 1630 of its 1800. The closing
-note of each landing gives the step's figures in ``.ci/run``.
+On 2026-12-24 the six cells at two corners took 1343 ngspice runs, of which
+the setup searches ran 6197 transients, and 1874 core-seconds in 241 s on 8
+workers (``python -m epidom.characterise`` on this machine). The
+characteriser of commit 865386c, run the same morning, took 1080 ngspice runs,
+5021 setup transients and 1860 core-seconds. The time of one job varied by up
+to 20% between runs that morning, so the counts are the steadier measure. At
+about 0.12 core-seconds a transient and 0.23 an ngspice start, the denser
+setup search costs about 200 core-seconds more, 11% of the step. Of the job
+time the arcs take 56%, the setup searches 36%, of which the fastest data
+transition takes 37%, and the width searches 8%. The closing note of each
+landing gives the step's figures in ``.ci/run``.
 
 Checks of the figures
 ---------------------

@@ -115,4 +115,6 @@ U1 setup taken from the operating point, where FOOT sits near VDD,    held, fixe
 U2 the documents gave no temperature range for the Liberty files, no  held, fixed a sentence each                                  README.md, doc/characterisation.rst,
    warning on light-load interpolation, and an unbuilt bench as the                                                                signoff/pending
    fan-in jitter row's only reason
+U3 the first setup scan stepped 0.79 ns at the slowest CLK            held, fixed leads above the entry run at most 200 ps apart   tests/test_constraints.py,
+   transition, over a band of failing leads above an HS OR8 entry                                                                  tests/test_characterise.py
 == ================================================================== =========== ================================================ ====================================

@@ -1,5 +1,6 @@
 import argparse
 import itertools
+import math
 import os
 import re
 import shutil
@@ -25,8 +26,15 @@ SETTLE_PER_FARAD = 14e-12 / 1e-15
 QUIET = 0.5e-9
 SETTLED_SHARE = 0.05
 
-# constraint searches: one coarse scan, then scans of four steps inside each bracket
+# CLK width searches: one coarse scan, then scans of four steps inside each bracket
 SCAN_STEPS = (8, 4, 4, 4, 4)
+# setup searches: a coarse scan of four steps finds a failing lead, then every lead from there to the top
+# of the range runs at most SETUP_DENSE_STEP apart, so that no failing band above the entry that is as wide
+# as that step or wider is stepped over, and bisection narrows the bracket to 2 ps or 1% of the entry,
+# whichever is larger
+SETUP_SCAN_STEPS = (4, 2)
+SETUP_DENSE_STEP = 200e-12
+SETUP_RESOLUTION = (2e-12, 0.01)
 EVALUATION = 1.0e-9
 GLITCH_SHARE = 0.1
 # CLK low before the pins of a setup cycle start to rise, so that CLK stays low for longer than the
@@ -568,26 +576,73 @@ def scan(trials, values, label):
     return values[last_fail], values[last_fail + 1]
 
 
-def search_all(run_pass, ranges, label):
-    """Scan each range of ranges once per entry of SCAN_STEPS, each within its last bracket; return the least value above every failure, by key.
+def steps_of(low, high, steps):
+    return [low + (high - low) * step / steps for step in range(steps + 1)]
+
+
+def resolved(resolution):
+    """The bracket width at which a search stops: resolution is (least width, share of the value) or None."""
+    if resolution is None:
+        return None
+    least, share = resolution
+    return lambda value: max(least, share * abs(value))
+
+
+def key_search(low, high, label, steps, dense, resolution):
+    """One search as a generator: it yields the values of each scan to run, takes their verdicts, and returns the entry.
+
+    The first scan runs steps[0] steps over the range, ends included. With dense, the next scan runs from
+    its last failure to the top of the range at steps no longer than dense: each step of the first scan is
+    split evenly, so that the first scan's values keep their verdicts and only the new ones are yielded.
+    Each later scan runs inside the last bracket, whose ends are known, so only its inner values are
+    yielded: steps[1:] of them, or scans of steps[1] steps until the bracket is no wider than
+    resolution(high).
+    """
+    values = steps_of(low, high, steps[0])
+    trials = yield values
+    low, high = scan(trials, values, label)
+    if dense is not None:
+        coarse = values[values.index(low):]
+        values = [value for start, stop in zip(coarse, coarse[1:])
+                  for value in steps_of(start, stop, max(1, math.ceil((stop - start) / dense)))[:-1]] + coarse[-1:]
+        known = {value: trials[value] for value in coarse}
+        low, high = scan({**known, **(yield [value for value in values if value not in known])}, values, label)
+    width = resolved(resolution)
+    number = 1
+    while (number < len(steps)) if width is None else (high - low > width(high)):
+        values = steps_of(low, high, steps[min(number, len(steps) - 1)])
+        low, high = scan({values[0]: False, **(yield values[1:-1]), values[-1]: True}, values, label)
+        number += 1
+    return high
+
+
+def search_all(run_pass, ranges, label, steps=SCAN_STEPS, dense=None, resolution=None):
+    """Run key_search over each range of ranges in step; return the least value above every failure, by key.
 
     run_pass(asked, number) takes the values of one scan by key and returns their verdicts by key and
-    value, so that the searches of several keys share each pass. The ends of a later scan are the bracket
-    of the one before, failing and passing, so only its inner values are run.
+    value, so that the searches of several keys share each pass; a key whose search has ended drops out.
     """
-    brackets = dict(ranges)
-    for number, steps in enumerate(SCAN_STEPS):
-        scans = {key: [low + (high - low) * step / steps for step in range(steps + 1)] for key, (low, high) in brackets.items()}
-        found = run_pass({key: values if number == 0 else values[1:-1] for key, values in scans.items()}, number)
-        for key, values in scans.items():
-            trials = found[key] if number == 0 else {values[0]: False, **found[key], values[-1]: True}
-            brackets[key] = scan(trials, values, label(key))
-    return {key: high for key, (_, high) in brackets.items()}
+    searches = {key: key_search(low, high, label(key), steps, dense, resolution) for key, (low, high) in ranges.items()}
+    asked = {key: next(search) for key, search in searches.items()}
+    found = {}
+    number = 0
+    while asked:
+        verdicts = run_pass(asked, number)
+        following = {}
+        for key in asked:
+            try:
+                following[key] = searches[key].send(verdicts[key])
+            except StopIteration as stop:
+                found[key] = stop.value
+        asked = following
+        number += 1
+    return {key: found[key] for key in ranges}
 
 
-def search(run_pass, low, high, label):
+def search(run_pass, low, high, label, steps=SCAN_STEPS, dense=None, resolution=None):
     """search_all for one range, with run_pass(values, number)."""
-    found = search_all(lambda asked, number: {None: run_pass(asked[None], number)}, {None: (low, high)}, lambda key: label)
+    found = search_all(lambda asked, number: {None: run_pass(asked[None], number)}, {None: (low, high)}, lambda key: label,
+                       steps, dense, resolution)
     return found[None]
 
 
@@ -735,11 +790,12 @@ def check_start(waves, timeline, cell, vdd, what):
         raise CharacteriseError(f"{cell.name} {what}: X starts at {found:.3f} V, not {expect:g} V")
 
 
-def run_searches(cell, corner, ranges, cycles, title, folder):
+def run_searches(cell, corner, ranges, cycles, title, folder, steps=SCAN_STEPS, dense=None, resolution=None):
     """The searches of one cell and corner in step, one ngspice process per pass and stage.
 
     cycles(key, value) lists the cycles that must all work for the value to pass, in stage order: a later
-    stage runs only the values that passed every earlier one.
+    stage runs only the values that passed every earlier one. steps, dense and resolution are those of
+    key_search.
     """
     def run_pass(asked, number):
         waiting = {(key, value): cycles(key, value) for key, values in asked.items() for value in values}
@@ -756,7 +812,7 @@ def run_searches(cell, corner, ranges, cycles, title, folder):
                     del waiting[item]
         return {key: {value: verdicts[key, value] for value in values} for key, values in asked.items()}
 
-    return search_all(run_pass, ranges, lambda key: f"{cell.name} {corner} {title} {key}")
+    return search_all(run_pass, ranges, lambda key: f"{cell.name} {corner} {title} {key}", steps, dense, resolution)
 
 
 def clock_row(found):
@@ -775,7 +831,8 @@ def run_setup(cell, corner, data, folder):
     def cycles(clock, lead):
         return [setup_cycle(cell, vdd, data_slew, CONSTRAINT_SLEWS[clock], lead, ahead) for ahead in SETUP_AHEADS[data]]
 
-    return clock_row(run_searches(cell, corner, ranges, cycles, f"setup {data}", folder))
+    return clock_row(run_searches(cell, corner, ranges, cycles, f"setup {data}", folder, SETUP_SCAN_STEPS, SETUP_DENSE_STEP,
+                                  SETUP_RESOLUTION))
 
 
 def run_low_widths(cell, corner, setups, folder):

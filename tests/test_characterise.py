@@ -160,6 +160,144 @@ def test_search_all_names_the_key_without_bracket():
         characterise.search_all(run_pass, {"a": (LOW, HIGH), "b": (LOW, HIGH)}, lambda key: f"search {key}")
 
 
+# setup searches: the coarse scan, every value from its last failure up at most DENSE apart, then the finer scans
+
+STEPS, DENSE = (8, 4, 4, 4), 0.05
+
+
+def dense_search(edge, failing=None):
+    run_pass, calls = fake_pass(edge, failing)
+    return characterise.search(run_pass, LOW, HIGH, "search", STEPS, DENSE), calls
+
+
+def dense_points(edge):
+    """The values of the dense scan when the coarse scan's last failure lies below edge: each coarse step split in
+    three, since 1/8 over DENSE is 2.5."""
+    coarse = characterise.steps_of(LOW, HIGH, STEPS[0])
+    last_fail = max(value for value in coarse if value < edge)
+    return [last_fail + (HIGH - LOW) / STEPS[0] * step / 3 for step in range(round((HIGH - last_fail) * STEPS[0] * 3) + 1)]
+
+
+@pytest.mark.parametrize("edge", [0.2, 0.37, 0.9], ids=["low", "middle", "high"])
+def test_dense_search_finds_edge_to_a_64th_of_the_dense_step(edge):
+    found, calls = dense_search(edge)
+    assert edge <= found <= edge + DENSE / 64 * (1 + 1e-9)
+    # the coarse scan runs both ends; the dense scan runs up to the top of the range, and only the values
+    # that the coarse scan did not run
+    points = dense_points(edge)
+    coarse = calls[0][1]
+    assert [len(values) for _, values in calls] == [STEPS[0] + 1, len(points) - len(points) // 3 - 1, 3, 3, 3]
+    assert calls[1][1] == pytest.approx([point for number, point in enumerate(points) if number % 3], abs=1e-12)
+    assert not set(calls[1][1]) & set(coarse)
+    assert max(later - earlier for earlier, later in zip(points, points[1:])) <= DENSE * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("start", [0.5 + 1e-6, 0.52, 0.55, 0.575 - 1e-6], ids=["above_coarse", "inside", "middle", "below_coarse"])
+def test_dense_search_moves_above_band_a_dense_step_wide(start):
+    # a failing band just wider than the dense step, between two coarse values that pass, is always caught
+    band = (start, start + DENSE * (1 + 1e-6))
+    found, _ = dense_search(0.2, band)
+    assert band[1] < found <= band[1] + DENSE / 64 * (1 + 1e-9)
+    # without the dense scan the search steps over it
+    run_pass, _ = fake_pass(0.2, band)
+    assert characterise.search(run_pass, LOW, HIGH, "search") < band[0]
+
+
+def test_dense_search_can_step_over_band_narrower_than_its_step():
+    points = dense_points(0.2)
+    gap = next((earlier, later) for earlier, later in zip(points, points[1:]) if earlier > 0.5)
+    band = (gap[0] + 1e-6, gap[1] - 1e-6)
+    found, _ = dense_search(0.2, band)
+    assert found < band[0]
+
+
+@pytest.mark.parametrize("bands", [((0.3, 0.36), (0.7, 0.76)), ((0.7, 0.76), (0.3, 0.36))], ids=["lower_first", "higher_first"])
+def test_dense_search_moves_above_the_highest_band(bands):
+    run_pass, _ = fake_pass(0.2)
+
+    def two_bands(values, number):
+        found = run_pass(values, number)
+        return {value: verdict and not any(low <= value <= high for low, high in bands) for value, verdict in found.items()}
+
+    found = characterise.search(two_bands, LOW, HIGH, "search", STEPS, DENSE)
+    assert 0.76 < found <= 0.76 + DENSE / 64 * (1 + 1e-9)
+
+
+def test_dense_search_all_runs_each_key_to_its_own_top():
+    ranges = {"a": (LOW, HIGH), "b": (LOW - 0.5, HIGH + 0.5)}
+    asked_dense = {}
+
+    def run_pass(asked, number):
+        if number == 1:
+            asked_dense.update(asked)
+        return {key: {value: value >= 0.37 for value in values} for key, values in asked.items()}
+
+    found = characterise.search_all(run_pass, ranges, lambda key: f"search {key}", STEPS, DENSE)
+    for key, (low, high) in ranges.items():
+        alone, _ = fake_pass(0.37)
+        assert found[key] == characterise.search(alone, low, high, "search", STEPS, DENSE)
+        # the last inner value of the dense scan lies within a dense step of the top of the key's own range
+        assert high - DENSE <= asked_dense[key][-1] < high
+
+
+def test_dense_search_without_bracket_raises():
+    run_pass, calls = fake_pass(HIGH + 0.1)
+    with pytest.raises(CharacteriseError, match="search: the scan from 0 to 1 s does not go from fail to pass"):
+        characterise.search(run_pass, LOW, HIGH, "search", STEPS, DENSE)
+    assert len(calls) == 1
+
+
+# searches that stop at a resolution
+
+@pytest.mark.parametrize("least, scans", [(1 / 16, 2), (1 / 16 - 1e-12, 3)], ids=["at_limit", "just_past_limit"])
+def test_resolution_stops_once_bracket_is_no_wider(least, scans):
+    run_pass, calls = fake_pass(0.37)
+    found = characterise.search(run_pass, LOW, HIGH, "search", (4, 4), resolution=(least, 0.0))
+    # the first scan leaves a bracket of 1/4, each later one a quarter of the one before
+    assert len(calls) == scans
+    assert 0.37 <= found <= 0.37 + 4.0 ** -scans * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("edge", [-0.7, 0.7], ids=["negative", "positive"])
+def test_resolution_share_of_the_value(edge):
+    run_pass, calls = fake_pass(edge)
+    share = 0.01
+    found = characterise.search(run_pass, -1.0, 1.0, "search", (4, 4), resolution=(1e-9, share))
+    width = 2.0 / 4 ** len(calls)
+    assert edge <= found <= edge + width * (1 + 1e-9)
+    # the last bracket is within the share of the entry, the one before is not
+    assert width <= share * abs(found) < 4 * width
+
+
+def test_setup_search_of_a_slow_clock_entry():
+    # the setup settings on the range of the HS OR8 at ss, 0.51636 ns data and 2.5074 ns CLK, with a band
+    # like the one found there
+    low, high, edge, band = -3.52e-9, 2.82e-9, -1.9e-9, (-1.06e-9, -0.8e-9)
+    run_pass, _ = fake_pass(edge, band)
+    found = characterise.search(run_pass, low, high, "search", characterise.SETUP_SCAN_STEPS, characterise.SETUP_DENSE_STEP,
+                                characterise.SETUP_RESOLUTION)
+    least, share = characterise.SETUP_RESOLUTION
+    assert band[1] < found <= band[1] + max(least, share * abs(found)) * (1 + 1e-9)
+
+
+def test_resolution_keeps_keys_apart():
+    ranges = {"near": (LOW, HIGH), "far": (LOW - 8.0, HIGH)}
+    counts = {}
+
+    def run_pass(asked, number):
+        for key in asked:
+            counts[key] = counts.get(key, 0) + 1
+        return {key: {value: value >= 0.37 for value in values} for key, values in asked.items()}
+
+    found = characterise.search_all(run_pass, ranges, lambda key: f"search {key}", (4, 4), resolution=(1 / 16, 0.0))
+    for key, (low, high) in ranges.items():
+        alone, calls = fake_pass(0.37)
+        assert found[key] == characterise.search(alone, low, high, "search", (4, 4), resolution=(1 / 16, 0.0))
+        assert counts[key] == len(calls)
+    # the wider range needs more scans and runs on alone once the other has ended
+    assert counts["far"] > counts["near"]
+
+
 class StageCycle:
     """A stand-in for one cycle of a search: its stage and its verdict."""
 

@@ -39,22 +39,22 @@ module epidom_or16_fb_1 (X, CLK, A0, A1, A2, A3, A4, A5, A6, A7, A8, A9, A10, A1
     (A15 => X) = 0.258771;
 
     // largest entry of each setup and hold table
-    $setup(negedge A0, posedge CLK, -0.0633682);
-    $setup(negedge A1, posedge CLK, -0.0633682);
-    $setup(negedge A2, posedge CLK, -0.0633682);
-    $setup(negedge A3, posedge CLK, -0.0633682);
-    $setup(negedge A4, posedge CLK, -0.0633682);
-    $setup(negedge A5, posedge CLK, -0.0633682);
-    $setup(negedge A6, posedge CLK, -0.0633682);
-    $setup(negedge A7, posedge CLK, -0.0633682);
-    $setup(negedge A8, posedge CLK, -0.0633682);
-    $setup(negedge A9, posedge CLK, -0.0633682);
-    $setup(negedge A10, posedge CLK, -0.0633682);
-    $setup(negedge A11, posedge CLK, -0.0633682);
-    $setup(negedge A12, posedge CLK, -0.0633682);
-    $setup(negedge A13, posedge CLK, -0.0633682);
-    $setup(negedge A14, posedge CLK, -0.0633682);
-    $setup(negedge A15, posedge CLK, -0.0633682);
+    $setup(negedge A0, posedge CLK, -0.0627031);
+    $setup(negedge A1, posedge CLK, -0.0627031);
+    $setup(negedge A2, posedge CLK, -0.0627031);
+    $setup(negedge A3, posedge CLK, -0.0627031);
+    $setup(negedge A4, posedge CLK, -0.0627031);
+    $setup(negedge A5, posedge CLK, -0.0627031);
+    $setup(negedge A6, posedge CLK, -0.0627031);
+    $setup(negedge A7, posedge CLK, -0.0627031);
+    $setup(negedge A8, posedge CLK, -0.0627031);
+    $setup(negedge A9, posedge CLK, -0.0627031);
+    $setup(negedge A10, posedge CLK, -0.0627031);
+    $setup(negedge A11, posedge CLK, -0.0627031);
+    $setup(negedge A12, posedge CLK, -0.0627031);
+    $setup(negedge A13, posedge CLK, -0.0627031);
+    $setup(negedge A14, posedge CLK, -0.0627031);
+    $setup(negedge A15, posedge CLK, -0.0627031);
     $hold(negedge CLK, negedge A0, 0);
     $hold(negedge CLK, negedge A1, 0);
     $hold(negedge CLK, negedge A2, 0);

@@ -31,14 +31,14 @@ module epidom_or8_ck_1 (X, CLK, A0, A1, A2, A3, A4, A5, A6, A7);
     (A7 => X) = 0.376294;
 
     // largest entry of each setup and hold table
-    $setup(negedge A0, posedge CLK, -0.0487373);
-    $setup(negedge A1, posedge CLK, -0.0487373);
-    $setup(negedge A2, posedge CLK, -0.0487373);
-    $setup(negedge A3, posedge CLK, -0.0487373);
-    $setup(negedge A4, posedge CLK, -0.0487373);
-    $setup(negedge A5, posedge CLK, -0.0487373);
-    $setup(negedge A6, posedge CLK, -0.0487373);
-    $setup(negedge A7, posedge CLK, -0.0487373);
+    $setup(negedge A0, posedge CLK, -0.0480723);
+    $setup(negedge A1, posedge CLK, -0.0480723);
+    $setup(negedge A2, posedge CLK, -0.0480723);
+    $setup(negedge A3, posedge CLK, -0.0480723);
+    $setup(negedge A4, posedge CLK, -0.0480723);
+    $setup(negedge A5, posedge CLK, -0.0480723);
+    $setup(negedge A6, posedge CLK, -0.0480723);
+    $setup(negedge A7, posedge CLK, -0.0480723);
     $hold(negedge CLK, negedge A0, 0);
     $hold(negedge CLK, negedge A1, 0);
     $hold(negedge CLK, negedge A2, 0);

@@ -108,8 +108,8 @@ Sign-off
 The ``[routed]`` entry of signoff/epidom.toml names build/epidom_block/6_final.odb
 and 6_final.gds. ``signoff run`` checks that the block uses every row cell as
 now drawn and runs the kit's DRC and LVS on the routed GDS. In the
-``.ci/run`` named below, the routed block of 710 instances passed with no DRC
-violation and 2353 devices matched in LVS. The fault block_cell_dropped
+``.ci/run`` named below, the routed block of 712 instances passed with no DRC
+violation and 2409 devices matched in LVS. The fault block_cell_dropped
 deletes both OR16 instances from copies of the routed odb, netlist and GDS, as
 when the flow deletes an instance, and the routed check then fails. It does
 not route the block again, because signoff gives a fault's build one core.
@@ -128,18 +128,18 @@ epidom_ss_1p08V_125C). Both corners use the one SPEF. A negative slack, a
 missing report section or an empty domino section fails the command.
 
 The figures below come from ``make block-timing`` in the ``.ci/run`` on a
-clean clone of commit a9aa310. Slacks are in ns.
+clean clone of commit 3a01176. Slacks are in ns.
 
 ============================== ====== ======= ======= ==========================
 Check of epidom_block          Count  tt      ss      Worst at (tt and ss)
 ============================== ====== ======= ======= ==========================
-domino data setup              104    0.798   0.730   word_gate/A0
-domino data hold               104    0.163   0.285   word_gate/A3
-domino capture setup           16     0.535   0.256   word_any flip-flop
-domino capture hold            16     0.110   0.202   pair_any flip-flop
-domino CLK pulse width         32     0.556   0.313   half1/CLK low
-design setup                          0.535   0.256   word_any flip-flop
-design hold                           0.110   0.030   pair_any (tt), launch[23] (ss)
+domino data setup              104    0.794   0.722   word_gate/A0
+domino data hold               104    0.155   0.276   word_gate/A3
+domino capture setup           16     0.525   0.241   word_any flip-flop
+domino capture hold            16     0.110   0.201   pair_any flip-flop
+domino CLK pulse width         32     0.560   0.316   half0/CLK low
+design setup                          0.525   0.241   word_any flip-flop
+design hold                           0.110   0.034   pair_any (tt), launch[1] (ss)
 ============================== ====== ======= ======= ==========================
 
 The data-pin checks are the Liberty setup of a falling data pin before CLK
@@ -149,15 +149,15 @@ clock has fallen. The capture hold is the race between a capture flip-flop
 and the precharge that pulls the domino output low on the same edge. The worst
 setup path starts at the rise of clk, passes domino_clock, the CLK-to-X arc
 of byte0 and the data arc of word_gate, and ends at the word_any flip-flop
-0.587 ns later at tt and 0.944 ns later at ss, against the half period of
+0.596 ns later at tt and 0.960 ns later at ss, against the half period of
 1.0 ns in which the gates evaluate. The least data hold slack is at the word_gate
 pin driven by byte3, the HS peer, whose X falls about 55 ps sooner after CLK
 than that of the footer-feedback OR8.
 
 At one point the tests compare STA with the Liberty tables: the CLK-to-X rise
-of byte0 on that path is 0.2262 ns at the slew (77.8 ps) and load (10.4 fF)
+of byte0 on that path is 0.2323 ns at the slew (75.1 ps) and load (12.2 fF)
 that STA reports, and the Liberty table interpolated by the test at the same
-point gives 0.2265 ns. The kit twin holds one sg13g2_a22oi_1, whose area in
+point gives 0.2329 ns. The kit twin holds one sg13g2_a22oi_1, whose area in
 the kit's Liberty files (10.8486 um2) differs from its LEF size (10.8864 um2).
 The timing run lists that difference by cell and fails on any difference in
 an epidom cell or between the totals. The cell area of
@@ -196,13 +196,13 @@ Figure                          epidom_block   kit_block
 =============================== ============== ==============
 Cell area, fill excluded (um2)  4145.9         3734.0
 Cells                           221            226
-Result path delay, tt (ns)      0.587          0.894
-Result path delay, ss (ns)      0.944          1.418
-Worst path delay, tt (ns)       0.587          0.488
-Worst setup slack, tt (ns)      0.535          1.062
-Worst setup slack, ss (ns)      0.256          0.681
+Result path delay, tt (ns)      0.596          0.894
+Result path delay, ss (ns)      0.960          1.418
+Worst path delay, tt (ns)       0.596          0.488
+Worst setup slack, tt (ns)      0.525          1.062
+Worst setup slack, ss (ns)      0.241          0.681
 Worst hold slack, tt (ns)       0.110          0.223
-Worst hold slack, ss (ns)       0.030          0.149
+Worst hold slack, ss (ns)       0.034          0.149
 Total power, tt (mW)            3.230          2.344
 Total power, ss (mW)            2.606          1.914
 =============================== ============== ==============
@@ -229,10 +229,10 @@ Flow time
 ---------
 
 In the ``.ci/run`` named above, on the 8-core machine, the flow's own step
-times add up to 49 s for epidom_block and 26 s for kit_block. The ``block``
-step, which routed epidom_block and ran the cell check, took 74 s of wall
-time and the ``twin`` step 50 s. ``make block-sim`` and ``make block-timing``
-took 3 s together. Routing of both blocks finished with no violation and the
+times add up to 56 s for epidom_block and 23 s for kit_block. The ``block``
+step, which routed epidom_block and ran the cell check, took 96 s of wall
+time and the ``twin`` step 62 s. The ``block-checks`` step, which runs
+``make block-sim``, ``make block-timing`` and the comparison, took 5 s. Routing of both blocks finished with no violation and the
 flow's antenna check found none.
 
 Limits

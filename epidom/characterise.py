@@ -580,14 +580,6 @@ def steps_of(low, high, steps):
     return [low + (high - low) * step / steps for step in range(steps + 1)]
 
 
-def resolved(resolution):
-    """The bracket width at which a search stops: resolution is (least width, share of the value) or None."""
-    if resolution is None:
-        return None
-    least, share = resolution
-    return lambda value: max(least, share * abs(value))
-
-
 def key_search(low, high, label, steps, dense, resolution):
     """One search as a generator: it yields the values of each scan to run, takes their verdicts, and returns the entry.
 
@@ -595,8 +587,8 @@ def key_search(low, high, label, steps, dense, resolution):
     its last failure to the top of the range at steps no longer than dense: each step of the first scan is
     split evenly, so that the first scan's values keep their verdicts and only the new ones are yielded.
     Each later scan runs inside the last bracket, whose ends are known, so only its inner values are
-    yielded: steps[1:] of them, or scans of steps[1] steps until the bracket is no wider than
-    resolution(high).
+    yielded: steps[1:] of them, or, with resolution (least width, share), scans of steps[1] steps until
+    the bracket is no wider than the least width or the share of its upper end, whichever is larger.
     """
     values = steps_of(low, high, steps[0])
     trials = yield values
@@ -607,9 +599,9 @@ def key_search(low, high, label, steps, dense, resolution):
                   for value in steps_of(start, stop, max(1, math.ceil((stop - start) / dense)))[:-1]] + coarse[-1:]
         known = {value: trials[value] for value in coarse}
         low, high = scan({**known, **(yield [value for value in values if value not in known])}, values, label)
-    width = resolved(resolution)
+    least, share = resolution or (None, None)
     number = 1
-    while (number < len(steps)) if width is None else (high - low > width(high)):
+    while (number < len(steps)) if resolution is None else (high - low > max(least, share * abs(high))):
         values = steps_of(low, high, steps[min(number, len(steps) - 1)])
         low, high = scan({values[0]: False, **(yield values[1:-1]), values[-1]: True}, values, label)
         number += 1

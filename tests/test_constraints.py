@@ -54,8 +54,8 @@ MAX_STEP = 100e-12
 
 # published figures
 
-def published(path, slew, cell=CELL, pins=PINS):
-    """Setup, hold and CLK widths of one cell at one constraint slew, in seconds."""
+def constraint_reader(path, cell):
+    """value(pin, kind, table, points) of one cell's constraint tables, in seconds."""
     library = liberty.Library(str(path))
     if cell not in library.cells:
         raise liberty.LibertyError(f"{path}: no cell {cell}")
@@ -68,6 +68,12 @@ def published(path, slew, cell=CELL, pins=PINS):
         group = liberty.child(liberty.arc(found[pin], "CLK", kind, where), table, where)
         return library.table(group, where).at(points, where) * 1e-9
 
+    return value
+
+
+def published(path, slew, cell=CELL, pins=PINS):
+    """Setup, hold and CLK widths of one cell at one constraint slew, in seconds."""
+    value = constraint_reader(path, cell)
     figures = {}
     both = {"constrained_pin_transition": slew, "related_pin_transition": slew}
     for kind, key in (("setup_rising", "setup"), ("hold_falling", "hold")):
@@ -87,19 +93,9 @@ def every_pin(path, cell, kind, values, pins):
 
 def published_setup(path, cell, data_slew, clock_slew, pins=PINS):
     """The setup of one cell at one data and one CLK transition, in seconds."""
-    library = liberty.Library(str(path))
-    if cell not in library.cells:
-        raise liberty.LibertyError(f"{path}: no cell {cell}")
-    found = liberty.pins(library.cells[cell])
+    value = constraint_reader(path, cell)
     points = {"constrained_pin_transition": data_slew, "related_pin_transition": clock_slew}
-    values = []
-    for pin in pins:
-        where = f"{path}: {cell} pin {pin} setup_rising fall_constraint"
-        if pin not in found:
-            raise liberty.LibertyError(f"{path}: {cell} has no pin {pin}")
-        group = liberty.child(liberty.arc(found[pin], "CLK", "setup_rising", where), "fall_constraint", where)
-        values.append(library.table(group, where).at(points, where) * 1e-9)
-    return every_pin(path, cell, "setup_rising", values, pins)
+    return every_pin(path, cell, "setup_rising", [value(pin, "setup_rising", "fall_constraint", points) for pin in pins], pins)
 
 
 # sources
@@ -169,7 +165,7 @@ def cases(figures, vdd, ramp, aheads):
     for name, lead, times in (("setup_at", setup, aheads), ("setup_short", setup - SHORT * abs(setup), aheads[:1])):
         for ahead in times:
             data_rise = min(rise - ramp / 2, rise - lead - ramp / 2) - ahead - ramp / 2
-            made.append(setup_case(f"{name}_{ahead * 1e12:.0f}ps", vdd, ramp, PRECHARGE, data_rise, lead))
+            made.append(setup_case(f"{name}_{ahead * 1e12:.0f}ps", vdd, (ramp, ramp), running_clock(PRECHARGE), data_rise, lead))
 
     # from evaluation with all pins high, CLK low for the width, pins fall as late as the setup allows
     for name, width in (("low_at", low), ("low_short", (1 - SHORT) * low)):
@@ -241,12 +237,22 @@ class Run:
     measured: dict
 
 
-def setup_case(name, vdd, ramp, precharge, data_rise, lead):
-    """From a precharge, an evaluation with every pin low; CLK falls, the pins rise at data_rise and fall lead before CLK rises again."""
+def setup_case(name, vdd, ramps, clock_middles, data_rise, lead):
+    """CLK edges at clock_middles, the last a rise; the pins rise at data_rise and fall lead before it.
+
+    ramps are those of CLK and of the pins. The window runs from the start of the last CLK rise to 1 ns
+    after both it and the pins' fall have ended.
+    """
+    clock_ramp, data_ramp = ramps
+    rise = clock_middles[-1]
+    return Case(name, toggles(False, clock_middles, vdd, clock_ramp), toggles(False, [data_rise, rise - lead], vdd, data_ramp),
+                PINS, (rise - clock_ramp / 2, max(rise + clock_ramp / 2, rise - lead + data_ramp / 2) + EVALUATION))
+
+
+def running_clock(precharge):
+    """CLK middles of a precharge, an evaluation with every pin low, and a precharge of the given length."""
     fall = FIRST_EDGE + EVALUATION
-    rise = fall + precharge
-    return Case(name, toggles(False, [FIRST_EDGE, fall, rise], vdd, ramp), toggles(False, [data_rise, rise - lead], vdd, ramp),
-                PINS, (rise - ramp / 2, max(rise, rise - lead) + ramp / 2 + EVALUATION))
+    return [FIRST_EDGE, fall, fall + precharge]
 
 
 def characteriser_case(name, vdd, clock_ramp, data_ramp, lead):
@@ -261,15 +267,13 @@ def characteriser_case(name, vdd, clock_ramp, data_ramp, lead):
     first = FIRST_EDGE + clock_ramp / 2
     fall = first + clock_ramp + EVALUATION
     rise = fall + clock_ramp + SETUP_PRECHARGE + data_ramp
-    data_rise = rise - clock_ramp / 2 - data_ramp / 2
-    return Case(name, toggles(False, [first, fall, rise], vdd, clock_ramp), toggles(False, [data_rise, rise - lead], vdd, data_ramp),
-                PINS, (rise - clock_ramp / 2, max(rise + clock_ramp / 2, rise - lead + data_ramp / 2) + EVALUATION))
+    return setup_case(name, vdd, (clock_ramp, data_ramp), [first, fall, rise], rise - clock_ramp / 2 - data_ramp / 2, lead)
 
 
 def running_case(figures, vdd, ramp, precharge):
     """The setup case of a block: the pins rise early in the precharge."""
     data_rise = FIRST_EDGE + EVALUATION + ramp + RISE_AFTER_CLOCK
-    return setup_case("setup_running", vdd, ramp, precharge, data_rise, figures["setup"])
+    return setup_case("setup_running", vdd, (ramp, ramp), running_clock(precharge), data_rise, figures["setup"])
 
 
 def bench(corner, slew, cell=CELL):
@@ -303,15 +307,18 @@ def measure_cases(made, waves, vdd):
     return measured
 
 
-def simulate(corner, slew, folder, cell=CELL):
+def run_deck(corner, cell, figures, made, text, columns, folder):
     netlist = netlist_of(cell)
     if not netlist.is_file():
         raise FileNotFoundError(f"missing netlist {netlist}: run signoff extract first")
-    figures, made, text, columns = bench(corner, slew, cell)
     vdd = spice.CORNERS[corner].vdd
     spice.run(text, folder)
     waves = measure.read_columns(Path(folder) / "waves.txt", columns)
     return Run(vdd, figures, measure_cases(made, waves, vdd))
+
+
+def simulate(corner, slew, folder, cell=CELL):
+    return run_deck(corner, cell, *bench(corner, slew, cell), folder)
 
 
 def band_bench():
@@ -328,14 +335,9 @@ def band_bench():
 
 @pytest.fixture(scope="module")
 def band_run(tmp_path_factory):
-    netlist = netlist_of(BAND_CELL)
-    if not netlist.is_file():
-        raise FileNotFoundError(f"missing netlist {netlist}: run signoff extract first")
     leads, made, text, columns = band_bench()
-    folder = tmp_path_factory.mktemp("constraints_band")
-    vdd = spice.CORNERS[BAND_CORNER].vdd
-    spice.run(text, folder)
-    return leads, Run(vdd, {"setup": leads["published"]}, measure_cases(made, measure.read_columns(folder / "waves.txt", columns), vdd))
+    return leads, run_deck(BAND_CORNER, BAND_CELL, {"setup": leads["published"]}, made, text, columns,
+                           tmp_path_factory.mktemp("constraints_band"))
 
 
 @pytest.fixture(scope="module")
